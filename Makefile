@@ -1,0 +1,84 @@
+# ============================================================================
+# Makefile    netlists, co-simulation library and tests of Tislope
+# ============================================================================
+
+PYTHON   ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD    := build
+CELLS    := tislope_tgate tislope_rarray tislope_opamp tislope_comparator tislope_bias
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
+
+.PHONY: all setup netlist cosim test unit signoff clean
+
+all: setup netlist cosim
+
+# ----------------------------------------------------------------------------
+# Python packages the measurement scripts and their tests import
+# ----------------------------------------------------------------------------
+
+setup: $(BUILD)/setup.stamp
+
+$(BUILD)/setup.stamp: requirements.txt
+	@mkdir -p $(BUILD)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+# ----------------------------------------------------------------------------
+# Leaf netlists from xschem
+# ----------------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+# xschem wants a writable HOME with a .xschem folder, and CI runs with an
+# empty HOME, so every call gets a private one under build/.
+$(BUILD)/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(BUILD)/netlist $(BUILD)/xschem_home/.xschem
+	HOME=$(CURDIR)/$(BUILD)/xschem_home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o $(BUILD)/netlist --netlist_filename $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: unit signoff
+
+unit: setup
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) logic-test
+
+# Only SIGNOFF PASS is a sign-off; OPEN means that every failure is on the
+# pending list, which is printed after the run.
+signoff: all
+	signoff run signoff/tislope.toml
+
+clean:
+	rm -rf $(BUILD)
+
+# ----------------------------------------------------------------------------
+# Control logic: d_cosim library and tests
+# ----------------------------------------------------------------------------
+
+LOGIC_SOURCES := logic/tislope_cosim.sv logic/tislope_ctrl.sv
+COSIM_WORK    := $(BUILD)/cosim/work
+COSIM_PORTS   := in_vec,3,0) out_vec,18,0) status_vec,18,0)
+
+.PHONY: logic-test
+
+cosim: $(BUILD)/cosim/tislope_cosim.so
+
+# vlnggen writes ".so" for a .sv top and leaves headers that break a second
+# run in the same folder, so each build starts from an empty one. The port
+# check guards the node order of the d_cosim instance in tislope_logic.sp.
+$(BUILD)/cosim/tislope_cosim.so: $(LOGIC_SOURCES)
+	rm -rf $(COSIM_WORK) && mkdir -p $(COSIM_WORK)
+	cd $(COSIM_WORK) && ngspice vlnggen $(LOGIC_SOURCES:%=$(CURDIR)/%)
+	@test -f $(COSIM_WORK)/.so || { echo "vlnggen wrote no library"; exit 1; }
+	@ports=$$(cat $(COSIM_WORK)/_obj_dir/inputs.h $(COSIM_WORK)/_obj_dir/outputs.h \
+	    $(COSIM_WORK)/_obj_dir/inouts.h | sed -n 's/^VL_DATA([0-9]*,//p' | tr '\n' ' '); \
+	    test "$$ports" = "$(COSIM_PORTS) " || { echo "d_cosim ports $$ports"; exit 1; }
+	mv $(COSIM_WORK)/.so $@
+
+logic-test:
+	bash tests/logic/run_tests.sh $(CURDIR)/$(BUILD)/logic_test

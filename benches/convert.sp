@@ -1,0 +1,60 @@
+* ============================================================================
+* convert.sp    five 6-bit levels after the power-up calibration
+* ============================================================================
+
+.include $ROOT/benches/converter_fixture.sp
+
+.param t_ramp  = 100n
+.param t_reset = 300n
+.include $ROOT/benches/converter_sources.sp
+
+* ----------------------------------------------------------------------------
+* Input levels, one for each conversion
+* ----------------------------------------------------------------------------
+
+* A ripple counter advances on every valid pulse, so each conversion gets the
+* next level whatever its length. The level changes at the end of DONE, with
+* S_in open until the next INT.
+avalid [valid] [valid_logic] level_adc
+.model level_adc adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=100p fall_delay=100p)
+acount0 count0_n valid_logic   null null count0 count0_n level_dff
+acount1 count1_n count0_n      null null count1 count1_n level_dff
+acount2 count2_n count1_n      null null count2 count2_n level_dff
+.model level_dff d_dff(clk_delay=100p set_delay=100p reset_delay=100p ic=0 rise_delay=100p fall_delay=100p)
+acount_dac [count0 count1 count2] [level0 level1 level2] level_dac
+.model level_dac dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
+
+* codes -30, -13, -1, +2, +30 at 12.5 mV an LSB around vag
+bvin vin_source 0 v = 0.9 + 0.0125 * (
++   (v(level0) + 2 * v(level1) + 4 * v(level2)) < 0.5 ? -30 :
++   (v(level0) + 2 * v(level1) + 4 * v(level2)) < 1.5 ? -13 :
++   (v(level0) + 2 * v(level1) + 4 * v(level2)) < 2.5 ? -1  :
++   (v(level0) + 2 * v(level1) + 4 * v(level2)) < 3.5 ? 2   : 30)
+rvin vin_source vin 100
+
+* ----------------------------------------------------------------------------
+* Run and figures
+* ----------------------------------------------------------------------------
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2n 22u uic
+
+* analog supply power over four whole conversions
+let analog_power = -v(vdda) * i(vsup_a)
+meas tran t_second when v(valid)=0.8 rise=2
+meas tran t_fifth  when v(valid)=0.8 rise=5
+meas tran power_w avg analog_power from=t_second to=t_fifth
+let power = power_w * 1000
+echo "power_mw = $&power"
+
+linearize v(valid) v(ovr) v(cal_done)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
++ v(state0) v(state1) v(state2) v(state3)
+wrdata waves.txt valid ovr cal_done
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
++ state0 state1 state2 state3
+.endc
+
+.end

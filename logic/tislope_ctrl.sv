@@ -1,0 +1,371 @@
+// ============================================================================
+// tislope_ctrl.sv    conversion sequencer, counters and offset calibration
+// ============================================================================
+
+module tislope_ctrl (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        mode12,
+    input  logic        cmp,
+    output logic        s_in,
+    output logic        s_cal,
+    output logic        s_refp,
+    output logic        s_refn,
+    output logic        s_az,
+    output logic        sel12,
+    output logic        cmp_en,
+    output logic [11:0] code,
+    output logic        valid,
+    output logic        ovr,
+    output logic        cal_done,
+    output logic [11:0] offset,
+    output logic [3:0]  state
+);
+
+    // ------------------------------------------------------------------------
+    // Phases
+    // ------------------------------------------------------------------------
+
+    localparam logic [3:0] WAIT   = 4'd0;
+    localparam logic [3:0] AZ     = 4'd1;
+    localparam logic [3:0] PRESET = 4'd2;
+    localparam logic [3:0] ZERO   = 4'd3;
+    localparam logic [3:0] INT    = 4'd4;
+    localparam logic [3:0] UP     = 4'd5;
+    localparam logic [3:0] DOWN   = 4'd6;
+    localparam logic [3:0] DONE   = 4'd7;
+    localparam logic [3:0] BREAK  = 4'd8;
+
+    localparam int WAIT_CLOCKS  = 64;
+    localparam int DIVIDE_STEPS = 17;
+
+    // ------------------------------------------------------------------------
+    // Reset and mode synchronisers
+    // ------------------------------------------------------------------------
+
+    logic [1:0] reset_pipe;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) reset_pipe <= 2'b00;
+        else        reset_pipe <= {reset_pipe[0], 1'b1};
+
+    assign reset_n = reset_pipe[1];
+
+    logic [1:0] mode_pipe;
+    logic       mode_used;
+    logic       mode_change;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            mode_pipe <= 2'b00;
+            mode_used <= 1'b0;
+        end else begin
+            mode_pipe <= {mode_pipe[0], mode12};
+            mode_used <= mode_pipe[1];
+        end
+
+    assign sel12       = mode_pipe[1];
+    assign mode_change = (mode_pipe[1] != mode_used) && (state != WAIT);
+
+    // ------------------------------------------------------------------------
+    // Phase lengths of the selected mode
+    // ------------------------------------------------------------------------
+
+    logic [12:0] full_scale;
+    logic [12:0] extra_clocks;
+    logic [12:0] az_clocks;
+    logic [12:0] preset_limit;
+    logic [12:0] zero_limit;
+    logic [12:0] int_clocks;
+    logic [12:0] up_limit;
+    logic [12:0] down_limit;
+    logic        calibrating;
+
+    // ZERO gets the PRESET time-out, because after AZ vint can sit up to the
+    // summed offsets (50 mV) above the threshold.
+    always_comb begin
+        full_scale   = sel12 ? 13'd2048 : 13'd32;
+        extra_clocks = sel12 ? 13'd32   : 13'd4;
+        az_clocks    = sel12 ? 13'd128  : 13'd16;
+        preset_limit = sel12 ? 13'd640  : 13'd24;
+        zero_limit   = sel12 ? 13'd640  : 13'd24;
+        int_clocks   = calibrating ? full_scale << 1 : full_scale;
+        up_limit     = full_scale + (full_scale >> 2) + 13'd8;
+        down_limit   = full_scale + (full_scale >> 2) + (extra_clocks << 1) + 13'd8;
+    end
+
+    // ------------------------------------------------------------------------
+    // Sequencer
+    // ------------------------------------------------------------------------
+
+    logic [3:0]         after_break;
+    logic [11:0]        count;
+    logic               crossed;
+    logic signed [12:0] balance;
+    logic [12:0]        span;
+    logic               up_overrange;
+    logic               down_overrange;
+
+    logic [3:0]         state_next;
+    logic [3:0]         after_next;
+    logic [11:0]        count_next;
+    logic               crossed_next;
+    logic               last_clock;
+
+    // cmp is read with no synchroniser. The comparator latches it on the
+    // falling edge, half a clock before this edge, and a flop would add a
+    // clock to every crossing.
+    //
+    // Every phase ends through BREAK, the one clock with every input switch
+    // open, except DONE into AZ, which both keep S_cal on.
+    always_comb begin
+        state_next   = state;
+        after_next   = after_break;
+        count_next   = count + 12'd1;
+        crossed_next = crossed;
+        last_clock   = 1'b0;
+
+        case (state)
+            WAIT:
+                if (count == 12'(WAIT_CLOCKS - 1)) begin
+                    state_next = AZ;
+                    count_next = '0;
+                end
+            AZ:
+                if (count == 12'(az_clocks - 13'd1)) last_clock = 1'b1;
+            PRESET:
+                if (crossed) begin
+                    if (count == 12'(extra_clocks - 13'd1)) last_clock = 1'b1;
+                end else if (cmp || count == 12'(preset_limit - 13'd1)) begin
+                    crossed_next = 1'b1;
+                    count_next   = '0;
+                end
+            ZERO:
+                if (!cmp || count == 12'(zero_limit - 13'd1)) last_clock = 1'b1;
+            INT:
+                if (count == 12'(int_clocks - 13'd1)) last_clock = 1'b1;
+            UP:
+                if (crossed) begin
+                    if (count == 12'(extra_clocks - 13'd1)) last_clock = 1'b1;
+                end else if (cmp) begin
+                    crossed_next = 1'b1;
+                    count_next   = '0;
+                end else if (count == 12'(up_limit - 13'd1)) begin
+                    last_clock = 1'b1;
+                end
+            DOWN:
+                if (!cmp || count == 12'(down_limit - 13'd1)) last_clock = 1'b1;
+            DONE:
+                if (count == 12'd1) begin
+                    state_next = AZ;
+                    count_next = '0;
+                end
+            BREAK: begin
+                state_next   = after_break;
+                count_next   = '0;
+                crossed_next = 1'b0;
+            end
+            default: begin
+                state_next = BREAK;
+                after_next = AZ;
+                count_next = '0;
+            end
+        endcase
+
+        if (last_clock) begin
+            state_next = BREAK;
+            count_next = '0;
+            case (state)
+                AZ:      after_next = PRESET;
+                PRESET:  after_next = ZERO;
+                ZERO:    after_next = INT;
+                INT:     after_next = UP;
+                UP:      after_next = DOWN;
+                default: after_next = DONE;
+            endcase
+        end
+
+        if (mode_change) begin
+            state_next   = BREAK;
+            after_next   = AZ;
+            count_next   = '0;
+            crossed_next = 1'b0;
+        end
+    end
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            state          <= WAIT;
+            after_break    <= AZ;
+            count          <= '0;
+            crossed        <= 1'b0;
+            balance        <= '0;
+            span           <= '0;
+            up_overrange   <= 1'b0;
+            down_overrange <= 1'b0;
+        end else begin
+            state       <= state_next;
+            after_break <= after_next;
+            count       <= count_next;
+            crossed     <= crossed_next;
+
+            if (state == AZ) begin
+                balance        <= '0;
+                span           <= '0;
+                up_overrange   <= 1'b0;
+                down_overrange <= 1'b0;
+            end
+            if (state == UP) begin
+                balance <= balance + 13'sd1;
+                span    <= span + 13'd1;
+            end
+            if (state == DOWN) begin
+                balance <= balance - 13'sd1;
+                span    <= span + 13'd1;
+            end
+            if (state == UP && last_clock && !crossed) up_overrange <= 1'b1;
+            if (state == DOWN && last_clock && cmp)    down_overrange <= 1'b1;
+        end
+
+    // ------------------------------------------------------------------------
+    // Switch and comparator controls
+    // ------------------------------------------------------------------------
+
+    // Registered from the next state so that no decode glitch reaches a
+    // switch. During reset only S_az is closed to hold the integrator.
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            s_in   <= 1'b0;
+            s_cal  <= 1'b0;
+            s_refp <= 1'b0;
+            s_refn <= 1'b0;
+            s_az   <= 1'b1;
+            cmp_en <= 1'b0;
+        end else begin
+            s_in   <= state_next == INT && !calibrating;
+            s_cal  <= state_next == WAIT || state_next == AZ || state_next == DONE ||
+                      (state_next == INT && calibrating);
+            s_refp <= state_next == ZERO || state_next == DOWN;
+            s_refn <= state_next == PRESET || state_next == UP;
+            s_az   <= state_next == WAIT || state_next == AZ;
+            cmp_en <= state_next == PRESET || state_next == ZERO ||
+                      state_next == UP || state_next == DOWN ||
+                      (state_next == INT && count_next == 12'(int_clocks - 13'd1));
+        end
+
+    // ------------------------------------------------------------------------
+    // Calibration and offset divider
+    // ------------------------------------------------------------------------
+
+    // w = -FS (T_a - n_r) / (2 FS + T_a + n_r), kept in 1/16 LSB. The
+    // quotient carries one more bit for rounding.
+    logic               divide_busy;
+    logic [4:0]         divide_step;
+    logic               divide_negative;
+    logic [29:0]        remainder;
+    logic [29:0]        divisor;
+    logic [15:0]        quotient;
+    logic [16:0]        quotient_next;
+    logic signed [15:0] offset_fine;
+    logic signed [15:0] offset_rounded;
+    logic [11:0]        magnitude;
+    logic               calibration_end;
+
+    assign magnitude       = balance[12] ? 12'(-balance) : 12'(balance);
+    assign calibration_end = state == DONE && count == 12'd1 && calibrating;
+    assign quotient_next   = {quotient[15:0], remainder >= divisor};
+
+    logic [16:0] rounded;
+    logic [15:0] rounded_clipped;
+
+    assign rounded         = (quotient_next + 17'd1) >> 1;
+    assign rounded_clipped = rounded > 17'd16383 ? 16'd16383 : rounded[15:0];
+    assign offset_rounded  = divide_negative ? -rounded_clipped : rounded_clipped;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            calibrating     <= 1'b1;
+            cal_done        <= 1'b0;
+            divide_busy     <= 1'b0;
+            divide_step     <= '0;
+            divide_negative <= 1'b0;
+            remainder       <= '0;
+            divisor         <= '0;
+            quotient        <= '0;
+            offset_fine     <= '0;
+        end else if (mode_change) begin
+            calibrating <= 1'b1;
+            cal_done    <= 1'b0;
+            divide_busy <= 1'b0;
+        end else if (calibration_end) begin
+            calibrating     <= 1'b0;
+            divide_busy     <= 1'b1;
+            divide_step     <= '0;
+            divide_negative <= !balance[12] && balance != 13'sd0;
+            remainder       <= sel12 ? 30'(magnitude) << 16 : 30'(magnitude) << 10;
+            divisor         <= (30'(full_scale) * 30'd2 + 30'(span)) << 16;
+            quotient        <= '0;
+        end else if (divide_busy) begin
+            if (remainder >= divisor) remainder <= remainder - divisor;
+            divisor     <= divisor >> 1;
+            quotient    <= quotient_next[15:0];
+            divide_step <= divide_step + 5'd1;
+            if (divide_step == 5'(DIVIDE_STEPS - 1)) begin
+                divide_busy <= 1'b0;
+                offset_fine <= offset_rounded;
+                cal_done    <= 1'b1;
+            end
+        end
+
+    // offset pin in half-LSB units
+    logic signed [15:0] half_lsb;
+
+    assign half_lsb = (offset_fine + 16'sd4) >>> 3;
+
+    assign offset = half_lsb > 16'sd2047  ? 12'h7ff :
+                    half_lsb < -16'sd2048 ? 12'h800 : half_lsb[11:0];
+
+    // ------------------------------------------------------------------------
+    // Result
+    // ------------------------------------------------------------------------
+
+    // D = T_a - n_r + w (FS + T_a + n_r) / FS, formed in 1/(16 FS) units.
+    // It equals n + w + n w / FS with n = T_a - n_r - n_r c0 / FS, but needs
+    // no division per conversion.
+    logic signed [31:0] product;
+    logic signed [31:0] result;
+    logic signed [31:0] top;
+
+    assign top    = $signed({19'd0, full_scale});
+    assign result = sel12 ? (product + 32'sd16384) >>> 15 : (product + 32'sd256) >>> 9;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            product <= '0;
+            code    <= '0;
+            ovr     <= 1'b0;
+            valid   <= 1'b0;
+        end else begin
+            valid <= 1'b0;
+
+            if (state == DONE && count == 12'd0)
+                product <= (sel12 ? 32'(balance) <<< 15 : 32'(balance) <<< 9) +
+                           32'(offset_fine) * $signed({19'd0, span + full_scale});
+
+            // A full-scale input can read one count beyond FS from the two
+            // crossings alone, so ovr waits for a second count.
+            if (state == DONE && count == 12'd1 && !calibrating && !mode_change) begin
+                valid <= 1'b1;
+                ovr   <= up_overrange || down_overrange ||
+                         result > top + 32'sd1 || result < -top - 32'sd1;
+                if (up_overrange || result >= top)
+                    code <= 12'(full_scale - 13'd1);
+                else if (down_overrange || result < -top)
+                    code <= 12'(-full_scale);
+                else
+                    code <= result[11:0];
+            end
+        end
+
+endmodule

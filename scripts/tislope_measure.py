@@ -1,0 +1,245 @@
+#!/usr/bin/env python3
+# ============================================================================
+# tislope_measure.py    figures of the whole-converter testbenches
+# ============================================================================
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+CODE_BITS   = 12
+OFFSET_BITS = 12
+STATE_BITS  = 4
+FS_6BIT     = 32
+
+CLOCK_S     = 20e-9
+
+# Levels of the convert testbench, in the order the testbench applies them
+FUNCTION_CODES = (-30, -13, -1, 2, 30)
+
+# Phase codes on the logic's state output
+ZERO  = 3
+UP    = 5
+DOWN  = 6
+BREAK = 8
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Waveform file
+# ----------------------------------------------------------------------------
+
+def read_waves(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}")
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: first column is not time")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def column(waves, name):
+    if name not in waves:
+        raise MeasureError(f"no column {name}")
+    return waves[name]
+
+
+# ----------------------------------------------------------------------------
+# Logic outputs
+# ----------------------------------------------------------------------------
+
+def logic_level(volts, vddd):
+    """Bits from bridge outputs; a sample between 20% and 80% of vddd is only
+    allowed while the bit is switching, so the caller samples mid-pulse."""
+    return np.asarray(volts) > 0.5 * vddd
+
+
+def word(waves, prefix, width, vddd, signed):
+    value = np.zeros(len(waves["time"]), dtype=np.int64)
+    for bit in range(width):
+        value += logic_level(column(waves, f"{prefix}{bit}"), vddd).astype(np.int64) << bit
+    if signed:
+        value = np.where(value >= 1 << (width - 1), value - (1 << width), value)
+    return value
+
+
+def rising_edges(flags):
+    flags = np.asarray(flags, dtype=bool)
+    return np.flatnonzero(~flags[:-1] & flags[1:]) + 1
+
+
+def results(waves, vddd):
+    """Time of each valid pulse after calibration, with the code and ovr read mid-pulse."""
+    time     = column(waves, "time")
+    valid    = logic_level(column(waves, "valid"), vddd)
+    cal_done = logic_level(column(waves, "cal_done"), vddd)
+    ovr      = logic_level(column(waves, "ovr"), vddd)
+    code     = word(waves, "code", CODE_BITS, vddd, signed=True)
+
+    found = []
+    for start in rising_edges(valid):
+        stop = start
+        while stop + 1 < len(valid) and valid[stop + 1]:
+            stop += 1
+        if stop + 1 >= len(valid):
+            continue
+        middle = (start + stop) // 2
+        if cal_done[middle]:
+            found.append((time[start], int(code[middle]), bool(ovr[middle])))
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def code_error(codes, ideal):
+    """Largest code error, in LSB, with its sign."""
+    if len(codes) < len(ideal):
+        raise MeasureError(f"{len(codes)} codes for {len(ideal)} levels")
+    errors = [code - target for code, target in zip(codes, ideal)]
+    worst = max(errors, key=abs)
+    return worst
+
+
+def first_code_us(found):
+    if not found:
+        raise MeasureError("no calibrated code")
+    return found[0][0] * 1e6
+
+
+def runs(flags):
+    """(first, last) index of each run of true samples."""
+    flags = np.concatenate(([False], np.asarray(flags, dtype=bool), [False]))
+    edges = np.flatnonzero(flags[1:] != flags[:-1])
+    return list(zip(edges[0::2], edges[1::2] - 1))
+
+
+def last_run_before(state, value, stop):
+    found = [run for run in runs(state[:stop] == value)]
+    if not found:
+        raise MeasureError(f"no phase {value} before sample {stop}")
+    return found[-1]
+
+
+def held_level(vint, state, phase, stop):
+    """vint in the break clock after the last run of phase before stop, read
+    one sample before the next phase closes its switch."""
+    _, phase_end = last_run_before(state, phase, stop)
+    first, last = phase_end + 1, phase_end + 1
+    while last + 1 < stop and state[last + 1] == BREAK:
+        last += 1
+    if state[first] != BREAK or last - first < 2:
+        raise MeasureError(f"no break clock after phase {phase}")
+    return vint[last - 1], phase_end
+
+
+def residual(waves, vddd, fs=FS_6BIT):
+    """Residual offset of the first conversion after calibration, in LSB: the
+    code plus the remainder between the held levels after ZERO and after DOWN,
+    scaled by the UP slope. Also the logic's w, the offset before calibration."""
+    time  = column(waves, "time")
+    vint  = column(waves, "vint")
+    state = word(waves, "state", STATE_BITS, vddd, signed=False)
+    offset = word(waves, "offset", OFFSET_BITS, vddd, signed=True)
+
+    found = results(waves, vddd)
+    if not found:
+        raise MeasureError("no calibrated code")
+    valid_time, code, _ = found[0]
+    stop = int(np.searchsorted(time, valid_time))
+    w = offset[stop] / 2.0
+
+    level_end, down_end = held_level(vint, state, DOWN, stop)
+    up_first, up_last = last_run_before(state, UP, down_end)
+    level_start, _ = held_level(vint, state, ZERO, up_first)
+
+    # UP slope without its first and last clock, where switches move
+    window = (time >= time[up_first] + CLOCK_S) & (time <= time[up_last] - CLOCK_S)
+    if np.count_nonzero(window) < 4:
+        raise MeasureError("UP phase too short for a slope")
+    slope = np.polyfit(time[window], vint[window], 1)[0] * CLOCK_S
+    if slope <= 0:
+        raise MeasureError(f"UP slope {slope:.3e} V a clock is not rising")
+
+    remainder = (level_start - level_end) * (1.0 + w / fs) / slope
+    return code + remainder, w, code, slope
+
+
+# ----------------------------------------------------------------------------
+# Testbenches
+# ----------------------------------------------------------------------------
+
+def convert(waves, vddd):
+    found = results(waves, vddd)
+    codes = [code for _, code, _ in found[:len(FUNCTION_CODES)]]
+    worst = code_error(codes, FUNCTION_CODES)
+    lines = [f"code_{index + 1} = {code}" for index, code in enumerate(codes)]
+    lines.append(f"code_error_lsb = {abs(worst)}")
+    return lines
+
+
+def startup(waves, vddd):
+    found = results(waves, vddd)
+    start_us = first_code_us(found)
+    _, code, ovr = found[0]
+    if ovr:
+        raise MeasureError(f"ovr set on the first code ({code}) with a full-scale input")
+    return [f"first_code_us = {start_us:.4f}", f"first_code = {code}"]
+
+
+def calibrate(waves, vddd):
+    value, w, code, slope = residual(waves, vddd)
+    return [f"residual_lsb = {value:.4f}", f"raw_offset_lsb = {w:.2f}",
+            f"code_at_vag = {code}", f"up_slope_mv = {slope * 1e3:.4f}"]
+
+
+BENCHES = {"convert": convert, "startup": startup, "calibrate": calibrate}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of a whole-converter testbench")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--waves", help="wrdata file (default: $SIGNOFF_DIR/waves.txt)")
+    parser.add_argument("--vddd", type=float, help="logic supply (default: $SIGNOFF_VDDD)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        waves_path = arguments.waves or os.path.join(os.environ["SIGNOFF_DIR"], "waves.txt")
+        vddd = arguments.vddd if arguments.vddd is not None else float(os.environ["SIGNOFF_VDDD"])
+    except (KeyError, ValueError) as error:
+        print(f"error: missing or bad setting {error}", file=sys.stderr)
+        return 2
+
+    try:
+        for line in BENCHES[arguments.bench](read_waves(waves_path), vddd):
+            print(line)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

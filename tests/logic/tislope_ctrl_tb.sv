@@ -1,0 +1,442 @@
+// ============================================================================
+// tislope_ctrl_tb.sv    self-checking bench with a behavioural integrator
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module tislope_ctrl_tb;
+
+    // ------------------------------------------------------------------------
+    // Device under test
+    // ------------------------------------------------------------------------
+
+    logic        clk    = 1'b0;
+    logic        rst_n  = 1'b0;
+    logic        mode12 = 1'b0;
+    logic        cmp    = 1'b0;
+    logic        s_in, s_cal, s_refp, s_refn, s_az, sel12, cmp_en;
+    logic [11:0] code;
+    logic        valid, ovr, cal_done;
+    logic [11:0] offset;
+    logic [3:0]  state;
+
+    tislope_ctrl dut (
+        .clk(clk), .rst_n(rst_n), .mode12(mode12), .cmp(cmp),
+        .s_in(s_in), .s_cal(s_cal), .s_refp(s_refp), .s_refn(s_refn), .s_az(s_az),
+        .sel12(sel12), .cmp_en(cmp_en), .code(code), .valid(valid), .ovr(ovr),
+        .cal_done(cal_done), .offset(offset), .state(state)
+    );
+
+    localparam real PERIOD   = 20.0;
+    localparam real VR       = 0.4;
+    localparam real SWING    = 0.85;
+    localparam int  WATCHDOG = 20000;
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    // ------------------------------------------------------------------------
+    // Behavioural integrator and comparator
+    // ------------------------------------------------------------------------
+
+    // Voltages are relative to vag. v_opamp is the offset of vneg, v_comp
+    // the comparator threshold, rc_scale the R C against 1.4 FS clocks.
+    real vint     = 0.0;
+    real vin      = 0.0;
+    real v_opamp  = 0.0;
+    real v_comp   = 0.0;
+    real rc_scale = 1.0;
+
+    function automatic real slope();
+        real rate;
+        rate = 0.0;
+        if (s_refn) rate = rate + (VR + v_opamp);
+        if (s_refp) rate = rate - (VR - v_opamp);
+        if (s_in)   rate = rate - (vin - v_opamp);
+        if (s_cal)  rate = rate + v_opamp;
+        return rate / (rc_scale * 1.4 * (sel12 ? 2048.0 : 32.0));
+    endfunction
+
+    task automatic advance_half_clock();
+        vint = vint + 0.5 * slope();
+        if (s_az) vint = v_opamp;
+        if (vint > SWING)  vint = SWING;
+        if (vint < -SWING) vint = -SWING;
+    endtask
+
+    // The switches read here still hold the values of the closing clock,
+    // because the controller's registers update after this block.
+    always @(posedge clk) advance_half_clock();
+
+    // Decision on the falling edge, read by the logic half a clock later
+    always @(negedge clk) begin
+        advance_half_clock();
+        if (cmp_en) cmp <= vint > v_comp;
+    end
+
+    // ------------------------------------------------------------------------
+    // Switch sequence monitor
+    // ------------------------------------------------------------------------
+
+    int       switch_faults = 0;
+    logic [3:0] inputs_before = 4'b0000;
+
+    always @(negedge clk) begin
+        logic [3:0] inputs;
+        inputs = {s_in, s_cal, s_refp, s_refn};
+        if (rst_n && ($countones(inputs) > 1 ||
+                      (inputs != 4'b0000 && inputs_before != 4'b0000 && inputs != inputs_before))) begin
+            switch_faults = switch_faults + 1;
+            $display("note  switch fault at %0t ns: %b after %b", $time, inputs, inputs_before);
+        end
+        inputs_before = inputs;
+    end
+
+    // ------------------------------------------------------------------------
+    // Bookkeeping
+    // ------------------------------------------------------------------------
+
+    int passed = 0;
+    int failed = 0;
+
+    task automatic report(input bit ok, input string text);
+        if (ok) passed = passed + 1;
+        else    failed = failed + 1;
+        $display("%s  %s", ok ? "PASS" : "FAIL", text);
+    endtask
+
+    function automatic int round_real(input real value);
+        return value >= 0.0 ? $rtoi(value + 0.5) : -$rtoi(-value + 0.5);
+    endfunction
+
+    function automatic int signed_code(input logic [11:0] value);
+        return value[11] ? int'(value) - 4096 : int'(value);
+    endfunction
+
+    function automatic int full_scale_of(input bit mode);
+        return mode ? 2048 : 32;
+    endfunction
+
+    function automatic int ideal_code(input real x, input bit mode);
+        int fs, ideal;
+        fs    = full_scale_of(mode);
+        ideal = round_real(fs * x / VR);
+        if (ideal > fs - 1) ideal = fs - 1;
+        if (ideal < -fs)    ideal = -fs;
+        return ideal;
+    endfunction
+
+    function automatic string conditions();
+        return $sformatf("%s V=%+5.1fmV Vc=%+5.1fmV rc=%4.2f", sel12 ? "12bit" : " 6bit",
+                         v_opamp * 1e3, v_comp * 1e3, rc_scale);
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Stimulus steps
+    // ------------------------------------------------------------------------
+
+    realtime release_time;
+
+    task automatic power_up(input bit mode, input real x, input real opamp, input real comp,
+                            input real rc);
+        @(negedge clk);
+        rst_n    = 1'b0;
+        mode12   = mode;
+        vin      = x;
+        v_opamp  = opamp;
+        v_comp   = comp;
+        rc_scale = rc;
+        vint     = 0.3;
+        repeat (4) @(negedge clk);
+        rst_n        = 1'b1;
+        release_time = $realtime;
+    endtask
+
+    // Returns after the negative clock edge on which valid is seen
+    task automatic wait_valid(output bit seen, output int clocks);
+        seen   = 1'b0;
+        clocks = 0;
+        while (!seen && clocks < WATCHDOG) begin
+            @(negedge clk);
+            clocks = clocks + 1;
+            seen   = valid;
+        end
+    endtask
+
+    task automatic wait_calibration(output bit seen);
+        int clocks;
+        seen   = 1'b0;
+        clocks = 0;
+        while (!seen && clocks < WATCHDOG) begin
+            @(negedge clk);
+            clocks = clocks + 1;
+            seen   = cal_done;
+        end
+    endtask
+
+    // One conversion of x, set while the previous result is valid so that
+    // the whole next INT phase sees it
+    task automatic convert_and_check(input real x, input real next_x, input bit expect_ovr);
+        bit seen;
+        int clocks, got, ideal;
+        wait_valid(seen, clocks);
+        vin = next_x;
+        if (!seen) begin
+            report(1'b0, $sformatf("%s x=%+7.4f no valid within %0d clocks", conditions(), x, WATCHDOG));
+            return;
+        end
+        got   = signed_code(code);
+        ideal = ideal_code(x, sel12);
+        report((got - ideal <= 1) && (ideal - got <= 1) && (ovr == expect_ovr),
+               $sformatf("%s x=%+7.4f code=%+5d ideal=%+5d ovr=%0d", conditions(), x, got, ideal, ovr));
+    endtask
+
+    // Levels are converted in order after the calibration
+    real levels [0:15];
+    int  level_count;
+
+    task automatic run_levels(input bit mode, input real opamp, input real comp, input real rc);
+        power_up(mode, levels[0], opamp, comp, rc);
+        for (int i = 0; i < level_count; i++)
+            convert_and_check(levels[i], i + 1 < level_count ? levels[i + 1] : 0.0,
+                              levels[i] > VR || levels[i] < -VR);
+    endtask
+
+    // Held levels after ZERO and after the final DOWN, and the counts of the
+    // last calibration, for the fractional checks
+    real level_start = 0.0;
+    real level_end   = 0.0;
+    int  cal_balance = 0;
+    int  cal_span    = 0;
+
+    always @(negedge clk) begin
+        if (state == 4'd8 && dut.after_break == 4'd4) level_start = vint;
+        if (state == 4'd8 && dut.after_break == 4'd7) level_end   = vint;
+        if (state == 4'd7 && dut.calibrating) begin
+            cal_balance = dut.balance;
+            cal_span    = dut.span;
+        end
+    end
+
+    // The stored w must match its own counts within the arithmetic's
+    // quarter LSB. Against the applied offset it can be off by the two
+    // crossings of the calibration, at most FS (1 + |u|) / (2 FS + T_a + n_r).
+    task automatic check_offset_word(input string label);
+        real applied, stored, exact, bound;
+        int  fs, pin;
+        fs      = full_scale_of(sel12);
+        applied = fs * v_opamp / VR;
+        stored  = dut.offset_fine / 16.0;
+        exact   = -1.0 * fs * cal_balance / (2.0 * fs + cal_span);
+        bound   = fs * (1.0 + (v_opamp < 0.0 ? -v_opamp : v_opamp) / VR) / (2.0 * fs + cal_span);
+        pin     = signed_code(offset);
+        report(stored - exact <= 0.25 && exact - stored <= 0.25 && pin == round_real(2.0 * stored),
+               $sformatf("%s %s w=%+9.4f from counts %+9.4f LSB, offset pin=%+5d", conditions(),
+                         label, stored, exact, pin));
+        report(exact - applied < bound && applied - exact < bound,
+               $sformatf("%s %s w from counts %+9.4f applied %+9.4f LSB, bound %6.3f", conditions(),
+                         label, exact, applied, bound));
+    endtask
+
+    // Fractional reading of the last conversion: the logic's unrounded D
+    // less the held level difference, in LSB
+    function automatic real fractional_reading();
+        int  fs;
+        real slope_per_lsb;
+        fs            = full_scale_of(sel12);
+        slope_per_lsb = VR / (rc_scale * 1.4 * fs);
+        return dut.product / (16.0 * fs) - (level_end - level_start) / slope_per_lsb;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Phase log of one conversion
+    // ------------------------------------------------------------------------
+
+    function automatic string phase_name(input logic [3:0] value);
+        case (value)
+            4'd0:    return "WAIT";
+            4'd1:    return "AZ";
+            4'd2:    return "PRESET";
+            4'd3:    return "ZERO";
+            4'd4:    return "INT";
+            4'd5:    return "UP";
+            4'd6:    return "DOWN";
+            4'd7:    return "DONE";
+            4'd8:    return "BREAK";
+            default: return "UNKNOWN";
+        endcase
+    endfunction
+
+    task automatic log_phases(output int total);
+        logic [3:0] phase;
+        int         length;
+        total = 0;
+        while (state != 4'd1) @(negedge clk);
+        phase  = state;
+        length = 0;
+        while (1) begin
+            @(negedge clk);
+            length = length + 1;
+            total  = total + 1;
+            if (state != phase) begin
+                $display("info  phase %-6s %5d clocks", phase_name(phase), length);
+                if (state == 4'd1) break;
+                phase  = state;
+                length = 0;
+            end
+        end
+        $display("info  conversion %0d clocks", total);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Cases
+    // ------------------------------------------------------------------------
+
+    real opamp_offsets [0:4] = '{-0.030, -0.012, 0.0, 0.007, 0.030};
+    real comp_offsets  [0:2] = '{-0.020, 0.0, 0.020};
+
+    initial begin
+        bit  seen;
+        int  clocks, got, total, wait_plain, wait_switched;
+        real first_code_us, residual;
+
+        // Five function levels, zero and both full scales, 6-bit
+        level_count = 8;
+        levels[0] = -30 * VR / 32;
+        levels[1] = -13 * VR / 32;
+        levels[2] = -1 * VR / 32;
+        levels[3] = 0.0;
+        levels[4] = 2 * VR / 32;
+        levels[5] = 30 * VR / 32;
+        levels[6] = VR;
+        levels[7] = -VR;
+        foreach (opamp_offsets[i])
+            foreach (comp_offsets[j])
+                run_levels(1'b0, opamp_offsets[i], comp_offsets[j], 1.0);
+
+        // Same levels at both extremes of R C, summed offsets
+        run_levels(1'b0, -0.030, 0.020, 0.71);
+        run_levels(1'b0, 0.030, -0.020, 1.4);
+
+        // 12-bit mode, offsets of both signs
+        level_count = 6;
+        levels[0] = 0.0;
+        levels[1] = VR;
+        levels[2] = -VR;
+        levels[3] = 0.1234;
+        levels[4] = -0.2777;
+        levels[5] = 0.0031;
+        run_levels(1'b1, 0.030, 0.020, 1.0);
+        run_levels(1'b1, 0.030, -0.020, 1.0);
+        run_levels(1'b1, -0.030, 0.020, 1.0);
+        run_levels(1'b1, -0.030, -0.020, 1.0);
+
+        // Over-range, then recovery in the next conversion
+        level_count = 5;
+        levels[0] = 0.5;
+        levels[1] = 0.1;
+        levels[2] = -0.5;
+        levels[3] = 0.45;
+        levels[4] = -0.1;
+        run_levels(1'b0, 0.010, -0.005, 1.0);
+        level_count = 3;
+        levels[0] = 0.46;
+        levels[1] = -0.47;
+        levels[2] = 0.2;
+        run_levels(1'b1, -0.010, 0.005, 1.0);
+
+        // 12-bit calibration with summed offsets at both extremes of R C
+        foreach (comp_offsets[j]) begin
+            if (comp_offsets[j] == 0.0) continue;
+            for (int r = 0; r < 2; r++) begin
+                power_up(1'b1, 0.0, comp_offsets[j] > 0.0 ? -0.030 : 0.030, comp_offsets[j],
+                         r == 0 ? 0.71 : 1.4);
+                wait_calibration(seen);
+                if (!seen) report(1'b0, $sformatf("%s no calibration", conditions()));
+                else       check_offset_word("calibration");
+                convert_and_check(0.0, VR, 1'b0);
+                convert_and_check(VR, -VR, 1'b0);
+                convert_and_check(-VR, 0.0, 1'b0);
+            end
+        end
+
+        // vin at vag reads zero, stored w against the applied offset
+        for (int mode = 0; mode < 2; mode++)
+            for (int step = 0; step < (mode ? 5 : 13); step++) begin
+                power_up(mode[0], 0.0, -0.030 + step * (mode ? 0.015 : 0.005), 0.004, 1.0);
+                wait_calibration(seen);
+                if (!seen) begin
+                    report(1'b0, $sformatf("%s no calibration", conditions()));
+                    continue;
+                end
+                check_offset_word("calibration");
+                wait_valid(seen, clocks);
+                got      = signed_code(code);
+                residual = fractional_reading();
+                report(seen && got <= 1 && got >= -1 && !ovr && residual < 1.0 && residual > -1.0,
+                       $sformatf("%s vin=vag code=%+5d residual=%+7.3f LSB ovr=%0d", conditions(),
+                                 got, residual, ovr));
+            end
+
+        // mode12 change during WAIT
+        power_up(1'b0, 0.1, 0.02, -0.01, 1.0);
+        wait_plain = 0;
+        while (state == 4'd0) begin
+            @(negedge clk);
+            wait_plain = wait_plain + 1;
+        end
+        power_up(1'b0, 0.1, 0.02, -0.01, 1.0);
+        wait_switched = 0;
+        while (state == 4'd0) begin
+            @(negedge clk);
+            wait_switched = wait_switched + 1;
+            if (wait_switched == 30) mode12 = 1'b1;
+        end
+        report(wait_plain == 66 && wait_switched == wait_plain && sel12,
+               $sformatf("mode change in WAIT: WAIT %0d clocks, %0d without change, sel12=%0d",
+                         wait_switched, wait_plain, sel12));
+        convert_and_check(0.1, -0.3, 1'b0);
+        convert_and_check(-0.3, 0.0, 1'b0);
+        check_offset_word("after WAIT change");
+
+        // Mode change in INT, 6-bit to 12-bit, then back in UP
+        power_up(1'b0, 0.2, -0.02, 0.01, 1.0);
+        convert_and_check(0.2, 0.2, 1'b0);
+        while (state != 4'd4) @(negedge clk);
+        mode12 = 1'b1;
+        repeat (3) @(negedge clk);
+        report(!s_in && !cal_done && (state == 4'd8 || state == 4'd1),
+               $sformatf("mode change in INT: s_in=%0d cal_done=%0d phase %s after 3 clocks",
+                         s_in, cal_done, phase_name(state)));
+        convert_and_check(0.2, -0.15, 1'b0);
+        report(sel12 && cal_done, $sformatf("12-bit calibration after the change, sel12=%0d", sel12));
+        convert_and_check(-0.15, -0.15, 1'b0);
+        while (state != 4'd5) @(negedge clk);
+        mode12 = 1'b0;
+        repeat (3) @(negedge clk);
+        report(!s_refn && !cal_done && (state == 4'd8 || state == 4'd1),
+               $sformatf("mode change in UP: s_refn=%0d cal_done=%0d phase %s after 3 clocks",
+                         s_refn, cal_done, phase_name(state)));
+        convert_and_check(-0.15, 0.3, 1'b0);
+        convert_and_check(0.3, 0.0, 1'b0);
+        check_offset_word("after change in UP");
+
+        // Start-up time and phase lengths, 6-bit, full scale
+        power_up(1'b0, VR, 0.030, -0.020, 1.0);
+        wait_valid(seen, clocks);
+        first_code_us = ($realtime - release_time) / 1000.0;
+        report(seen && first_code_us < 8.7,
+               $sformatf(" 6bit reset release to first code %6.3f us at full scale", first_code_us));
+        log_phases(total);
+        report(total <= 160, $sformatf(" 6bit full-scale conversion %0d clocks", total));
+        vin = -VR;
+        wait_valid(seen, clocks);
+        log_phases(total);
+        report(total <= 160, $sformatf(" 6bit negative full-scale conversion %0d clocks", total));
+
+        report(switch_faults == 0, $sformatf("break-before-make, %0d faults", switch_faults));
+
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish;
+    end
+
+endmodule

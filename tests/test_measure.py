@@ -1,0 +1,252 @@
+# ============================================================================
+# test_measure.py    known answers for the converter's measurement script
+# ============================================================================
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import tislope_measure as measure  # noqa: E402
+
+VDDD = 1.8
+STEP = 2e-9
+
+
+def write_waves(path, pulses, stop=None, extra=None):
+    """Bridge-level waveforms with one valid pulse (20 ns) per entry of
+    pulses: (start time, code, ovr, cal_done)."""
+    stop = stop or pulses[-1][0] + 100e-9
+    time = np.arange(0.0, stop, STEP)
+    columns = {"valid": np.zeros_like(time), "ovr": np.zeros_like(time),
+               "cal_done": np.zeros_like(time)}
+    for bit in range(12):
+        columns[f"code{bit}"] = np.zeros_like(time)
+    for bit in range(4):
+        columns[f"state{bit}"] = np.zeros_like(time)
+
+    for start, code, ovr, cal_done in pulses:
+        held = time >= start
+        pulse = held & (time < start + 20e-9)
+        columns["valid"][pulse] = VDDD
+        columns["ovr"][held] = VDDD if ovr else 0.0
+        columns["cal_done"][held] = VDDD if cal_done else 0.0
+        pattern = code & 0xFFF
+        for bit in range(12):
+            columns[f"code{bit}"][held] = VDDD if pattern >> bit & 1 else 0.0
+    columns.update(extra or {})
+
+    names = ["time"] + list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for index, moment in enumerate(time):
+            values = [moment] + [columns[name][index] for name in names[1:]]
+            handle.write(" ".join(f"{value:.8e}" for value in values) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Decoding
+# ----------------------------------------------------------------------------
+
+def test_codes_decode_in_twos_complement(tmp_path):
+    path = tmp_path / "waves.txt"
+    write_waves(path, [(1e-6, -30, False, True), (2e-6, 30, False, True), (3e-6, -1, False, True),
+                       (4e-6, 2, False, True), (5e-6, -2048, True, True)])
+    found = measure.results(measure.read_waves(str(path)), VDDD)
+    assert [code for _, code, _ in found] == [-30, 30, -1, 2, -2048]
+    assert [ovr for _, _, ovr in found] == [False, False, False, False, True]
+    assert found[1][0] == pytest.approx(2e-6, abs=STEP)
+
+
+def test_pulses_before_calibration_are_skipped(tmp_path):
+    path = tmp_path / "waves.txt"
+    write_waves(path, [(1e-6, 5, False, False), (2.5e-6, 7, False, True)])
+    found = measure.results(measure.read_waves(str(path)), VDDD)
+    assert [code for _, code, _ in found] == [7]
+
+
+def test_threshold_follows_logic_supply(tmp_path):
+    path = tmp_path / "waves.txt"
+    write_waves(path, [(1e-6, 3, False, True)])
+    waves = measure.read_waves(str(path))
+    # at half the written level, a 1.98 V threshold reads every bit as 0
+    for name in waves:
+        if name != "time":
+            waves[name] = waves[name] * 0.5
+    assert measure.results(waves, 1.98) == []
+    assert [code for _, code, _ in measure.results(waves, 1.62)] == [3]
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def test_code_error_worst_in_both_orders():
+    ideal = (-30, -13, -1, 2, 30)
+    assert measure.code_error([-29, -13, -4, 2, 30], ideal) == -3
+    assert measure.code_error([-33, -13, 0, 2, 30], ideal) == -3
+    assert measure.code_error([-30, -13, -1, 2, 32], ideal) == 2
+    assert measure.code_error([-28, -13, -1, 2, 30], ideal) == 2
+    assert measure.code_error(list(ideal), ideal) == 0
+
+
+def test_code_error_needs_every_level():
+    with pytest.raises(measure.MeasureError):
+        measure.code_error([-30, -13, -1], (-30, -13, -1, 2, 30))
+
+
+def test_convert_figures(tmp_path):
+    path = tmp_path / "waves.txt"
+    codes = [-30, -12, -1, 2, 30]
+    write_waves(path, [(1e-6 * (index + 1), code, False, True) for index, code in enumerate(codes)])
+    lines = measure.convert(measure.read_waves(str(path)), VDDD)
+    assert "code_error_lsb = 1" in lines
+    assert "code_2 = -12" in lines
+
+
+def test_startup_time_and_ovr(tmp_path):
+    path = tmp_path / "waves.txt"
+    write_waves(path, [(2e-6, 0, False, False), (7.25e-6, 31, False, True)])
+    lines = measure.startup(measure.read_waves(str(path)), VDDD)
+    value = float(lines[0].split("=")[1])
+    assert value == pytest.approx(7.25, abs=0.01)
+    assert "first_code = 31" in lines
+
+    write_waves(path, [(7.25e-6, 31, True, True)])
+    with pytest.raises(measure.MeasureError):
+        measure.startup(measure.read_waves(str(path)), VDDD)
+
+
+def test_startup_without_code_fails(tmp_path):
+    path = tmp_path / "waves.txt"
+    write_waves(path, [(2e-6, 0, False, False)])
+    with pytest.raises(measure.MeasureError):
+        measure.startup(measure.read_waves(str(path)), VDDD)
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_waves(str(tmp_path / "absent.txt"))
+    assert measure.main(["convert", "--waves", str(tmp_path / "absent.txt"), "--vddd", "1.8"]) == 1
+
+
+def test_garbled_line_fails(tmp_path):
+    path = tmp_path / "waves.txt"
+    write_waves(path, [(1e-6, 3, False, True)])
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_waves(str(path))
+
+
+def test_short_line_fails(tmp_path):
+    path = tmp_path / "waves.txt"
+    write_waves(path, [(1e-6, 3, False, True)])
+    lines = path.read_text().splitlines()
+    lines[7] = " ".join(lines[7].split()[:-1])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_waves(str(path))
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("time valid\n0 0\n1e-9 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.convert(measure.read_waves(str(path)), VDDD)
+
+
+def test_missing_supply_setting_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDDD", raising=False)
+    assert measure.main(["convert", "--waves", str(tmp_path / "w.txt")]) == 2
+
+
+# ----------------------------------------------------------------------------
+# Residual offset
+# ----------------------------------------------------------------------------
+
+CLOCK = 20e-9
+
+
+def conversion_waves(path, level_start, level_end, slope, code=0, offset=3, drop_break=False):
+    """One conversion after calibration: ZERO, break, INT, break, UP with a
+    known slope a clock, break, DOWN, break, DONE with its valid pulse."""
+    start = 1e-6
+    phases = [(3, 3), (8, 1), (4, 32), (8, 1), (5, 8), (8, 1), (6, 3), (8, 1), (7, 2)]
+    if drop_break:
+        phases[7] = (6, 1)
+    valid_clock = sum(length for _, length in phases[:-1])
+    stop = start + (valid_clock + 6) * CLOCK
+    time = np.arange(0.0, stop, STEP)
+    state = np.zeros_like(time)
+    vint = np.full_like(time, 0.9)
+
+    clock = 0
+    for phase, length in phases:
+        first, last = start + clock * CLOCK, start + (clock + length) * CLOCK
+        inside = (time >= first) & (time < last)
+        state[inside] = phase
+        if phase == 5:
+            vint[inside] = 0.85 + slope * (time[inside] - first) / CLOCK
+        clock += length
+    # held levels in the break clocks after ZERO and after DOWN
+    after_zero = (time >= start + 3 * CLOCK) & (time < start + 4 * CLOCK)
+    after_down = (time >= start + (valid_clock - 1) * CLOCK) & (time < start + valid_clock * CLOCK)
+    vint[after_zero] = level_start
+    if not drop_break:
+        vint[after_down] = level_end
+
+    extra = {"vint": vint}
+    for bit in range(4):
+        extra[f"state{bit}"] = np.where(state.astype(int) >> bit & 1, VDDD, 0.0)
+    for bit in range(12):
+        extra[f"offset{bit}"] = np.full_like(time, VDDD if (offset & 0xFFF) >> bit & 1 else 0.0)
+    write_waves(path, [(0.2e-6, 0, False, False), (start + valid_clock * CLOCK, code, False, True)],
+                stop=stop, extra=extra)
+
+
+def test_residual_known_answer(tmp_path):
+    path = tmp_path / "waves.txt"
+    conversion_waves(path, 0.900, 0.897, 0.009, code=0, offset=3)
+    value, w, code, slope = measure.residual(measure.read_waves(str(path)), VDDD)
+    assert slope == pytest.approx(0.009, rel=1e-3)
+    assert w == 1.5
+    assert value == pytest.approx(0.003 / 0.009 * (1 + 1.5 / 32), abs=1e-3)
+
+
+def test_residual_sign_and_code(tmp_path):
+    path = tmp_path / "waves.txt"
+    conversion_waves(path, 0.900, 0.904, 0.008, code=-1, offset=-5)
+    value, w, code, _ = measure.residual(measure.read_waves(str(path)), VDDD)
+    assert code == -1
+    assert w == -2.5
+    assert value == pytest.approx(-1 - 0.004 / 0.008 * (1 - 2.5 / 32), abs=1e-3)
+
+
+def test_residual_needs_break_after_down(tmp_path):
+    path = tmp_path / "waves.txt"
+    conversion_waves(path, 0.900, 0.897, 0.009, drop_break=True)
+    with pytest.raises(measure.MeasureError):
+        measure.residual(measure.read_waves(str(path)), VDDD)
+
+
+def test_residual_refuses_falling_up_slope(tmp_path):
+    path = tmp_path / "waves.txt"
+    conversion_waves(path, 0.900, 0.897, -0.009)
+    with pytest.raises(measure.MeasureError):
+        measure.residual(measure.read_waves(str(path)), VDDD)
+
+
+def test_calibrate_figures(tmp_path):
+    path = tmp_path / "waves.txt"
+    conversion_waves(path, 0.900, 0.897, 0.009, code=1, offset=-4)
+    lines = measure.calibrate(measure.read_waves(str(path)), VDDD)
+    assert lines[0].startswith("residual_lsb = 1.3")
+    assert "raw_offset_lsb = -2.00" in lines

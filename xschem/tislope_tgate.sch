@@ -1,0 +1,178 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {tislope_tgate.sch    lvt transmission gate with half-size dummies} -40 -340 0 0 0.5 0.5 {}
+T {switch} -40 -120 0 0 0.4 0.4 {}
+T {dummies, side a} -40 100 0 0 0.4 0.4 {}
+T {dummies, side b} -40 300 0 0 0.4 0.4 {}
+T {enable inverter} 400 -120 0 0 0.4 0.4 {}
+T {NMOS 42 um and PMOS 96 um are both set by the dead band near 0.8 V
+at ss, -40 C, 1.62 V, where Vtn + |Vtp| with body effect nearly equals
+the supply. Narrower devices keep Ron below 1 kOhm at 0.9 V but spread
+it over 300 Ohm across 0.5 to 1.3 V.} -40 -270 0 0 0.3 0.3 {}
+T {Dummies are half the switch width with drain and source shorted and
+the complementary gate, so they absorb the channel charge that the
+switch releases on each side when it opens.} -40 520 0 0 0.3 0.3 {}
+T {Small inverter, it only drives the PMOS gates
+and the NMOS dummies (about 0.5 pF).} 400 320 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1
+W=42
+L=0.15
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=a}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=b}
+C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=M2
+W=96
+L=0.35
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -30 0 1 {name=l5 sig_type=std_logic lab=a}
+C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 220 30 0 1 {name=l7 sig_type=std_logic lab=b}
+C {lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M3
+W=21
+L=0.15
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 170 0 1 {name=l9 sig_type=std_logic lab=a}
+C {lab_pin.sym} -20 200 0 0 {name=l10 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 20 230 0 1 {name=l11 sig_type=std_logic lab=a}
+C {lab_pin.sym} 20 200 0 1 {name=l12 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=M4
+W=48
+L=0.35
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 220 170 0 1 {name=l13 sig_type=std_logic lab=a}
+C {lab_pin.sym} 180 200 0 0 {name=l14 sig_type=std_logic lab=en}
+C {lab_pin.sym} 220 230 0 1 {name=l15 sig_type=std_logic lab=a}
+C {lab_pin.sym} 220 200 0 1 {name=l16 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=M5
+W=21
+L=0.15
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 370 0 1 {name=l17 sig_type=std_logic lab=b}
+C {lab_pin.sym} -20 400 0 0 {name=l18 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 20 430 0 1 {name=l19 sig_type=std_logic lab=b}
+C {lab_pin.sym} 20 400 0 1 {name=l20 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 400 0 0 {name=M6
+W=48
+L=0.35
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 220 370 0 1 {name=l21 sig_type=std_logic lab=b}
+C {lab_pin.sym} 180 400 0 0 {name=l22 sig_type=std_logic lab=en}
+C {lab_pin.sym} 220 430 0 1 {name=l23 sig_type=std_logic lab=b}
+C {lab_pin.sym} 220 400 0 1 {name=l24 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 450 0 0 0 {name=M7
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 470 -30 0 1 {name=l25 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 430 0 0 0 {name=l26 sig_type=std_logic lab=en}
+C {lab_pin.sym} 470 30 0 1 {name=l27 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 470 0 0 1 {name=l28 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 450 200 0 0 {name=M8
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 470 170 0 1 {name=l29 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 430 200 0 0 {name=l30 sig_type=std_logic lab=en}
+C {lab_pin.sym} 470 230 0 1 {name=l31 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 470 200 0 1 {name=l32 sig_type=std_logic lab=vssa}
+C {capa.sym} 650 100 0 0 {name=C1
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"
+lvs_ignore=open}
+C {lab_pin.sym} 650 70 0 1 {name=l33 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 650 130 0 1 {name=l34 sig_type=std_logic lab=vssa}
+T {wire load estimate} 670 90 0 0 0.25 0.25 {}
+C {iopin.sym} 800 -200 0 0 {name=p1 lab=a}
+C {iopin.sym} 800 -170 0 0 {name=p2 lab=b}
+C {ipin.sym} 800 -140 0 0 {name=p3 lab=en}
+C {iopin.sym} 800 -110 0 0 {name=p4 lab=vdda}
+C {iopin.sym} 800 -80 0 0 {name=p5 lab=vssa}
