@@ -1,3 +1,4 @@
+Tislope testbench bias_start.sp: bias generator start-up from supply ramps
 * ============================================================================
 * bias_start.sp    bias generator start-up from supply ramps
 * ============================================================================

@@ -1,3 +1,4 @@
+Tislope testbench calibrate.sp: residual offset at vag after the power-up calibration
 * ============================================================================
 * calibrate.sp    residual offset at vag after the power-up calibration
 * ============================================================================

@@ -47,15 +47,26 @@ let half_supply = v(vdda)[0] / 2
 meas tran t_up_s   trig v(clk) val=$&half_logic fall=2 targ v(q) val=$&half_supply rise=1 td=25n
 meas tran t_down_s trig v(clk) val=$&half_logic fall=4 targ v(q) val=$&half_supply fall=1 td=65n
 
+* kick charge drawn from inp in the evaluation at 50 ns, input held since 40 ns
+let inp_current = (v(inp_src) - v(inp)) / 100
+let kick_charge = integ(inp_current)
+meas tran kick_base find kick_charge at=49n
+meas tran kick_max  max kick_charge from=49n to=60n
+meas tran kick_min  min kick_charge from=49n to=60n
+
 let supply_power = -i(vsupply) * v(vdda)
 meas tran p_avg_w avg supply_power from=20n to=80n
 
 let delay_up   = t_up_s * 1e9
 let delay_down = t_down_s * 1e9
 let power      = p_avg_w * 1e6
+let kick_up    = (kick_max - kick_base) * 1e15
+let kick_down  = (kick_base - kick_min) * 1e15
+let kick       = (kick_up + kick_down + abs(kick_up - kick_down)) / 2
 echo "delay_ns = $&delay_up"
 echo "delay_ns = $&delay_down"
 echo "power_uw = $&power"
+echo "kick_fc = $&kick"
 .endc
 
 .end

@@ -1,3 +1,4 @@
+Tislope testbench convert.sp: five 6-bit levels after the power-up calibration
 * ============================================================================
 * convert.sp    five 6-bit levels after the power-up calibration
 * ============================================================================

@@ -1,3 +1,4 @@
+Tislope testbench integrator_ac.sp: integrator loop gain and phase margin in place
 * ============================================================================
 * integrator_ac.sp    integrator loop gain and phase margin in place
 * ============================================================================

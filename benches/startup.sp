@@ -1,3 +1,4 @@
+Tislope testbench startup.sp: 1 us supply ramp to the first calibrated code
 * ============================================================================
 * startup.sp    1 us supply ramp to the first calibrated code
 * ============================================================================

@@ -21,9 +21,11 @@ cause and the fix. Figures name the run that gave them.
 
 1.2 Over-range flagged at full scale
    The two crossings can put an in-range full-scale input one count beyond
-   full scale (D = -2049 at -Vr with V = -30 mV). ovr is now set only beyond
-   one extra count or on an UP or DOWN time-out, and the code still
-   saturates to -FS to FS-1.
+   full scale (D = -2049 at -Vr with V = -30 mV), and quantisation of both
+   crossings with the rin charge can add more (-33.6 in 6-bit mode in the
+   review's case C3). ovr is now set only on an UP or DOWN time-out or at
+   |D| of at least FS + FS/16 (34 in 6-bit, 2176 in 12-bit mode), and the
+   code still saturates to -FS to FS-1.
 
 1.3 Output bits above 31 misread through d_cosim
    ngspice 45's Verilator shim tests output bits with an int mask, so bit 31
@@ -66,15 +68,81 @@ The half-size dummies turn the charge injected into 10 pF from -41 fC to
 +99 fC over 0.5 to 1.3 V (tt, no dummies) into a nearly constant -10 to
 -12 fC (tt, with dummies).
 
-3. Comparator
+2.3 Break-before-make inside the switch
+   To remove the whole-clock break of note 5.1, each gate now closes about
+   1 ns after en rises and opens at once. en and a copy delayed by two
+   long-channel inverters drive a NAND onto the PMOS switch and the NMOS
+   dummies, and an inverter after it onto the NMOS switch and the PMOS
+   dummies. The first chain (L 1.5 um) gave 2.5 ns at tt and 3.6 ns at
+   ss_cold and was cut to L 0.6 um. With a 4 um NAND pull-up the gap between
+   the gates' 50% points fell to about 0.3 ns at ff_hot, so the pull-ups were
+   raised to 8 um. The gap from a scratch deck with two gates on 300 fF is
+   given below.
+
+============  =========  ==========  =======  ============  ============
+Corner        turn-on    turn-off    gap      Ron at 0.9 V  Ron spread
+============  =========  ==========  =======  ============  ============
+tt            1.14 ns    0.31 ns     0.82 ns  50 Ohm        55 Ohm
+ss_cold       1.71 ns    0.45 ns     1.26 ns  248 Ohm       232 Ohm
+ff_hot        0.91 ns    0.28 ns     0.63 ns  35 Ohm        31 Ohm
+============  =========  ==========  =======  ============  ============
+
+3. Op-amp, bias and array
+-------------------------
+
+3.1 First op-amp cut at 64 dB
+   The lvt PMOS mirror and output device at L 0.5 um had a high output
+   conductance. Both are now L 1.5 um at equal current density, which gives
+   76.8 dB at tt (integrator_ac, signoff sim at tt).
+
+3.2 Tail source in triode
+   With bias devices of W/L 1.3 the tail's saturation voltage was 0.23 V
+   against 0.21 V across it, and the common-mode rejection fell to 58 dB.
+   The bias units are now W/L 4 and the input pair is wider.
+
+3.3 Bypass switch of the array
+   The bypass NMOS does not conduct at ss_cold, and at 125 C its leakage is
+   junction current (25 pA a terminal at W 2 um), not channel current. The
+   bypass is now an 8/0.35 um lvt PMOS with a 1/0.15 um lvt NMOS whose
+   junction leakage partly offsets the PMOS's (2.4 pA and 1.5 pA at ff_hot
+   with 0.4 V across, from a scratch deck, not a configured testbench).
+
+3.4 Gain of the auto-zero loop is not the op-amp's gain
+   In the auto-zero loop both inputs follow vag, so the pin ratio picks up
+   the common-mode response (68 to 117 dB). integrator_ac prints gain_db for
+   the two integrating loops only and pm_deg for all four.
+
+4. Comparator
 -------------
 
-3.1 First comparator too noisy
+4.1 First comparator too noisy
    A 16 um input pair with 10 um x 10 um MIM capacitors met the delay but
    its input-pair noise came to about 89 uV rms a decision by hand estimate.
    The pair is now 40 um and the capacitors 16 um x 16 um (47 uV at tt,
    57 uV at ff_hot, input pair only, not yet from .noise).
 
-3.2 Parameters are not visible in .control
+4.2 Parameters are not visible in .control
    ngspice's control language cannot read .param values, so the testbench
    takes its half-supply levels from the supply nodes at time zero.
+
+5. Whole converter
+------------------
+
+5.1 Gain error from the charge on rin
+   The node rin between the four input switches and the array carries
+   several hundred fF of switch junctions and dummies. In a whole-clock
+   break it floats and drains through the 44.8 kOhm unit into C_int, so INT
+   lasts effectively FS + k clocks (k of 0.5 to 0.8). The convert testbench
+   at tt read -31 and +31 for the ideal -30 and +30. The whole-clock break
+   was replaced by the switch's own break-before-make (note 2.3), and every
+   phase now starts on the edge that ends the one before. The convert
+   testbench then read the ideal codes at tt and ff_hot (signoff sim, one
+   corner each).
+
+5.2 Comparator kickback on vint at ss_cold
+   The convert testbench at ss_cold read -32, -14, -1, 3, 31 for the ideal
+   -30, -13, -1, 2, 30. With ideal buffers in front of both comparator inputs
+   (a diagnostic copy, never part of the design) it read -30, -13, -1, 2, 31,
+   and with vag alone buffered it stayed wrong. The kick on vint couples
+   through C_int onto vneg and drives an error current through the array in
+   every clock in which the comparator runs.

@@ -34,7 +34,6 @@ module tislope_ctrl (
     localparam logic [3:0] UP     = 4'd5;
     localparam logic [3:0] DOWN   = 4'd6;
     localparam logic [3:0] DONE   = 4'd7;
-    localparam logic [3:0] BREAK  = 4'd8;
 
     localparam int WAIT_CLOCKS  = 64;
     localparam int DIVIDE_STEPS = 17;
@@ -99,7 +98,6 @@ module tislope_ctrl (
     // Sequencer
     // ------------------------------------------------------------------------
 
-    logic [3:0]         after_break;
     logic [11:0]        count;
     logic               crossed;
     logic signed [12:0] balance;
@@ -108,7 +106,6 @@ module tislope_ctrl (
     logic               down_overrange;
 
     logic [3:0]         state_next;
-    logic [3:0]         after_next;
     logic [11:0]        count_next;
     logic               crossed_next;
     logic               last_clock;
@@ -117,11 +114,11 @@ module tislope_ctrl (
     // falling edge, half a clock before this edge, and a flop would add a
     // clock to every crossing.
     //
-    // Every phase ends through BREAK, the one clock with every input switch
-    // open, except DONE into AZ, which both keep S_cal on.
+    // The next phase's switch is asserted on the edge that ends the last
+    // one. Each switch closes about 1 ns after its enable rises and opens at
+    // once, so rin never floats for a whole clock.
     always_comb begin
         state_next   = state;
-        after_next   = after_break;
         count_next   = count + 12'd1;
         crossed_next = crossed;
         last_clock   = 1'b0;
@@ -161,34 +158,27 @@ module tislope_ctrl (
                     state_next = AZ;
                     count_next = '0;
                 end
-            BREAK: begin
-                state_next   = after_break;
-                count_next   = '0;
-                crossed_next = 1'b0;
-            end
             default: begin
-                state_next = BREAK;
-                after_next = AZ;
+                state_next = AZ;
                 count_next = '0;
             end
         endcase
 
         if (last_clock) begin
-            state_next = BREAK;
-            count_next = '0;
+            count_next   = '0;
+            crossed_next = 1'b0;
             case (state)
-                AZ:      after_next = PRESET;
-                PRESET:  after_next = ZERO;
-                ZERO:    after_next = INT;
-                INT:     after_next = UP;
-                UP:      after_next = DOWN;
-                default: after_next = DONE;
+                AZ:      state_next = PRESET;
+                PRESET:  state_next = ZERO;
+                ZERO:    state_next = INT;
+                INT:     state_next = UP;
+                UP:      state_next = DOWN;
+                default: state_next = DONE;
             endcase
         end
 
         if (mode_change) begin
-            state_next   = BREAK;
-            after_next   = AZ;
+            state_next   = AZ;
             count_next   = '0;
             crossed_next = 1'b0;
         end
@@ -197,7 +187,6 @@ module tislope_ctrl (
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             state          <= WAIT;
-            after_break    <= AZ;
             count          <= '0;
             crossed        <= 1'b0;
             balance        <= '0;
@@ -205,10 +194,9 @@ module tislope_ctrl (
             up_overrange   <= 1'b0;
             down_overrange <= 1'b0;
         end else begin
-            state       <= state_next;
-            after_break <= after_next;
-            count       <= count_next;
-            crossed     <= crossed_next;
+            state   <= state_next;
+            count   <= count_next;
+            crossed <= crossed_next;
 
             if (state == AZ) begin
                 balance        <= '0;
@@ -353,12 +341,13 @@ module tislope_ctrl (
                 product <= (sel12 ? 32'(balance) <<< 15 : 32'(balance) <<< 9) +
                            32'(offset_fine) * $signed({19'd0, span + full_scale});
 
-            // A full-scale input can read one count beyond FS from the two
-            // crossings alone, so ovr waits for a second count.
+            // Quantisation and gain errors can put an in-range full-scale
+            // input more than one count past FS, so below a time-out ovr
+            // waits for FS + FS/16.
             if (state == DONE && count == 12'd1 && !calibrating && !mode_change) begin
                 valid <= 1'b1;
                 ovr   <= up_overrange || down_overrange ||
-                         result > top + 32'sd1 || result < -top - 32'sd1;
+                         result >= top + (top >>> 4) || result <= -top - (top >>> 4);
                 if (up_overrange || result >= top)
                     code <= 12'(full_scale - 13'd1);
                 else if (down_overrange || result < -top)

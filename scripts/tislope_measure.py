@@ -23,7 +23,11 @@ FUNCTION_CODES = (-30, -13, -1, 2, 30)
 ZERO  = 3
 UP    = 5
 DOWN  = 6
-BREAK = 8
+
+# Level read this long after ZERO or DOWN ends: late in the two clocks of
+# DONE, before S_az closes, because the kick of the last decision is still
+# settling by a few mV 20 ns after it
+HOLD_S = 36e-9
 
 
 class MeasureError(Exception):
@@ -143,22 +147,29 @@ def last_run_before(state, value, stop):
     return found[-1]
 
 
-def held_level(vint, state, phase, stop):
-    """vint in the break clock after the last run of phase before stop, read
-    one sample before the next phase closes its switch."""
+def held_level(time, vint, state, phase, stop):
+    """vint HOLD_S after the last run of phase before stop ends. ZERO and DOWN
+    both end on a downward crossing with the comparator being reset, so
+    reading both at the same delay cancels that disturbance."""
     _, phase_end = last_run_before(state, phase, stop)
-    first, last = phase_end + 1, phase_end + 1
-    while last + 1 < stop and state[last + 1] == BREAK:
-        last += 1
-    if state[first] != BREAK or last - first < 2:
-        raise MeasureError(f"no break clock after phase {phase}")
-    return vint[last - 1], phase_end
+    after = phase_end + 1
+    moment = time[after] + HOLD_S
+    index = int(np.searchsorted(time, moment))
+    if index >= stop or np.any(state[after:index + 1] != state[after]):
+        raise MeasureError(f"phase {phase} is not followed by {HOLD_S * 1e9:.0f} ns of one phase")
+    return float(np.interp(moment, time, vint)), phase_end
+
+
+def clocks(time, first, last):
+    """Whole clocks in a run of samples, from its first sample to the one after it."""
+    return int(round((time[min(last + 1, len(time) - 1)] - time[first]) / CLOCK_S))
 
 
 def residual(waves, vddd, fs=FS_6BIT):
     """Residual offset of the first conversion after calibration, in LSB: the
-    code plus the remainder between the held levels after ZERO and after DOWN,
-    scaled by the UP slope. Also the logic's w, the offset before calibration."""
+    code plus the remainder between the levels after ZERO and after DOWN,
+    scaled by the UP slope. Also the offset before calibration, the
+    uncorrected count with the same remainder, and the logic's w."""
     time  = column(waves, "time")
     vint  = column(waves, "vint")
     state = word(waves, "state", STATE_BITS, vddd, signed=False)
@@ -171,9 +182,9 @@ def residual(waves, vddd, fs=FS_6BIT):
     stop = int(np.searchsorted(time, valid_time))
     w = offset[stop] / 2.0
 
-    level_end, down_end = held_level(vint, state, DOWN, stop)
+    level_end, down_end = held_level(time, vint, state, DOWN, stop)
     up_first, up_last = last_run_before(state, UP, down_end)
-    level_start, _ = held_level(vint, state, ZERO, up_first)
+    level_start, _ = held_level(time, vint, state, ZERO, up_first)
 
     # UP slope without its first and last clock, where switches move
     window = (time >= time[up_first] + CLOCK_S) & (time <= time[up_last] - CLOCK_S)
@@ -183,8 +194,14 @@ def residual(waves, vddd, fs=FS_6BIT):
     if slope <= 0:
         raise MeasureError(f"UP slope {slope:.3e} V a clock is not rising")
 
+    # uncorrected count T_a - n_r plus the same remainder, before any use of w
+    up_clocks   = clocks(time, up_first, up_last)
+    down_first, _ = last_run_before(state, DOWN, stop)
+    down_clocks = clocks(time, down_first, down_end)
+    raw = up_clocks - down_clocks + (level_start - level_end) / slope
+
     remainder = (level_start - level_end) * (1.0 + w / fs) / slope
-    return code + remainder, w, code, slope
+    return code + remainder, raw, w, code, slope
 
 
 # ----------------------------------------------------------------------------
@@ -210,9 +227,10 @@ def startup(waves, vddd):
 
 
 def calibrate(waves, vddd):
-    value, w, code, slope = residual(waves, vddd)
-    return [f"residual_lsb = {value:.4f}", f"raw_offset_lsb = {w:.2f}",
-            f"code_at_vag = {code}", f"up_slope_mv = {slope * 1e3:.4f}"]
+    value, raw, w, code, slope = residual(waves, vddd)
+    return [f"residual_lsb = {value:.4f}", f"raw_offset_lsb = {raw:.4f}",
+            f"stored_w_lsb = {w:.2f}", f"code_at_vag = {code}",
+            f"up_slope_mv = {slope * 1e3:.4f}"]
 
 
 BENCHES = {"convert": convert, "startup": startup, "calibrate": calibrate}

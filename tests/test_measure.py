@@ -175,18 +175,19 @@ def test_missing_supply_setting_fails(tmp_path, monkeypatch):
 CLOCK = 20e-9
 
 
-def conversion_waves(path, level_start, level_end, slope, code=0, offset=3, drop_break=False):
-    """One conversion after calibration: ZERO, break, INT, break, UP with a
-    known slope a clock, break, DOWN, break, DONE with its valid pulse."""
+def conversion_waves(path, level_start, level_end, slope, code=0, offset=3, drop_down=False):
+    """One conversion after calibration: ZERO, INT, UP with a known slope a
+    clock, DOWN, DONE, then the valid pulse. The levels after ZERO and after
+    DOWN are flat, as at vin = vag."""
     start = 1e-6
-    phases = [(3, 3), (8, 1), (4, 32), (8, 1), (5, 8), (8, 1), (6, 3), (8, 1), (7, 2)]
-    if drop_break:
-        phases[7] = (6, 1)
-    valid_clock = sum(length for _, length in phases[:-1])
+    phases = [(3, 3), (4, 32), (5, 8), (6, 3), (7, 2)]
+    if drop_down:
+        phases[3] = (5, 3)
+    valid_clock = sum(length for _, length in phases)
     stop = start + (valid_clock + 6) * CLOCK
     time = np.arange(0.0, stop, STEP)
-    state = np.zeros_like(time)
-    vint = np.full_like(time, 0.9)
+    state = np.ones_like(time)
+    vint = np.full_like(time, 0.95)
 
     clock = 0
     for phase, length in phases:
@@ -195,13 +196,11 @@ def conversion_waves(path, level_start, level_end, slope, code=0, offset=3, drop
         state[inside] = phase
         if phase == 5:
             vint[inside] = 0.85 + slope * (time[inside] - first) / CLOCK
+        if phase == 4:
+            vint[inside] = level_start
+        if phase == 7:
+            vint[inside] = level_end
         clock += length
-    # held levels in the break clocks after ZERO and after DOWN
-    after_zero = (time >= start + 3 * CLOCK) & (time < start + 4 * CLOCK)
-    after_down = (time >= start + (valid_clock - 1) * CLOCK) & (time < start + valid_clock * CLOCK)
-    vint[after_zero] = level_start
-    if not drop_break:
-        vint[after_down] = level_end
 
     extra = {"vint": vint}
     for bit in range(4):
@@ -215,24 +214,27 @@ def conversion_waves(path, level_start, level_end, slope, code=0, offset=3, drop
 def test_residual_known_answer(tmp_path):
     path = tmp_path / "waves.txt"
     conversion_waves(path, 0.900, 0.897, 0.009, code=0, offset=3)
-    value, w, code, slope = measure.residual(measure.read_waves(str(path)), VDDD)
+    value, raw, w, code, slope = measure.residual(measure.read_waves(str(path)), VDDD)
     assert slope == pytest.approx(0.009, rel=1e-3)
     assert w == 1.5
     assert value == pytest.approx(0.003 / 0.009 * (1 + 1.5 / 32), abs=1e-3)
+    # eight clocks of UP less three of DOWN, plus the remainder
+    assert raw == pytest.approx(8 - 3 + 0.003 / 0.009, abs=1e-3)
 
 
 def test_residual_sign_and_code(tmp_path):
     path = tmp_path / "waves.txt"
     conversion_waves(path, 0.900, 0.904, 0.008, code=-1, offset=-5)
-    value, w, code, _ = measure.residual(measure.read_waves(str(path)), VDDD)
+    value, raw, w, code, _ = measure.residual(measure.read_waves(str(path)), VDDD)
     assert code == -1
     assert w == -2.5
     assert value == pytest.approx(-1 - 0.004 / 0.008 * (1 - 2.5 / 32), abs=1e-3)
+    assert raw == pytest.approx(5 - 0.5, abs=1e-3)
 
 
-def test_residual_needs_break_after_down(tmp_path):
+def test_residual_needs_down_phase(tmp_path):
     path = tmp_path / "waves.txt"
-    conversion_waves(path, 0.900, 0.897, 0.009, drop_break=True)
+    conversion_waves(path, 0.900, 0.897, 0.009, drop_down=True)
     with pytest.raises(measure.MeasureError):
         measure.residual(measure.read_waves(str(path)), VDDD)
 
@@ -249,4 +251,5 @@ def test_calibrate_figures(tmp_path):
     conversion_waves(path, 0.900, 0.897, 0.009, code=1, offset=-4)
     lines = measure.calibrate(measure.read_waves(str(path)), VDDD)
     assert lines[0].startswith("residual_lsb = 1.3")
-    assert "raw_offset_lsb = -2.00" in lines
+    assert "stored_w_lsb = -2.00" in lines
+    assert lines[1] == "raw_offset_lsb = 5.3333"

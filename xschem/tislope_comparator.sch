@@ -7,15 +7,25 @@ E {}
 T {tislope_comparator.sch    double-tail clocked comparator with SR latch} -820 -560 0 0 0.5 0.5 {}
 T {gated clock buffer} -820 -420 0 0 0.4 0.4 {}
 T {input stage} -20 -420 0 0 0.4 0.4 {}
+T {kickback dummies} -20 -600 0 0 0.4 0.4 {}
+T {M31 and M32 are MOS capacitors on inp and inn, channel on while
+eval is low and off while it is high, so they give back the charge
+that the pair draws when it turns on. L = 1 um matches the pair's
+gate area (4 x 1 against 20 x 0.15 um) with a fifth of its overlap,
+so the cancellation holds over 0.5 to 1.3 V at every corner.} 300 -600 0 0 0.3 0.3 {}
 T {latch stage} 680 -420 0 0 0.4 0.4 {}
 T {NOR SR latch} 1180 -420 0 0 0.4 0.4 {}
 T {wire load estimates} 1880 -420 0 0 0.4 0.4 {}
 T {eval is high only while clk is low and en is high.
 With en low both stages stay in reset and the SR latch holds.} -820 140 0 0 0.3 0.3 {}
-T {Input pair 40 um / 0.15 um in ten fingers runs at
+T {Input pair 20 um / 0.15 um in five fingers runs at
 gm/I near 11 while di_p and di_n fall. Its integrated gm
-against the MIM load sets the noise of a decision. The
-halves are separate instances so that mismatch draws apart.} -20 300 0 0 0.3 0.3 {}
+against the MIM load sets the noise of a decision, which
+does not depend on the width at a given gm/I. The width
+is kept small because the pair's gate charge kicks vint.
+The halves are separate instances so that mismatch draws apart.} -20 300 0 0 0.3 0.3 {}
+T {Precharge M4 and M5 at 4 um return di_p and di_n within
+about 1 ns, which ends the kick on the inputs early.} 240 -120 0 0 0.3 0.3 {}
 T {Tail 16 um sits in triode during evaluation,
 so the pair, not the tail, sets the current.} -20 440 0 0 0.3 0.3 {}
 T {16 um x 16 um MIM loads on di_p and di_n set the
@@ -104,7 +114,7 @@ C {lab_pin.sym} -130 -180 0 1 {name=l37 sig_type=std_logic lab=eval}
 C {lab_pin.sym} -170 -150 0 0 {name=l38 sig_type=std_logic lab=eval_b}
 C {lab_pin.sym} -130 -120 0 1 {name=l39 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -130 -150 0 1 {name=l40 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=20 L=0.15 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -112,7 +122,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l41 sig_type=std_logic lab=di_p}
 C {lab_pin.sym} -20 0 0 0 {name=l42 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 30 0 1 {name=l43 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l44 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2 W=40 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2 W=20 L=0.15 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -128,7 +138,7 @@ C {lab_pin.sym} 120 170 0 1 {name=l49 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 80 200 0 0 {name=l50 sig_type=std_logic lab=eval}
 C {lab_pin.sym} 120 230 0 1 {name=l51 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 120 200 0 1 {name=l52 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M4 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M4 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -136,7 +146,7 @@ C {lab_pin.sym} 20 -230 0 1 {name=l53 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 -200 0 0 {name=l54 sig_type=std_logic lab=eval}
 C {lab_pin.sym} 20 -170 0 1 {name=l55 sig_type=std_logic lab=di_p}
 C {lab_pin.sym} 20 -200 0 1 {name=l56 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M5 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M5 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -270,6 +280,22 @@ C {lab_pin.sym} 1670 -30 0 1 {name=l121 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1630 0 0 0 {name=l122 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1670 30 0 1 {name=l123 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1670 0 0 1 {name=l124 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -450 0 0 {name=M31 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 -480 0 1 {name=l141 sig_type=std_logic lab=eval}
+C {lab_pin.sym} -20 -450 0 0 {name=l142 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 20 -420 0 1 {name=l143 sig_type=std_logic lab=eval}
+C {lab_pin.sym} 20 -450 0 1 {name=l144 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -450 0 0 {name=M32 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 220 -480 0 1 {name=l145 sig_type=std_logic lab=eval}
+C {lab_pin.sym} 180 -450 0 0 {name=l146 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 220 -420 0 1 {name=l147 sig_type=std_logic lab=eval}
+C {lab_pin.sym} 220 -450 0 1 {name=l148 sig_type=std_logic lab=vssa}
 C {capa.sym} 1900 -300 0 0 {name=C3 m=1 value=3f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} 1900 -330 0 1 {name=l125 sig_type=std_logic lab=di_p}
 C {lab_pin.sym} 1900 -270 0 1 {name=l126 sig_type=std_logic lab=vssa}

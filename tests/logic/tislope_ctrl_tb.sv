@@ -40,32 +40,61 @@ module tislope_ctrl_tb;
 
     // Voltages are relative to vag. v_opamp is the offset of vneg, v_comp
     // the comparator threshold, rc_scale the R C against 1.4 FS clocks.
+    // rin_tau is R Cp of the parasitic on rin and turn_on the closing delay
+    // of a switch, both in ns.
     real vint     = 0.0;
     real vin      = 0.0;
     real v_opamp  = 0.0;
     real v_comp   = 0.0;
     real rc_scale = 1.0;
+    real rin_tau  = 0.0;
+    real turn_on  = 0.0;
 
-    function automatic real slope();
+    // vint change a clock with the input switches {s_in, s_cal, s_refp, s_refn}
+    function automatic real slope_of(input logic [3:0] inputs);
         real rate;
         rate = 0.0;
-        if (s_refn) rate = rate + (VR + v_opamp);
-        if (s_refp) rate = rate - (VR - v_opamp);
-        if (s_in)   rate = rate - (vin - v_opamp);
-        if (s_cal)  rate = rate + v_opamp;
+        if (inputs[0]) rate = rate + (VR + v_opamp);
+        if (inputs[1]) rate = rate - (VR - v_opamp);
+        if (inputs[3]) rate = rate - (vin - v_opamp);
+        if (inputs[2]) rate = rate + v_opamp;
         return rate / (rc_scale * 1.4 * (sel12 ? 2048.0 : 32.0));
     endfunction
 
     task automatic advance_half_clock();
-        vint = vint + 0.5 * slope();
+        vint = vint + 0.5 * slope_of({s_in, s_cal, s_refp, s_refn});
         if (s_az) vint = v_opamp;
         if (vint > SWING)  vint = SWING;
         if (vint < -SWING) vint = -SWING;
     endtask
 
-    // The switches read here still hold the values of the closing clock,
-    // because the controller's registers update after this block.
-    always @(posedge clk) advance_half_clock();
+    // Held levels at the edges that end ZERO and DOWN
+    real level_start = 0.0;
+    real level_end   = 0.0;
+
+    // The switches and state read here still hold the values of the closing
+    // clock, because the controller's registers update after this block.
+    logic [3:0] inputs_closed = 4'b0000;
+
+    always @(posedge clk) begin
+        advance_half_clock();
+        inputs_closed = {s_in, s_cal, s_refp, s_refn};
+        if (state == 4'd3 && dut.state_next == 4'd4) level_start = vint;
+        if (state == 4'd6 && dut.state_next == 4'd7) level_end   = vint;
+    end
+
+    // Switch change: for turn_on the new source is not yet connected while
+    // the charge on rin drains into C_int with the old source's current.
+    always @(posedge clk) begin
+        logic [3:0] inputs;
+        real        drained;
+        #1;
+        inputs = {s_in, s_cal, s_refp, s_refn};
+        if (inputs != inputs_closed && turn_on > 0.0) begin
+            drained = rin_tau > 0.0 ? rin_tau * (1.0 - $exp(-turn_on / rin_tau)) : 0.0;
+            vint    = vint + (drained * slope_of(inputs_closed) - turn_on * slope_of(inputs)) / PERIOD;
+        end
+    end
 
     // Decision on the falling edge, read by the logic half a clock later
     always @(negedge clk) begin
@@ -77,18 +106,17 @@ module tislope_ctrl_tb;
     // Switch sequence monitor
     // ------------------------------------------------------------------------
 
-    int       switch_faults = 0;
-    logic [3:0] inputs_before = 4'b0000;
+    // At most one input switch is asserted, and while S_az is open exactly
+    // one, so rin never floats into C_int for a clock.
+    int switch_faults = 0;
 
     always @(negedge clk) begin
         logic [3:0] inputs;
         inputs = {s_in, s_cal, s_refp, s_refn};
-        if (rst_n && ($countones(inputs) > 1 ||
-                      (inputs != 4'b0000 && inputs_before != 4'b0000 && inputs != inputs_before))) begin
+        if (rst_n && ($countones(inputs) > 1 || (!s_az && inputs == 4'b0000))) begin
             switch_faults = switch_faults + 1;
-            $display("note  switch fault at %0t ns: %b after %b", $time, inputs, inputs_before);
+            $display("note  switch fault at %0t ns: %b", $time, inputs);
         end
-        inputs_before = inputs;
     end
 
     // ------------------------------------------------------------------------
@@ -125,9 +153,18 @@ module tislope_ctrl_tb;
         return ideal;
     endfunction
 
+    // ovr is set from FS + FS/16. Levels between VR and 1.1 VR are left out,
+    // because there the count errors decide.
+    function automatic bit overrange(input real x);
+        return x > 1.1 * VR || x < -1.1 * VR;
+    endfunction
+
     function automatic string conditions();
-        return $sformatf("%s V=%+5.1fmV Vc=%+5.1fmV rc=%4.2f", sel12 ? "12bit" : " 6bit",
+        string text;
+        text = $sformatf("%s V=%+5.1fmV Vc=%+5.1fmV rc=%4.2f", sel12 ? "12bit" : " 6bit",
                          v_opamp * 1e3, v_comp * 1e3, rc_scale);
+        if (turn_on > 0.0) text = {text, $sformatf(" tau=%0.0fns on=%0.1fns", rin_tau, turn_on)};
+        return text;
     endfunction
 
     // ------------------------------------------------------------------------
@@ -198,19 +235,14 @@ module tislope_ctrl_tb;
         power_up(mode, levels[0], opamp, comp, rc);
         for (int i = 0; i < level_count; i++)
             convert_and_check(levels[i], i + 1 < level_count ? levels[i + 1] : 0.0,
-                              levels[i] > VR || levels[i] < -VR);
+                              overrange(levels[i]));
     endtask
 
-    // Held levels after ZERO and after the final DOWN, and the counts of the
-    // last calibration, for the fractional checks
-    real level_start = 0.0;
-    real level_end   = 0.0;
-    int  cal_balance = 0;
-    int  cal_span    = 0;
+    // Counts of the last calibration, for the fractional checks
+    int cal_balance = 0;
+    int cal_span    = 0;
 
     always @(negedge clk) begin
-        if (state == 4'd8 && dut.after_break == 4'd4) level_start = vint;
-        if (state == 4'd8 && dut.after_break == 4'd7) level_end   = vint;
         if (state == 4'd7 && dut.calibrating) begin
             cal_balance = dut.balance;
             cal_span    = dut.span;
@@ -247,6 +279,29 @@ module tislope_ctrl_tb;
         return dut.product / (16.0 * fs) - (level_end - level_start) / slope_per_lsb;
     endfunction
 
+    // Code within one count of the ideal and fractional reading within
+    // 0.1 LSB of the input. A floating rin clock would add about 0.6 LSB at
+    // 30 counts.
+    task automatic convert_fractional(input real x, input real next_x);
+        bit  seen;
+        int  clocks, got, ideal;
+        real exact, reading;
+        wait_valid(seen, clocks);
+        vin = next_x;
+        if (!seen) begin
+            report(1'b0, $sformatf("%s x=%+7.4f no valid within %0d clocks", conditions(), x, WATCHDOG));
+            return;
+        end
+        got     = signed_code(code);
+        ideal   = ideal_code(x, sel12);
+        exact   = full_scale_of(sel12) * x / VR;
+        reading = fractional_reading();
+        report((got - ideal <= 1) && (ideal - got <= 1) && !ovr &&
+               reading - exact < 0.1 && exact - reading < 0.1,
+               $sformatf("%s x=%+7.4f code=%+5d reading=%+9.3f exact=%+9.3f LSB", conditions(),
+                         x, got, reading, exact));
+    endtask
+
     // ------------------------------------------------------------------------
     // Phase log of one conversion
     // ------------------------------------------------------------------------
@@ -261,7 +316,6 @@ module tislope_ctrl_tb;
             4'd5:    return "UP";
             4'd6:    return "DOWN";
             4'd7:    return "DONE";
-            4'd8:    return "BREAK";
             default: return "UNKNOWN";
         endcase
     endfunction
@@ -330,13 +384,16 @@ module tislope_ctrl_tb;
         run_levels(1'b1, -0.030, 0.020, 1.0);
         run_levels(1'b1, -0.030, -0.020, 1.0);
 
-        // Over-range, then recovery in the next conversion
-        level_count = 5;
+        // Over-range, then recovery in the next conversion. 0.7 V and
+        // -0.75 V run into the UP and DOWN time-outs.
+        level_count = 7;
         levels[0] = 0.5;
         levels[1] = 0.1;
         levels[2] = -0.5;
         levels[3] = 0.45;
         levels[4] = -0.1;
+        levels[5] = 0.7;
+        levels[6] = -0.75;
         run_levels(1'b0, 0.010, -0.005, 1.0);
         level_count = 3;
         levels[0] = 0.46;
@@ -377,6 +434,32 @@ module tislope_ctrl_tb;
                                  got, residual, ovr));
             end
 
+        // Parasitic on rin with the switch closing delay, no offsets, read in
+        // fractional LSB against the input
+        for (int corner = 0; corner < 3; corner++) begin
+            rin_tau = corner == 2 ? 1300.0 : 20.0;
+            turn_on = corner == 1 ? 1.7 : 1.1;
+            level_count = 5;
+            if (corner == 2) begin
+                levels[0] = 0.9 * VR;
+                levels[1] = -0.9 * VR;
+                levels[2] = 0.1234;
+                levels[3] = -0.0031;
+                levels[4] = 0.3;
+            end else begin
+                levels[0] = -30 * VR / 32;
+                levels[1] = -13 * VR / 32;
+                levels[2] = -1 * VR / 32;
+                levels[3] = 2 * VR / 32;
+                levels[4] = 30 * VR / 32;
+            end
+            power_up(corner == 2, levels[0], 0.0, 0.0, 1.0);
+            for (int i = 0; i < level_count; i++)
+                convert_fractional(levels[i], i + 1 < level_count ? levels[i + 1] : 0.0);
+        end
+        rin_tau = 0.0;
+        turn_on = 0.0;
+
         // mode12 change during WAIT
         power_up(1'b0, 0.1, 0.02, -0.01, 1.0);
         wait_plain = 0;
@@ -404,7 +487,7 @@ module tislope_ctrl_tb;
         while (state != 4'd4) @(negedge clk);
         mode12 = 1'b1;
         repeat (3) @(negedge clk);
-        report(!s_in && !cal_done && (state == 4'd8 || state == 4'd1),
+        report(!s_in && !cal_done && state == 4'd1,
                $sformatf("mode change in INT: s_in=%0d cal_done=%0d phase %s after 3 clocks",
                          s_in, cal_done, phase_name(state)));
         convert_and_check(0.2, -0.15, 1'b0);
@@ -413,7 +496,7 @@ module tislope_ctrl_tb;
         while (state != 4'd5) @(negedge clk);
         mode12 = 1'b0;
         repeat (3) @(negedge clk);
-        report(!s_refn && !cal_done && (state == 4'd8 || state == 4'd1),
+        report(!s_refn && !cal_done && state == 4'd1,
                $sformatf("mode change in UP: s_refn=%0d cal_done=%0d phase %s after 3 clocks",
                          s_refn, cal_done, phase_name(state)));
         convert_and_check(-0.15, 0.3, 1'b0);
@@ -433,7 +516,7 @@ module tislope_ctrl_tb;
         log_phases(total);
         report(total <= 160, $sformatf(" 6bit negative full-scale conversion %0d clocks", total));
 
-        report(switch_faults == 0, $sformatf("break-before-make, %0d faults", switch_faults));
+        report(switch_faults == 0, $sformatf("one input switch at a time, %0d faults", switch_faults));
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;

@@ -1,0 +1,185 @@
+..
+   ===========================================================================
+   design_review.rst    findings of the design reviews and their coverage
+   ===========================================================================
+
+Tislope design review
+=====================
+
+1. Reviews
+----------
+
+The plan was reviewed before any design work by reviewers who had no part in
+it and got only the specification and the plan. They worked concrete cases
+by hand and reported only faults that they could show. A second reading of
+the plan brought five more cases (S1 to S5). The phase sequence and the
+arithmetic that came out of those cases changed the architecture, so the
+changed plan was reviewed again in the same way (C1 to C4). No limit of the
+specification was eased by any fix.
+
+2. Findings
+-----------
+
+The table below gives each finding with its failing case, its severity, the
+fix, and the test or run that covers it. A run named as pending is listed in
+``signoff/pending`` or in section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Polarity-odd delays are not removed by one offset code: 6-bit code -30
+       reads -32 once comparator latency and op-amp lag are added.
+     - serious
+     - Every conversion starts and ends on a downward crossing made with
+       vrefp, so the latency falls on both crossings.
+     - convert testbench, levels on both sides of zero (function_typical,
+       function_corners); logic testbench with offsets of both signs
+       (``make logic-test``)
+   * - R2
+     - The array's substrate capacitance delays the 12-bit integrator current
+       by several clocks, a polarity step of about 11 counts.
+     - serious
+     - Identical switch sequence for every conversion (C_int 20 pF, K = 32
+       clocks past the upward crossing), bypass leakage budget of 20 pA.
+     - pending: the model's array-delay parameter and the recorded 12-bit
+       transistor run
+   * - R3
+     - Transmission gates barely conduct near 0.9 V at ss, -40 C, 1.62 V.
+     - serious
+     - lvt devices in every switch, widened until the Ron spread over 0.5 to
+       1.3 V fits 300 Ohm at ss_cold.
+     - function_corners at ss_cold; Ron table at tt, ss_cold and ff_hot in
+       the design notes, section 2
+   * - R4
+     - The integrator swing reaches 1.46 V at the passives-against-transistors
+       crossing.
+     - serious
+     - Nominal R C of 1.4 FS clocks.
+     - pending: the crossing runs and the model's swing parameter (see C4)
+   * - R5
+     - A coarse ZERO overshoot and a one-count c0 corrupt the gain term in
+       6-bit mode.
+     - serious
+     - Nothing is removed from c0, calibration integrates 2 FS clocks, w keeps
+       four fractional bits.
+     - convert testbench at codes -30 and +30 at every corner; logic testbench
+       offset sweep; mismatch samples of these levels are pending
+   * - R6
+     - With silent devices the residual at vag would be fixed by the
+       arithmetic.
+     - serious
+     - residual_lsb is the code plus the remainder between the held levels
+       after ZERO and after DOWN, in fractional LSB.
+     - calibrate testbench, whose ten samples differ (residual_offset)
+   * - R7
+     - The ZERO direction could flip between conversions.
+     - moderate
+     - PRESET always puts vint above the threshold first.
+     - logic testbench with comparator offsets of both signs
+   * - R8
+     - Op-amp first-stage headroom at ss_cold with pfet_01v8 loads.
+     - moderate
+     - lvt PMOS mirror and second stage.
+     - integrator_ac at ss_cold (opamp_gain)
+   * - R9
+     - Op-amp gain margin at ff_hot.
+     - moderate
+     - 76 dB at tt.
+     - integrator_ac at ff_hot (opamp_gain)
+   * - R10
+     - An in-range full-scale input set ovr.
+     - moderate
+     - ovr only on a time-out or well beyond full scale, +FS reads FS-1.
+     - startup testbench (full-scale input, ovr must stay low); logic
+       testbench
+   * - R11
+     - Noise budget gave an ENOB of 10.1 to 10.5.
+     - minor
+     - Comparator at most 60 uV rms a decision.
+     - pending: the model's ENOB estimate from .noise (stretch row)
+   * - R12
+     - Conversion-time sums left out the break clocks.
+     - minor
+     - Phase table recomputed.
+     - startup testbench (startup_time)
+   * - S1
+     - The DEINT limit of FS + FS/16 turns vin = vag + 0.39 V with V = -20 mV
+       into over-range in 12-bit mode.
+     - serious
+     - UP and DOWN limits of FS + FS/4 and more, ovr from the corrected
+       result.
+     - logic testbench, full scale of each sign with V = +/-30 mV
+   * - S2
+     - 12-bit PRESET and ZERO are too short for the budgeted offsets, so
+       calibration starts off the threshold.
+     - serious
+     - PRESET ends when the comparator reads high plus K clocks, PRESET and
+       ZERO time-outs of 640 and 24 clocks.
+     - logic testbench, 12-bit calibration with the summed offsets at the
+       slowest and fastest slope
+   * - S3
+     - A held-level residual alone passes whatever the calibration does.
+     - serious
+     - residual_lsb includes the corrected code, so a lost offset moves it by
+       the whole code.
+     - calibrate testbench; the planted logic fault that clears the stored
+       offset is pending
+   * - S4
+     - A short downward DEINT ends before the array settles, a step of about
+       2 LSB below zero in 12-bit mode.
+     - serious
+     - After INT every conversion runs S_refn until vint is above the
+       threshold plus K clocks, then S_refp down to the crossing, counted at
+       their own rates.
+     - logic testbench over both signs; the 12-bit check is pending with the
+       model (inl_12bit)
+   * - S5
+     - A mode change during WAIT skips the settling time.
+     - moderate
+     - A mode12 change during WAIT updates the mode without leaving WAIT.
+     - logic testbench, mode change during WAIT
+   * - C1
+     - Charge on rin drains into C_int in every whole-clock break, so INT is
+       effectively FS + k clocks long (k = 0.5 to 0.8): code +30 reads +31
+       with 500 fF on rin.
+     - serious
+     - Break-before-make inside each switch (about 1 ns), and no
+       whole-clock break between phases.
+     - convert testbench (function_typical, function_corners); logic
+       testbench with R Cp of 20 ns on rin
+   * - C2
+     - Both ends of a conversion are crossings at arbitrary points in a
+       clock, so quantisation is +/-1 count, not +/-0.5 (code -13 reads -12
+       for V = 5.8 mV, comparator offset -7.5 mV).
+     - serious
+     - None in this release. The function rows allow 1 LSB, and the residual
+       row is measured in fractional LSB. The finer crossing suggested
+       (S_refn through 8 units at 1/8 weight) is left for the release with
+       the model, which can show its worth.
+     - convert testbench; calibrate testbench (residual_offset)
+   * - C3
+     - Ovr at one count beyond full scale is set by a full-scale input once
+       C1 and C2 are added (-33.6 reads -34).
+     - moderate
+     - ovr only on a time-out or at |D| of at least FS + FS/16.
+     - startup testbench; logic testbench
+   * - C4
+     - The K clocks of UP push vint to 1.41 V at 1.62 V in 6-bit mode when
+       offsets are included.
+     - moderate
+     - None yet. Listed open until the crossing runs show the op-amp's gain
+       there.
+     - pending: the crossing runs
+
+3. Open after review
+--------------------
+
+C2 and C4 stay open. Both are listed with the crossing runs and the model,
+which come with the next release.
