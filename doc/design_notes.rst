@@ -121,7 +121,24 @@ ff_hot        0.91 ns    0.28 ns     0.63 ns  35 Ohm        31 Ohm
    The pair is now 40 um and the capacitors 16 um x 16 um (47 uV at tt,
    57 uV at ff_hot, input pair only, not yet from .noise).
 
-4.2 Parameters are not visible in .control
+4.2 Kickback that grows with vint
+   The 40 um dynamic input pair drew channel charge that rose by about
+   52 fF/V with vint, so its kick on vint differed between the UP and DOWN
+   phases and skewed the two reference rates (note 5.2). The pair is now
+   20 um, each input carries a clocked NMOS dummy (4/1 um, gate on the input,
+   source and drain on the eval node) that returns the pair's charge, and
+   the precharge devices are 4 um so the internal nodes recover sooner. A
+   first try with short dummies (L 0.15 um) over-cancelled at low vint,
+   where their overlap charge dominates. In the integrator after auto-zero
+   the disturbance of vint fell from 2.8 to 0.4 LSB at tt and from 2.3 to
+   0.3 LSB at ss_cold (scratch runs of integrator, array, bias and
+   comparator). The comparator testbench gives 1.24 to 1.29 ns at tt,
+   1.78 to 1.88 ns at ss_cold and 0.94 to 0.99 ns at ff_hot, and 243 uW at
+   tt. The input-pair noise estimate rose to 61 uV at tt and 81 uV at
+   ff_hot against the 60 uV budget. These are transient estimates, not
+   .noise figures.
+
+4.3 Parameters are not visible in .control
    ngspice's control language cannot read .param values, so the testbench
    takes its half-supply levels from the supply nodes at time zero.
 
@@ -146,3 +163,14 @@ ff_hot        0.91 ns    0.28 ns     0.63 ns  35 Ohm        31 Ohm
    and with vag alone buffered it stayed wrong. The kick on vint couples
    through C_int onto vneg and drives an error current through the array in
    every clock in which the comparator runs.
+
+5.3 Calibration quantisation at vag
+   Both ends of a conversion are crossings at any point inside a clock, so
+   the calibration's count and every later count carry up to one count of
+   quantisation. The stored w can then be half an LSB off in 6-bit mode, and
+   the code at vag can read +1 with an analog remainder near zero (calibrate
+   testbench at ss_cold with ten samples, a sample at 1.006 LSB, from a
+   scratch run of signoff sim). residual_lsb is the code plus the analog
+   remainder, so it also holds the rounding of the corrected result and is
+   an upper bound on the offset of the code transitions. The finer final
+   crossing proposed in the review (case C2) is the fix in view.
