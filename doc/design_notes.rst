@@ -172,5 +172,8 @@ ff_hot        0.91 ns    0.28 ns     0.63 ns  35 Ohm        31 Ohm
    testbench at ss_cold with ten samples, a sample at 1.006 LSB, from a
    scratch run of signoff sim). residual_lsb is the code plus the analog
    remainder, so it also holds the rounding of the corrected result and is
-   an upper bound on the offset of the code transitions. The finer final
-   crossing proposed in the review (case C2) is the fix in view.
+   an upper bound on the offset of the code transitions. In the CI run of
+   the first whole-converter release the offset before calibration spread
+   over -0.40 to 0.49 LSB and the residual after it over -0.85 to 1.006 LSB
+   (ten samples at each of tt, ss_cold and ff_hot), so in 6-bit mode the
+   quantisation of w outweighs the op-amp offset that it removes.
