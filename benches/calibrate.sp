@@ -16,7 +16,7 @@ rvin vin_source vin 100
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 8.5u uic
+tran 2n 9.5u uic
 linearize v(valid) v(ovr) v(cal_done) v(xconv.xana.vint)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
 + v(offset0) v(offset1) v(offset2) v(offset3) v(offset4) v(offset5)

@@ -40,6 +40,22 @@ cause and the fix. Figures name the run that gave them.
    6-bit offsets). The testbench holds w to its own counts within a quarter
    LSB and to the applied offset within the two-crossing bound.
 
+1.5 Calibration of 4 FS clocks in 6-bit mode
+   The crossings that end the calibration quantise its count to about one
+   clock, so with 2 FS clocks w could be half an LSB off in 6-bit mode,
+   more than the op-amp offset it removes (note 5.3). The 6-bit calibration
+   now integrates for 4 FS clocks (128), and 12-bit mode keeps 2 FS. With M
+   FS clocks the division is w = -FS (T_a - n_r)/(M FS + T_a + n_r), which
+   follows from the charge balance u M FS + (1 + u) T_a - (1 - u) n_r = 0. A
+   first form with (M - 1) n_r in the denominator holds only at M = 2 and
+   left 0.46 LSB of error in the behavioural testbench. The stored w now lies
+   within 0.15 LSB of the applied offset there, and reset release to the
+   first code at 6-bit full scale takes 7.2 us in the behavioural testbench.
+
+1.6 Offset pin rounding
+   The offset pin rounded ties upwards, so w = -1.75 LSB read -3 half-LSBs
+   instead of -4. Ties now round away from zero.
+
 2. Transmission gate
 --------------------
 
@@ -171,9 +187,38 @@ ff_hot        0.91 ns    0.28 ns     0.63 ns  35 Ohm        31 Ohm
    the code at vag can read +1 with an analog remainder near zero (calibrate
    testbench at ss_cold with ten samples, a sample at 1.006 LSB, from a
    scratch run of signoff sim). residual_lsb is the code plus the analog
-   remainder, so it also holds the rounding of the corrected result and is
-   an upper bound on the offset of the code transitions. In the CI run of
+   remainder, so it also holds the rounding of the corrected result, up to
+   half an LSB. raw_offset_lsb is the uncorrected count of the same
+   conversion with the same remainder, that is, what the converter reads at
+   vag without its calibration. In the CI run of
    the first whole-converter release the offset before calibration spread
    over -0.40 to 0.49 LSB and the residual after it over -0.85 to 1.006 LSB
    (ten samples at each of tt, ss_cold and ff_hot), so in 6-bit mode the
-   quantisation of w outweighs the op-amp offset that it removes.
+   quantisation of w outweighs the op-amp offset that it removes. Note 1.5
+   gives the fix.
+
+6. Crossings
+------------
+
+Each testbench except the calibration was run once outside CI at two
+crossings of the specification's ranges, with the schematic netlists of the
+first whole-converter release (signoff sim on a scratch configuration with
+these two corners). Every row held, as the table below shows. The op-amp's
+lowest gain across the vint range at ff, 125 C, 1.62 V came to 55.1 dB
+against the 60 dB budget, which stays open, and its unity-gain frequency at
+ss, -40 C, passives low came to 20.9 MHz, just above the 10 to 20 MHz
+budget.
+
+=========================  ======================  ======================
+Figure                     ss, -40 C, 1.62 V,      ff, 125 C, 1.62 V,
+                           passives low            passives high
+=========================  ======================  ======================
+codes for -30 -13 -1 2 30  -30 -12 -1 2 30         -29 -13 -1 2 30
+first code after ramp      6.68 us                 6.86 us
+op-amp DC gain             76.4 dB                 71.9 dB
+gain over the vint range   67.5 dB                 55.1 dB
+phase margin, worst        83.6 deg                85.2 deg
+comparator delay, worst    1.68 ns                 1.19 ns
+bias settling after ramp   0 us                    0 us
+analog power               0.255 mW                0.262 mW
+=========================  ======================  ======================

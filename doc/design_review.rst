@@ -62,13 +62,14 @@ fix, and the test or run that covers it. A run named as pending is listed in
        crossing.
      - serious
      - Nominal R C of 1.4 FS clocks.
-     - pending: the crossing runs and the model's swing parameter (see C4)
+     - crossing runs outside CI (design notes, section 6); the model's
+       swing parameter is pending
    * - R5
      - A coarse ZERO overshoot and a one-count c0 corrupt the gain term in
        6-bit mode.
      - serious
-     - Nothing is removed from c0, calibration integrates 2 FS clocks, w keeps
-       four fractional bits.
+     - Nothing is removed from c0, calibration integrates 2 FS clocks (4 FS
+       in 6-bit mode, design notes 1.5), w keeps four fractional bits.
      - convert testbench at codes -30 and +30 at every corner; logic testbench
        offset sweep; mismatch samples of these levels are pending
    * - R6
@@ -159,8 +160,9 @@ fix, and the test or run that covers it. A run named as pending is listed in
        clock, so quantisation is +/-1 count, not +/-0.5 (code -13 reads -12
        for V = 5.8 mV, comparator offset -7.5 mV).
      - serious
-     - None in this release. The function rows allow 1 LSB, and the residual
-       row is measured in fractional LSB. The finer crossing suggested
+     - The 6-bit calibration integrates 4 FS clocks, which cuts the error of
+       w to a quarter of an LSB. The conversion's own quantisation stays,
+       because the function rows allow 1 LSB. The finer crossing suggested
        (S_refn through 8 units at 1/8 weight) is left for the release with
        the model, which can show its worth.
      - convert testbench; calibrate testbench (residual_offset)
@@ -174,12 +176,12 @@ fix, and the test or run that covers it. A run named as pending is listed in
      - The K clocks of UP push vint to 1.41 V at 1.62 V in 6-bit mode when
        offsets are included.
      - moderate
-     - None yet. Listed open until the crossing runs show the op-amp's gain
-       there.
-     - pending: the crossing runs
+     - None yet. The crossing runs gave 55.1 dB of op-amp gain over the vint
+       range at ff, 125 C, 1.62 V against the 60 dB budget (listed open).
+     - crossing runs outside CI (design notes, section 6)
 
 3. Open after review
 --------------------
 
-C2 and C4 stay open. Both are listed with the crossing runs and the model,
+The one-count quantisation of each conversion (C2) and the swing of C4 stay open. Both are listed with the crossing runs and the model,
 which come with the next release.

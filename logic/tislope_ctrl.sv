@@ -83,13 +83,17 @@ module tislope_ctrl (
 
     // ZERO gets the PRESET time-out, because after AZ vint can sit up to the
     // summed offsets (50 mV) above the threshold.
+    //
+    // The 6-bit calibration integrates for 4 FS clocks, so a one-count error
+    // of its crossings moves w by a quarter LSB and not half of one.
     always_comb begin
         full_scale   = sel12 ? 13'd2048 : 13'd32;
         extra_clocks = sel12 ? 13'd32   : 13'd4;
         az_clocks    = sel12 ? 13'd128  : 13'd16;
         preset_limit = sel12 ? 13'd640  : 13'd24;
         zero_limit   = sel12 ? 13'd640  : 13'd24;
-        int_clocks   = calibrating ? full_scale << 1 : full_scale;
+        int_clocks   = !calibrating ? full_scale :
+                       sel12        ? full_scale << 1 : full_scale << 2;
         up_limit     = full_scale + (full_scale >> 2) + 13'd8;
         down_limit   = full_scale + (full_scale >> 2) + (extra_clocks << 1) + 13'd8;
     end
@@ -246,8 +250,9 @@ module tislope_ctrl (
     // Calibration and offset divider
     // ------------------------------------------------------------------------
 
-    // w = -FS (T_a - n_r) / (2 FS + T_a + n_r), kept in 1/16 LSB. The
-    // quotient carries one more bit for rounding.
+    // w = -FS (T_a - n_r) / (M FS + T_a + n_r), kept in 1/16 LSB, with M FS
+    // the calibration's INT length. The quotient carries one more bit for
+    // rounding.
     logic               divide_busy;
     logic [4:0]         divide_step;
     logic               divide_negative;
@@ -292,7 +297,7 @@ module tislope_ctrl (
             divide_step     <= '0;
             divide_negative <= !balance[12] && balance != 13'sd0;
             remainder       <= sel12 ? 30'(magnitude) << 16 : 30'(magnitude) << 10;
-            divisor         <= (30'(full_scale) * 30'd2 + 30'(span)) << 16;
+            divisor         <= (30'(int_clocks) + 30'(span)) << 16;
             quotient        <= '0;
         end else if (divide_busy) begin
             if (remainder >= divisor) remainder <= remainder - divisor;
@@ -306,10 +311,12 @@ module tislope_ctrl (
             end
         end
 
-    // offset pin in half-LSB units
+    // Offset pin in half-LSB units. Ties round away from zero, so that
+    // offsets of both signs read alike.
     logic signed [15:0] half_lsb;
 
-    assign half_lsb = (offset_fine + 16'sd4) >>> 3;
+    assign half_lsb = offset_fine[15] ? -((-offset_fine + 16'sd4) >>> 3) :
+                                        (offset_fine + 16'sd4) >>> 3;
 
     assign offset = half_lsb > 16'sd2047  ? 12'h7ff :
                     half_lsb < -16'sd2048 ? 12'h800 : half_lsb[11:0];

@@ -238,35 +238,63 @@ module tislope_ctrl_tb;
                               overrange(levels[i]));
     endtask
 
-    // Counts of the last calibration, for the fractional checks
-    int cal_balance = 0;
-    int cal_span    = 0;
+    // Counts and INT length of the last calibration, for the fractional
+    // checks
+    int cal_balance    = 0;
+    int cal_span       = 0;
+    int int_run        = 0;
+    int cal_int_clocks = 0;
 
     always @(negedge clk) begin
         if (state == 4'd7 && dut.calibrating) begin
             cal_balance = dut.balance;
             cal_span    = dut.span;
         end
+        if (state == 4'd4) begin
+            int_run = int_run + 1;
+        end else if (int_run > 0) begin
+            if (dut.calibrating) cal_int_clocks = int_run;
+            int_run = 0;
+        end
     end
+
+    // Calibration INT length M FS, 4 FS in 6-bit mode and 2 FS in 12-bit mode
+    function automatic int calibration_clocks(input bit mode);
+        return mode ? 2 * full_scale_of(mode) : 4 * full_scale_of(mode);
+    endfunction
 
     // The stored w must match its own counts within the arithmetic's
     // quarter LSB. Against the applied offset it can be off by the two
-    // crossings of the calibration, at most FS (1 + |u|) / (2 FS + T_a + n_r).
+    // crossings of the calibration, at most FS (1 + |u|) / (M FS + T_a + n_r).
+    // In 6-bit mode the stored w must also lie within (1 + |u|) / M of the
+    // applied offset, plus the 1/16 LSB of its own rounding.
     task automatic check_offset_word(input string label);
-        real applied, stored, exact, bound;
-        int  fs, pin;
-        fs      = full_scale_of(sel12);
-        applied = fs * v_opamp / VR;
-        stored  = dut.offset_fine / 16.0;
-        exact   = -1.0 * fs * cal_balance / (2.0 * fs + cal_span);
-        bound   = fs * (1.0 + (v_opamp < 0.0 ? -v_opamp : v_opamp) / VR) / (2.0 * fs + cal_span);
-        pin     = signed_code(offset);
+        real applied, stored, exact, bound, magnitude, quarter_bound;
+        int  fs, length, pin;
+        fs        = full_scale_of(sel12);
+        length    = calibration_clocks(sel12);
+        magnitude = (v_opamp < 0.0 ? -v_opamp : v_opamp) / VR;
+        applied   = fs * v_opamp / VR;
+        stored    = dut.offset_fine / 16.0;
+        exact     = -1.0 * fs * cal_balance / (length + cal_span);
+        bound     = fs * (1.0 + magnitude) / (length + cal_span);
+        pin       = signed_code(offset);
         report(stored - exact <= 0.25 && exact - stored <= 0.25 && pin == round_real(2.0 * stored),
                $sformatf("%s %s w=%+9.4f from counts %+9.4f LSB, offset pin=%+5d", conditions(),
                          label, stored, exact, pin));
         report(exact - applied < bound && applied - exact < bound,
                $sformatf("%s %s w from counts %+9.4f applied %+9.4f LSB, bound %6.3f", conditions(),
                          label, exact, applied, bound));
+        report(cal_int_clocks == length,
+               $sformatf("%s %s, INT %0d clocks, expected %0d", conditions(), label,
+                         cal_int_clocks, length));
+        if (!sel12) begin
+            quarter_bound = fs * (1.0 + magnitude) / length + 1.0 / 16.0;
+            report(stored - applied < quarter_bound && applied - stored < quarter_bound,
+                   $sformatf("%s %s stored w %+9.4f applied %+9.4f LSB, error %6.3f bound %6.3f",
+                             conditions(), label, stored, applied, stored - applied,
+                             quarter_bound));
+        end
     endtask
 
     // Fractional reading of the last conversion: the logic's unrounded D
@@ -507,7 +535,7 @@ module tislope_ctrl_tb;
         power_up(1'b0, VR, 0.030, -0.020, 1.0);
         wait_valid(seen, clocks);
         first_code_us = ($realtime - release_time) / 1000.0;
-        report(seen && first_code_us < 8.7,
+        report(seen && first_code_us < 8.5,
                $sformatf(" 6bit reset release to first code %6.3f us at full scale", first_code_us));
         log_phases(total);
         report(total <= 160, $sformatf(" 6bit full-scale conversion %0d clocks", total));

@@ -26,7 +26,7 @@ Every conversion follows the same sequence of switches, whatever the sign of the
 
     D = round(T_a - n_r + w (FS + T_a + n_r) / FS)
 
-which equals FS (vin - vag) / 0.4 V for any op-amp offset. The calibration is the same conversion with vag on the input for 2 FS clocks.
+which equals FS (vin - vag) / 0.4 V for any op-amp offset. The calibration is the same conversion with vag on the input for M FS clocks (M = 4 in 6-bit mode, 2 in 12-bit mode), after which one division gives w = -FS (T_a - n_r) / (M FS + T_a + n_r).
 
 The analog blocks are transistors on the kit's devices. The leaf cells are xschem schematics, and the two levels above them are hand-written SPICE. The logic is SystemVerilog, simulated inside ngspice through d_cosim with Verilator.
 
