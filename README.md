@@ -63,27 +63,27 @@ The pins of the converter are listed below.
 
 ## 3. Results
 
-The figures below come from the CI run (`.ci/run` in a clean clone, `signoff run signoff/tislope.toml`) of RUNNAME. Every figure is from the schematic netlists, with no layout extracted yet, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low). The verdict of that run is SIGNOFF OPEN: every failure is on the pending list.
+The figures below come from the CI run (`.ci/run` in a clean clone, which ends with `signoff run signoff/tislope.toml`) of RUNNAME, which took RUNTIME on 8 cores. Every figure is from the schematic netlists, with no layout extracted yet, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low). The verdict of that run is SIGNOFF OPEN, so every failure is on the pending list.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Five 6-bit levels, code error (function_typical, function_corners) | at most 1 LSB | 1 | 1 | 1 | met |
-| Residual offset after calibration, 10 samples a corner | within +/-1 LSB | -0.70 to 0.79 | -0.81 to 1.006 | -0.85 to 0.61 | missed at ss_cold sample 2, pending |
-| Offset before calibration, 10 samples a corner (reported) | none | -0.38 to 0.31 | -0.38 to 0.49 | -0.40 to 0.28 | stretch |
-| First calibrated code after a 1 us supply ramp | at most 10 us | 6.64 us | 6.74 us | 6.62 us | met |
-| Op-amp DC gain in place (worst of the loops) | at least 66 dB | 76.8 dB | 76.2 dB | 73.4 dB | met on the schematic, extraction pending |
-| Loop phase margin (worst of four loops) | at least 55 deg | 83.9 deg | 90.9 deg | 77.9 deg | met on the schematic, extraction pending |
-| Comparator decision on 150 uV | at most 5 ns | 1.29 ns | 1.88 ns | 0.99 ns | met |
+| Five 6-bit levels, worst code error (function_typical, function_corners) | at most 1 LSB | 1 | 1 | 1 | met |
+| Residual offset after calibration, 10 samples a corner | within +/-1 LSB | -0.38 to 0.79 | -0.47 to 0.29 | -0.71 to 0.15 | met |
+| Offset before calibration, 10 samples a corner (reported) | none | -0.38 to 0.33 | -0.38 to 0.51 | -0.40 to 0.28 | stretch |
+| First calibrated code after a 1 us supply ramp | at most 10 us | 7.92 us | 8.02 us | 7.88 us | met |
+| Op-amp DC gain in place, integrating loops | at least 66 dB | 76.8 dB | 76.2 dB | 73.4 dB | met on the schematic, extraction pending |
+| Loop phase margin, worst of four loops | at least 55 deg | 83.9 deg | 90.9 deg | 77.9 deg | met on the schematic, extraction pending |
+| Comparator decision on 150 uV, worst direction | at most 5 ns | 1.29 ns | 1.88 ns | 0.99 ns | met |
 | Analog power during conversion | at most 0.8 mW | 0.290 mW | | | met |
 | Bias within 2% after the supply ramp ends | at most 1 us | 0 us | 0 us | 0 us | met |
 | Reset test, unknown outputs | 0 | 0 | | | met |
 | 12-bit INL, model agreement, logic bench, logic flow, ENOB, drift | | | | | not built yet, pending |
 
-The codes read for the ideal levels -30, -13, -1, +2, +30 were -31, -14, -1, 2, 29 at tt, -30, -14, -1, 2, 30 at ss_cold and -31, -14, -2, 3, 29 at ff_hot. The one-count errors are the quantisation of the two crossings that end a conversion (design review, case C2). Other figures of the same run, which no row judges, are given below.
+The codes read for the ideal levels -30, -13, -1, +2, +30 were -31, -13, -1, 2, 29 at tt, -30, -14, -1, 3, 30 at ss_cold and -31, -14, -2, 1, 29 at ff_hot. The one-count errors are the quantisation of the crossing that ends a conversion (design review, case C2). Other figures of the same run, which no row judges, are given below.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Analog power during conversion | 0.290 mW | 0.212 mW | 0.448 mW |
+| Analog power during conversion | 0.290 mW | 0.211 mW | 0.447 mW |
 | Op-amp unity-gain frequency | 14.7 MHz | 12.0 MHz | 18.3 MHz |
 | Lowest op-amp gain over vint 0.475 to 1.325 V | 74.1 dB | 69.8 dB | 71.1 dB |
 | Comparator power at 50 MHz, enabled | 243 uW | 209 uW | 277 uW |
