@@ -63,7 +63,7 @@ The pins of the converter are listed below.
 
 ## 3. Results
 
-The figures below come from the CI run (`.ci/run` in a clean clone, which ends with `signoff run signoff/tislope.toml`) of RUNNAME, which took RUNTIME on 8 cores. Every figure is from the schematic netlists, with no layout extracted yet, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low). The verdict of that run is SIGNOFF OPEN, so every failure is on the pending list.
+The figures below come from the CI run (`.ci/run` in a clean clone, which ends with `signoff run signoff/tislope.toml`) of commit b6a41ea on 2026-12-23, which took 313 s on 8 cores. Every figure is from the schematic netlists, with no layout extracted yet, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low). The verdict of that run is SIGNOFF OPEN, so every failure is on the pending list.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -102,7 +102,7 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 
 ## 5. Sign-off
 
-`signoff` judges every figure against the locked rows of `signoff/tislope.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which gives the reason for each open row, cell and fault. The converter is not signed off while that list holds an item.
+`signoff` judges every figure against the locked rows of `signoff/tislope.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which gives the reason for each open row, cell and fault. The run also plants the faults listed as `[[fault]]` in `signoff/tislope.toml` (patches under `tests/faults/`) in a copy of the project, and each must make its row fail. The converter is not signed off while that list holds an item.
 
 ## 6. Files
 
