@@ -201,9 +201,11 @@ ff_hot        0.91 ns    0.28 ns     0.63 ns  35 Ohm        31 Ohm
 ------------
 
 Each testbench except the calibration was run once outside CI at two
-crossings of the specification's ranges, with the schematic netlists of the
-first whole-converter release (signoff sim on a scratch configuration with
-these two corners). Every row held, as the table below shows. The op-amp's
+crossings of the specification's ranges (signoff sim on a scratch
+configuration with these two corners). The runs used the switches and
+comparator of notes 2.3 and 4.2 but still the 2 FS calibration of 6-bit
+mode, so the 4 FS calibration of note 1.5 adds 64 clocks (1.28 us) to the
+start-up times below. Every row held, as the table below shows. The op-amp's
 lowest gain across the vint range at ff, 125 C, 1.62 V came to 55.1 dB
 against the 60 dB budget, which stays open, and its unity-gain frequency at
 ss, -40 C, passives low came to 20.9 MHz, just above the 10 to 20 MHz
