@@ -141,23 +141,23 @@ def runs(flags):
 
 
 def last_run_before(state, value, stop):
-    found = [run for run in runs(state[:stop] == value)]
+    found = runs(state[:stop] == value)
     if not found:
         raise MeasureError(f"no phase {value} before sample {stop}")
     return found[-1]
 
 
 def held_level(time, vint, state, phase, stop):
-    """vint HOLD_S after the last run of phase before stop ends. ZERO and DOWN
-    both end on a downward crossing with the comparator being reset, so
-    reading both at the same delay cancels that disturbance."""
-    _, phase_end = last_run_before(state, phase, stop)
+    """vint HOLD_S after the last run of phase before stop ends, and that run.
+    ZERO and DOWN both end on a downward crossing with the comparator being
+    reset, so reading both at the same delay cancels that disturbance."""
+    phase_first, phase_end = last_run_before(state, phase, stop)
     after = phase_end + 1
     moment = time[after] + HOLD_S
     index = int(np.searchsorted(time, moment))
     if index >= stop or np.any(state[after:index + 1] != state[after]):
         raise MeasureError(f"phase {phase} is not followed by {HOLD_S * 1e9:.0f} ns of one phase")
-    return float(np.interp(moment, time, vint)), phase_end
+    return float(np.interp(moment, time, vint)), (phase_first, phase_end)
 
 
 def clocks(time, first, last):
@@ -182,7 +182,7 @@ def residual(waves, vddd, fs=FS_6BIT):
     stop = int(np.searchsorted(time, valid_time))
     w = offset[stop] / 2.0
 
-    level_end, down_end = held_level(time, vint, state, DOWN, stop)
+    level_end, (down_first, down_end) = held_level(time, vint, state, DOWN, stop)
     up_first, up_last = last_run_before(state, UP, down_end)
     level_start, _ = held_level(time, vint, state, ZERO, up_first)
 
@@ -196,7 +196,6 @@ def residual(waves, vddd, fs=FS_6BIT):
 
     # uncorrected count T_a - n_r plus the same remainder, before any use of w
     up_clocks   = clocks(time, up_first, up_last)
-    down_first, _ = last_run_before(state, DOWN, stop)
     down_clocks = clocks(time, down_first, down_end)
     raw = up_clocks - down_clocks + (level_start - level_end) / slope
 

@@ -210,17 +210,22 @@ module tislope_ctrl_tb;
         end
     endtask
 
-    // One conversion of x, set while the previous result is valid so that
-    // the whole next INT phase sees it
-    task automatic convert_and_check(input real x, input real next_x, input bit expect_ovr);
-        bit seen;
-        int clocks, got, ideal;
+    // Result of x, with next_x applied while it is valid so that the whole
+    // next INT phase sees it. A missing result is reported as a failure.
+    task automatic next_result(input real x, input real next_x, output bit seen);
+        int clocks;
         wait_valid(seen, clocks);
         vin = next_x;
-        if (!seen) begin
+        if (!seen)
             report(1'b0, $sformatf("%s x=%+7.4f no valid within %0d clocks", conditions(), x, WATCHDOG));
-            return;
-        end
+    endtask
+
+    // One conversion of x, checked against the ideal code
+    task automatic convert_and_check(input real x, input real next_x, input bit expect_ovr);
+        bit seen;
+        int got, ideal;
+        next_result(x, next_x, seen);
+        if (!seen) return;
         got   = signed_code(code);
         ideal = ideal_code(x, sel12);
         report((got - ideal <= 1) && (ideal - got <= 1) && (ovr == expect_ovr),
@@ -312,14 +317,10 @@ module tislope_ctrl_tb;
     // 30 counts.
     task automatic convert_fractional(input real x, input real next_x);
         bit  seen;
-        int  clocks, got, ideal;
+        int  got, ideal;
         real exact, reading;
-        wait_valid(seen, clocks);
-        vin = next_x;
-        if (!seen) begin
-            report(1'b0, $sformatf("%s x=%+7.4f no valid within %0d clocks", conditions(), x, WATCHDOG));
-            return;
-        end
+        next_result(x, next_x, seen);
+        if (!seen) return;
         got     = signed_code(code);
         ideal   = ideal_code(x, sel12);
         exact   = full_scale_of(sel12) * x / VR;
