@@ -4,6 +4,17 @@
 
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+# Every target but clean needs the kit, so say so before any tool fails on a
+# path that starts with /sky130A.
+ifneq ($(MAKECMDGOALS),clean)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: export PDK_ROOT=/opt/pdk, the folder that holds sky130A)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc),)
+$(error no sky130A under PDK_ROOT=$(PDK_ROOT): point PDK_ROOT at the folder that holds sky130A)
+endif
+endif
 BUILD    := build
 CELLS    := tislope_tgate tislope_rarray tislope_opamp tislope_comparator tislope_bias
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)

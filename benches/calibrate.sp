@@ -17,6 +17,17 @@ rvin vin_source vin 100
 set wr_singlescale
 set wr_vecnames
 tran 2n 9.5u uic
+
+* vag disturbance after the reset, when S_cal closes onto a charged rin
+meas tran vag_mean avg v(vag) from=1u to=9.5u
+meas tran vag_high max v(vag) from=1u to=9.5u
+meas tran vag_low  min v(vag) from=1u to=9.5u
+let vag_kick = (vag_high - vag_mean) * 1000
+if vag_mean - vag_low > vag_high - vag_mean
+  let vag_kick = (vag_mean - vag_low) * 1000
+end
+echo "vag_kick_mv = $&vag_kick"
+
 linearize v(valid) v(ovr) v(cal_done) v(xconv.xana.vint)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
 + v(offset0) v(offset1) v(offset2) v(offset3) v(offset4) v(offset5)

@@ -91,7 +91,7 @@ The codes read for the ideal levels -30, -13, -1, +2, +30 were -31, -13, -1, 2, 
 
 ## 4. Use
 
-Two commands do all the set-up and the work on a fresh machine, from the project's root:
+Two commands do all the set-up and the work on a fresh machine, from the project's root. Both need `PDK_ROOT` set to the folder that holds `sky130A` (on the project's machines, `export PDK_ROOT=/opt/pdk`), and stop with a message naming it when it is unset or wrong.
 
     make all     # Python packages, leaf netlists from xschem, the d_cosim library
     make test    # measurement-script and logic tests, then signoff run
