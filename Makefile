@@ -5,7 +5,7 @@
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD    := build
-CELLS    := tislope_tgate tislope_rarray tislope_opamp tislope_comparator tislope_bias
+CELLS    := tislope_tgate tislope_azswitch tislope_rarray tislope_opamp tislope_comparator tislope_bias
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
 .PHONY: all setup netlist cosim test unit signoff clean

@@ -11,8 +11,8 @@ xs_cal  vag   rin  s_cal  vdda vssa tislope_tgate
 xs_refp vrefp rin  s_refp vdda vssa tislope_tgate
 xs_refn vrefn rin  s_refn vdda vssa tislope_tgate
 
-* auto-zero switch across C_int
-xs_az   vneg  vint s_az   vdda vssa tislope_tgate
+* auto-zero switch across C_int, side a on vneg
+xs_az   vneg  vint s_az   vdda vssa tislope_azswitch
 
 * op-amp, non-inverting input on analog ground
 xamp    vag vneg vint ibias vdda vssa tislope_opamp
