@@ -5,12 +5,15 @@
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD    := build
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS    := tislope_tgate tislope_azswitch tislope_rarray tislope_opamp tislope_comparator tislope_bias
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
+CORE     := tislope_opamp tislope_tgate tislope_azswitch
+CONFIGS  := signoff/tislope_integrator.toml signoff/tislope.toml
 
-.PHONY: all setup netlist cosim test unit signoff clean
+.PHONY: all setup netlist layout picture cosim test unit signoff clean
 
-all: setup netlist cosim
+all: setup netlist layout cosim
 
 # ----------------------------------------------------------------------------
 # Python packages the measurement scripts and their tests import
@@ -27,7 +30,7 @@ $(BUILD)/setup.stamp: requirements.txt
 # Leaf netlists from xschem
 # ----------------------------------------------------------------------------
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(BUILD)/netlist/tislope_integrator.spice
 
 # xschem wants a writable HOME with a .xschem folder, and CI runs with an
 # empty HOME, so every call gets a private one under build/.
@@ -37,6 +40,30 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 	    --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(BUILD)/netlist --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
+
+# The integrator is one drawn block, so its schematic netlist carries the
+# leaf cells under it.
+$(BUILD)/netlist/tislope_integrator.spice: spice/tislope_integrator.sp $(CORE:%=$(BUILD)/netlist/%.spice)
+	cat $^ > $@
+
+# ----------------------------------------------------------------------------
+# Integrator core layout
+# ----------------------------------------------------------------------------
+
+layout: $(BUILD)/layout/tislope_integrator.mag
+
+# Magic goes on after a Tcl error, so the old layout is removed first and the
+# log is searched for one.
+$(BUILD)/layout/tislope_integrator.mag: layout/tislope_integrator.tcl
+	rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout.log 2>&1
+	@! grep -n 'Error\|error while' $(BUILD)/layout.log
+	@test -f $@
+
+picture: doc/tislope_integrator.png
+
+doc/tislope_integrator.png: layout/tislope_integrator_png.py $(BUILD)/layout/tislope_integrator.mag
+	$(PYTHON_EXE) $< $(BUILD)/layout/tislope_integrator.gds $@
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -51,7 +78,7 @@ unit: setup
 # Only SIGNOFF PASS is a sign-off; OPEN means that every failure is on the
 # pending list, which is printed after the run.
 signoff: all
-	signoff run signoff/tislope.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

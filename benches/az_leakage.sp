@@ -3,7 +3,6 @@ Tislope testbench az_leakage.sp: auto-zero switch leakage at 125 C and settling
 * az_leakage.sp    auto-zero switch leakage at 125 C and settling
 * ============================================================================
 
-.include $ROOT/spice/tislope_integrator.sp
 
 * ----------------------------------------------------------------------------
 * Sources, all through 100 Ohm

@@ -18,7 +18,9 @@ rag    vag_src   vag  100
 
 xbias_fast  bias_fast  vdd_fast  0  tislope_bias
 vsense_fast bias_fast  ibias_fast  0
-xamp_fast   vag  out_fast  out_fast  ibias_fast  vdd_fast  0  tislope_opamp
+* load: the integrator's op-amp in unity gain through S_az
+xint_fast   vag vag vag vag vag neg_fast out_fast 0 0 0 0 vdd_fast ibias_fast vdd_fast 0
++ tislope_integrator
 
 * ----------------------------------------------------------------------------
 * 100 us ramp
@@ -26,7 +28,8 @@ xamp_fast   vag  out_fast  out_fast  ibias_fast  vdd_fast  0  tislope_opamp
 
 xbias_slow  bias_slow  vdd_slow  0  tislope_bias
 vsense_slow bias_slow  ibias_slow  0
-xamp_slow   vag  out_slow  out_slow  ibias_slow  vdd_slow  0  tislope_opamp
+xint_slow   vag vag vag vag vag neg_slow out_slow 0 0 0 0 vdd_slow ibias_slow vdd_slow 0
++ tislope_integrator
 
 .control
 set num_threads=1

@@ -5,7 +5,6 @@
 * The analog part is transistors from the leaf cells up. The logic runs in
 * d_cosim behind the bridges and kit buffers of tislope_logic.
 
-.include $ROOT/spice/tislope_integrator.sp
 .include $ROOT/spice/tislope_analog.sp
 .include $ROOT/spice/tislope_logic.sp
 

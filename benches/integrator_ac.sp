@@ -3,7 +3,6 @@ Tislope testbench integrator_ac.sp: integrator loop gain and phase margin in pla
 * integrator_ac.sp    integrator loop gain and phase margin in place
 * ============================================================================
 
-.include $ROOT/spice/tislope_integrator.sp
 
 * ----------------------------------------------------------------------------
 * Sources, all through 100 Ohm

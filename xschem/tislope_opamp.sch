@@ -7,7 +7,8 @@ E {}
 T {tislope_opamp.sch    two-stage Miller integrator op-amp} -40 -620 0 0 0.5 0.5 {}
 T {input stage} 160 -60 0 0 0.4 0.4 {}
 T {Each half is two separate W 12 um, L 2 um devices, so every one
-draws its own mismatch and the layout can cross-couple them.
+draws its own mismatch, and the layout places them A B B A between
+the two dummies MD1 and MD2.
 The wide pair runs near weak inversion, which lowers Vgs and
 leaves the tail in saturation at ss, -40 C, 1.62 V.} 160 -30 0 0 0.3 0.3 {}
 T {mirror load} 160 -440 0 0 0.4 0.4 {}
@@ -28,7 +29,6 @@ T {NMOS diode takes the 10 uA of tislope_bias. W/L 4 keeps
 Vdsat near 0.11 V at ss, -40 C, so the tail stays saturated
 with only 0.18 V across it. L 3 um for the output resistance
 of the tail and the sink.} 160 390 0 0 0.3 0.3 {}
-T {wire load estimate} 1400 -60 0 0 0.4 0.4 {}
 C {ipin.sym} -200 -500 0 0 {name=p1 lab=inp}
 C {ipin.sym} -200 -480 0 0 {name=p2 lab=inn}
 C {opin.sym} -200 -460 0 0 {name=p3 lab=out}
@@ -89,6 +89,42 @@ C {lab_pin.sym} 220 120 0 1 {name=l9 lab=mirror}
 C {lab_pin.sym} 180 150 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 220 180 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 220 150 0 1 {name=l12 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} -100 150 0 0 {name=MD1
+W=12
+L=2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -80 120 0 1 {name=ld09 lab=vssa}
+C {lab_pin.sym} -120 150 0 0 {name=ld010 lab=vssa}
+C {lab_pin.sym} -80 180 0 1 {name=ld011 lab=vssa}
+C {lab_pin.sym} -80 150 0 1 {name=ld012 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 50 150 0 0 {name=MD2
+W=12
+L=2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 70 120 0 1 {name=ld19 lab=vssa}
+C {lab_pin.sym} 30 150 0 0 {name=ld110 lab=vssa}
+C {lab_pin.sym} 70 180 0 1 {name=ld111 lab=vssa}
+C {lab_pin.sym} 70 150 0 1 {name=ld112 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 350 150 0 0 {name=M1B
 W=12
 L=2
@@ -227,18 +263,3 @@ C {lab_pin.sym} 1120 470 0 1 {name=l42 lab=out}
 C {lab_pin.sym} 1080 500 0 0 {name=l43 lab=ibias}
 C {lab_pin.sym} 1120 530 0 1 {name=l44 lab=vssa}
 C {lab_pin.sym} 1120 500 0 1 {name=l45 lab=vssa}
-C {capa.sym} 1420 50 0 0 {name=C1 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 1420 20 0 1 {name=l46 lab=vfirst}
-C {lab_pin.sym} 1420 80 0 1 {name=l47 lab=vssa}
-C {capa.sym} 1520 50 0 0 {name=C2 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 1520 20 0 1 {name=l48 lab=mirror}
-C {lab_pin.sym} 1520 80 0 1 {name=l49 lab=vssa}
-C {capa.sym} 1620 50 0 0 {name=C3 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 1620 20 0 1 {name=l50 lab=tail}
-C {lab_pin.sym} 1620 80 0 1 {name=l51 lab=vssa}
-C {capa.sym} 1720 50 0 0 {name=C4 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 1720 20 0 1 {name=l52 lab=vzero}
-C {lab_pin.sym} 1720 80 0 1 {name=l53 lab=vssa}
-C {capa.sym} 1820 50 0 0 {name=C5 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 1820 20 0 1 {name=l54 lab=out}
-C {lab_pin.sym} 1820 80 0 1 {name=l55 lab=vssa}

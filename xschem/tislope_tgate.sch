@@ -312,42 +312,6 @@ C {lab_pin.sym} 1030 170 0 1 {name=l61 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 990 200 0 0 {name=l62 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 1030 230 0 1 {name=l63 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1030 200 0 1 {name=l64 sig_type=std_logic lab=vssa}
-C {capa.sym} 1200 0 0 0 {name=C1
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-lvs_ignore=open}
-C {lab_pin.sym} 1200 -30 0 1 {name=l65 sig_type=std_logic lab=en_late_b}
-C {lab_pin.sym} 1200 30 0 1 {name=l66 sig_type=std_logic lab=vssa}
-T {wire load estimate} 1220 -10 0 0 0.25 0.25 {}
-C {capa.sym} 1200 120 0 0 {name=C2
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"
-lvs_ignore=open}
-C {lab_pin.sym} 1200 90 0 1 {name=l67 sig_type=std_logic lab=en_late}
-C {lab_pin.sym} 1200 150 0 1 {name=l68 sig_type=std_logic lab=vssa}
-T {wire load estimate} 1220 110 0 0 0.25 0.25 {}
-C {capa.sym} 1200 240 0 0 {name=C3
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"
-lvs_ignore=open}
-C {lab_pin.sym} 1200 210 0 1 {name=l69 sig_type=std_logic lab=gate_p}
-C {lab_pin.sym} 1200 270 0 1 {name=l70 sig_type=std_logic lab=vssa}
-T {wire load estimate} 1220 230 0 0 0.25 0.25 {}
-C {capa.sym} 1200 360 0 0 {name=C4
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"
-lvs_ignore=open}
-C {lab_pin.sym} 1200 330 0 1 {name=l71 sig_type=std_logic lab=gate_n}
-C {lab_pin.sym} 1200 390 0 1 {name=l72 sig_type=std_logic lab=vssa}
-T {wire load estimate} 1220 350 0 0 0.25 0.25 {}
 C {iopin.sym} 800 -200 0 0 {name=p1 lab=a}
 C {iopin.sym} 800 -170 0 0 {name=p2 lab=b}
 C {ipin.sym} 800 -140 0 0 {name=p3 lab=en}
