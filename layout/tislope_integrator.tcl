@@ -31,14 +31,15 @@ set gate_reach  [um 0.45]
 
 # Columns: name, generator, W, L, fingers, drain, gate, source, body. Even
 # source/drain stripes take the source, so it gets int((nf+2)/2) stripes as
-# the schematic's junction areas assume.
+# the schematic's junction areas assume. A size list gives the tgate, then
+# the auto-zero switch, which has no dummies (W 0).
 set switch_devices {
-    M1  nfet_01v8_lvt  {42 3}    0.15  {6 1}   a          gate_n     b          vssa
+    M1  nfet_01v8_lvt  {42 3.5}  0.15  {6 1}   a          gate_n     b          vssa
     M2  pfet_01v8_lvt  {96 80}   {0.35 0.5} {16 8} b      gate_p     a          vdda
-    M3  nfet_01v8_lvt  {21 1.5}  0.15  {3 1}   a          gate_p     a          vssa
-    M4  pfet_01v8_lvt  {48 40}   {0.35 0.5} {8 4} a       gate_n     a          vdda
-    M5  nfet_01v8_lvt  {21 1.5}  0.15  {3 1}   b          gate_p     b          vssa
-    M6  pfet_01v8_lvt  {48 40}   {0.35 0.5} {8 4} b       gate_n     b          vdda
+    M3  nfet_01v8_lvt  {21 0}    0.15  3       a          gate_p     a          vssa
+    M4  pfet_01v8_lvt  {48 0}    0.35  8       a          gate_n     a          vdda
+    M5  nfet_01v8_lvt  {21 0}    0.15  3       b          gate_p     b          vssa
+    M6  pfet_01v8_lvt  {48 0}    0.35  8       b          gate_n     b          vdda
     M7  pfet_01v8      0.84      0.6   1       en_late_b  en         vdda       vdda
     M8  nfet_01v8      0.42      0.6   1       en_late_b  en         vssa       vssa
     M9  pfet_01v8      0.84      0.6   1       en_late    en_late_b  vdda       vdda
@@ -357,6 +358,7 @@ foreach {instance size a b en} $switches {
         set values {}
         foreach value [list $w $l $nf] { lappend values [lindex $value [expr {min($size, [llength $value] - 1)}]] }
         lassign $values w l nf
+        if {$w == 0} { continue }
         set nets {}
         foreach net [list $drain $gate $source $body] {
             switch -- $net {

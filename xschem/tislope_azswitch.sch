@@ -6,28 +6,26 @@ S {}
 E {}
 T {tislope_azswitch.sch    auto-zero switch with balanced junction leakage} -40 -340 0 0 0.5 0.5 {}
 T {switch} -40 -120 0 0 0.4 0.4 {}
-T {dummies, side a} -40 100 0 0 0.4 0.4 {}
-T {dummies, side b} -40 300 0 0 0.4 0.4 {}
 T {turn-on delay} 400 -120 0 0 0.4 0.4 {}
 T {gate drive} 700 -120 0 0 0.4 0.4 {}
 T {Side a goes on vneg. The PMOS carries the switch at ss, -40 C,
 1.62 V, where the NMOS is off at 0.9 V, and 80/0.5 um gives about
 0.8 kOhm, 17 ns with C_int. L 0.5 um keeps its channel leakage at
 125 C and 1.62 V with vint at 1.3 V near 10 pA. The NMOS width is
-set so that its n+ junctions on side a cancel the p+ junctions of the
-PMOS and its dummy at 125 C.} -40 -270 0 0 0.3 0.3 {}
-T {Dummies are half the switch width with drain and source shorted and
-the complementary gate, so they absorb the channel charge that the
-switch releases on each side when it opens.} -40 520 0 0 0.3 0.3 {}
+set so that its n+ drain on side a cancels the p+ source of the PMOS
+at 125 C.} -40 -270 0 0 0.3 0.3 {}
+T {No dummies. A dummy with source and drain on vneg doubles its
+junction area in Magic's extraction, and the charge that the switch
+leaves on C_int is removed by ZERO and by the calibration.} -40 120 0 0 0.3 0.3 {}
 T {The NAND passes a falling en at once but a rising one only after
 the two L 0.6 um inverters, so the switch opens within 0.5 ns and
 closes 0.9 to 1.7 ns late over the corners. The input switches share
 rin, and this keeps the next one from closing before the last one has
 opened, so the sequence needs no clock with every switch open.} 400 380 0 0 0.3 0.3 {}
-T {gate_p and gate_n each carry about 0.4 pF
-of switch and dummy gates.} 700 480 0 0 0.3 0.3 {}
+T {gate_p carries about 0.35 pF of PMOS gate,
+gate_n only the small NMOS.} 700 480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1
-W=3
+W=3.5
 L=0.15
 nf=1
 mult=1
@@ -62,78 +60,6 @@ C {lab_pin.sym} 220 -30 0 1 {name=l5 sig_type=std_logic lab=a}
 C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 220 30 0 1 {name=l7 sig_type=std_logic lab=b}
 C {lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M3
-W=1.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 20 170 0 1 {name=l9 sig_type=std_logic lab=a}
-C {lab_pin.sym} -20 200 0 0 {name=l10 sig_type=std_logic lab=gate_p}
-C {lab_pin.sym} 20 230 0 1 {name=l11 sig_type=std_logic lab=a}
-C {lab_pin.sym} 20 200 0 1 {name=l12 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=M4
-W=40
-L=0.5
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 220 170 0 1 {name=l13 sig_type=std_logic lab=a}
-C {lab_pin.sym} 180 200 0 0 {name=l14 sig_type=std_logic lab=gate_n}
-C {lab_pin.sym} 220 230 0 1 {name=l15 sig_type=std_logic lab=a}
-C {lab_pin.sym} 220 200 0 1 {name=l16 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=M5
-W=1.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 20 370 0 1 {name=l17 sig_type=std_logic lab=b}
-C {lab_pin.sym} -20 400 0 0 {name=l18 sig_type=std_logic lab=gate_p}
-C {lab_pin.sym} 20 430 0 1 {name=l19 sig_type=std_logic lab=b}
-C {lab_pin.sym} 20 400 0 1 {name=l20 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 400 0 0 {name=M6
-W=40
-L=0.5
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 220 370 0 1 {name=l21 sig_type=std_logic lab=b}
-C {lab_pin.sym} 180 400 0 0 {name=l22 sig_type=std_logic lab=gate_n}
-C {lab_pin.sym} 220 430 0 1 {name=l23 sig_type=std_logic lab=b}
-C {lab_pin.sym} 220 400 0 1 {name=l24 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/pfet_01v8.sym} 450 0 0 0 {name=M7
 W=0.84
 L=0.6
