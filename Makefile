@@ -5,6 +5,13 @@
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
+BUILD    := build
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS    := tislope_tgate tislope_azswitch tislope_rarray tislope_opamp tislope_comparator tislope_bias
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
+CORE     := tislope_opamp tislope_tgate tislope_azswitch
+CONFIGS  := signoff/tislope_integrator.toml signoff/tislope.toml
+
 # Every target but clean needs the kit, so say so before any tool fails on a
 # path that starts with /sky130A.
 ifneq ($(MAKECMDGOALS),clean)
@@ -15,12 +22,6 @@ ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc),)
 $(error no sky130A under PDK_ROOT=$(PDK_ROOT): point PDK_ROOT at the folder that holds sky130A)
 endif
 endif
-BUILD    := build
-MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS    := tislope_tgate tislope_azswitch tislope_rarray tislope_opamp tislope_comparator tislope_bias
-NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
-CORE     := tislope_opamp tislope_tgate tislope_azswitch
-CONFIGS  := signoff/tislope_integrator.toml signoff/tislope.toml
 
 .PHONY: all setup netlist layout picture cosim test unit signoff clean
 
