@@ -73,7 +73,7 @@ clean:
 
 LOGIC_SOURCES := logic/tislope_cosim.sv logic/tislope_ctrl.sv
 COSIM_WORK    := $(BUILD)/cosim/work
-COSIM_PORTS   := in_vec,3,0) out_vec,18,0) status_vec,18,0)
+COSIM_PORTS   := in_vec,3,0) out_vec,19,0) status_vec,18,0) debug_vec,19,0)
 
 .PHONY: logic-test
 

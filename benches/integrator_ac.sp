@@ -40,7 +40,7 @@ vdda       vdda       0  {vdd}
 
 xint_int6   vin vag vrefp vrefn rin_int6 vneg_int6 vint_int6 on off off off off
 + ibias_int6 vdda 0 tislope_integrator
-xarr_int6   rin_int6 vneg_int6 off vdda 0 tislope_rarray
+xarr_int6   rin_int6 vneg_int6 off off vdda 0 tislope_rarray
 xcmp_int6   vint_int6 vag clk en q_int6 qb_int6 vdda 0 tislope_comparator
 xbias_int6  ibias_int6 vdda 0 tislope_bias
 
@@ -54,7 +54,7 @@ vshift_int6 shift_int6 vneg_int6 0
 
 xint_int12   vin vag vrefp vrefn rin_int12 vneg_int12 vint_int12 on off off off off
 + ibias_int12 vdda 0 tislope_integrator
-xarr_int12   rin_int12 vneg_int12 on vdda 0 tislope_rarray
+xarr_int12   rin_int12 vneg_int12 on off vdda 0 tislope_rarray
 xcmp_int12   vint_int12 vag clk en q_int12 qb_int12 vdda 0 tislope_comparator
 xbias_int12  ibias_int12 vdda 0 tislope_bias
 
@@ -68,7 +68,7 @@ vshift_int12 shift_int12 vneg_int12 0
 
 xint_az6   vin vag vrefp vrefn rin_az6 vneg_az6 vint_az6 on off off off on
 + ibias_az6 vdda 0 tislope_integrator
-xarr_az6   rin_az6 vneg_az6 off vdda 0 tislope_rarray
+xarr_az6   rin_az6 vneg_az6 off off vdda 0 tislope_rarray
 xcmp_az6   vint_az6 vag clk en q_az6 qb_az6 vdda 0 tislope_comparator
 xbias_az6  ibias_az6 vdda 0 tislope_bias
 
@@ -78,7 +78,7 @@ xbias_az6  ibias_az6 vdda 0 tislope_bias
 
 xint_az12   vin vag vrefp vrefn rin_az12 vneg_az12 vint_az12 on off off off on
 + ibias_az12 vdda 0 tislope_integrator
-xarr_az12   rin_az12 vneg_az12 on vdda 0 tislope_rarray
+xarr_az12   rin_az12 vneg_az12 on off vdda 0 tislope_rarray
 xcmp_az12   vint_az12 vag clk en q_az12 qb_az12 vdda 0 tislope_comparator
 xbias_az12  ibias_az12 vdda 0 tislope_bias
 

@@ -13,12 +13,14 @@ module tislope_ctrl (
     output logic        s_refn,
     output logic        s_az,
     output logic        sel12,
+    output logic        fine,
     output logic        cmp_en,
     output logic [11:0] code,
     output logic        valid,
     output logic        ovr,
     output logic        cal_done,
     output logic [11:0] offset,
+    output logic [19:0] result_fine,
     output logic [3:0]  state
 );
 
@@ -26,17 +28,20 @@ module tislope_ctrl (
     // Phases
     // ------------------------------------------------------------------------
 
-    localparam logic [3:0] WAIT   = 4'd0;
-    localparam logic [3:0] AZ     = 4'd1;
-    localparam logic [3:0] PRESET = 4'd2;
-    localparam logic [3:0] ZERO   = 4'd3;
-    localparam logic [3:0] INT    = 4'd4;
-    localparam logic [3:0] UP     = 4'd5;
-    localparam logic [3:0] DOWN   = 4'd6;
-    localparam logic [3:0] DONE   = 4'd7;
+    localparam logic [3:0] WAIT      = 4'd0;
+    localparam logic [3:0] AZ        = 4'd1;
+    localparam logic [3:0] PRESET    = 4'd2;
+    localparam logic [3:0] ZERO      = 4'd3;
+    localparam logic [3:0] INT       = 4'd4;
+    localparam logic [3:0] UP        = 4'd5;
+    localparam logic [3:0] DOWN      = 4'd6;
+    localparam logic [3:0] DONE      = 4'd7;
+    localparam logic [3:0] FINE_ZERO = 4'd8;
+    localparam logic [3:0] FINE_DOWN = 4'd9;
 
-    localparam int WAIT_CLOCKS  = 64;
-    localparam int DIVIDE_STEPS = 17;
+    localparam int WAIT_CLOCKS  = 32;
+    localparam int FINE_LIMIT   = 32;
+    localparam int DIVIDE_STEPS = 20;
 
     // ------------------------------------------------------------------------
     // Reset and mode synchronisers
@@ -55,16 +60,19 @@ module tislope_ctrl (
     logic       mode_used;
     logic       mode_change;
 
+    // The mode is held for a whole conversion. A change restarts the
+    // sequence at AZ, and sel12 moves on that same edge, so the array never
+    // changes its bypasses inside a phase.
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             mode_pipe <= 2'b00;
             mode_used <= 1'b0;
         end else begin
             mode_pipe <= {mode_pipe[0], mode12};
-            mode_used <= mode_pipe[1];
+            if (state == WAIT || mode_change) mode_used <= mode_pipe[1];
         end
 
-    assign sel12       = mode_pipe[1];
+    assign sel12       = mode_used;
     assign mode_change = (mode_pipe[1] != mode_used) && (state != WAIT);
 
     // ------------------------------------------------------------------------
@@ -104,10 +112,11 @@ module tislope_ctrl (
 
     logic [11:0]        count;
     logic               crossed;
-    logic signed [12:0] balance;
-    logic [12:0]        span;
+    logic signed [17:0] balance;
+    logic [17:0]        span;
     logic               up_overrange;
     logic               down_overrange;
+    logic               fine_overrange;
 
     logic [3:0]         state_next;
     logic [11:0]        count_next;
@@ -121,6 +130,10 @@ module tislope_ctrl (
     // The next phase's switch is asserted on the edge that ends the last
     // one. Each switch closes about 1 ns after its enable rises and opens at
     // once, so rin never floats for a whole clock.
+    //
+    // In 6-bit mode ZERO and DOWN are each followed by a FINE phase that
+    // ramps vint back up at 1/16 of the coarse rate, so both levels that
+    // bound a conversion lie within one fine step above the threshold.
     always_comb begin
         state_next   = state;
         count_next   = count + 12'd1;
@@ -157,6 +170,8 @@ module tislope_ctrl (
                 end
             DOWN:
                 if (!cmp || count == 12'(down_limit - 13'd1)) last_clock = 1'b1;
+            FINE_ZERO, FINE_DOWN:
+                if (cmp || count == 12'(FINE_LIMIT - 1)) last_clock = 1'b1;
             DONE:
                 if (count == 12'd1) begin
                     state_next = AZ;
@@ -172,12 +187,14 @@ module tislope_ctrl (
             count_next   = '0;
             crossed_next = 1'b0;
             case (state)
-                AZ:      state_next = PRESET;
-                PRESET:  state_next = ZERO;
-                ZERO:    state_next = INT;
-                INT:     state_next = UP;
-                UP:      state_next = DOWN;
-                default: state_next = DONE;
+                AZ:        state_next = PRESET;
+                PRESET:    state_next = ZERO;
+                ZERO:      state_next = sel12 ? INT : FINE_ZERO;
+                FINE_ZERO: state_next = INT;
+                INT:       state_next = UP;
+                UP:        state_next = DOWN;
+                DOWN:      state_next = sel12 ? DONE : FINE_DOWN;
+                default:   state_next = DONE;
             endcase
         end
 
@@ -188,6 +205,8 @@ module tislope_ctrl (
         end
     end
 
+    // balance and span count sixteenths of a coarse clock. FINE after ZERO
+    // only sets the start level and is not counted.
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             state          <= WAIT;
@@ -197,27 +216,39 @@ module tislope_ctrl (
             span           <= '0;
             up_overrange   <= 1'b0;
             down_overrange <= 1'b0;
+            fine_overrange <= 1'b0;
         end else begin
             state   <= state_next;
             count   <= count_next;
             crossed <= crossed_next;
 
-            if (state == AZ) begin
-                balance        <= '0;
-                span           <= '0;
-                up_overrange   <= 1'b0;
-                down_overrange <= 1'b0;
-            end
-            if (state == UP) begin
-                balance <= balance + 13'sd1;
-                span    <= span + 13'd1;
-            end
-            if (state == DOWN) begin
-                balance <= balance - 13'sd1;
-                span    <= span + 13'd1;
-            end
+            case (state)
+                AZ: begin
+                    balance        <= '0;
+                    span           <= '0;
+                    up_overrange   <= 1'b0;
+                    down_overrange <= 1'b0;
+                    fine_overrange <= 1'b0;
+                end
+                UP: begin
+                    balance <= balance + 18'sd16;
+                    span    <= span + 18'd16;
+                end
+                DOWN: begin
+                    balance <= balance - 18'sd16;
+                    span    <= span + 18'd16;
+                end
+                FINE_DOWN: begin
+                    balance <= balance + 18'sd1;
+                    span    <= span + 18'd1;
+                end
+                default: ;
+            endcase
+
             if (state == UP && last_clock && !crossed) up_overrange <= 1'b1;
             if (state == DOWN && last_clock && cmp)    down_overrange <= 1'b1;
+            if ((state == FINE_ZERO || state == FINE_DOWN) && last_clock && !cmp)
+                fine_overrange <= 1'b1;
         end
 
     // ------------------------------------------------------------------------
@@ -226,6 +257,10 @@ module tislope_ctrl (
 
     // Registered from the next state so that no decode glitch reaches a
     // switch. During reset only S_az is closed to hold the integrator.
+    logic fine_next;
+
+    assign fine_next = state_next == FINE_ZERO || state_next == FINE_DOWN;
+
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             s_in   <= 1'b0;
@@ -233,16 +268,18 @@ module tislope_ctrl (
             s_refp <= 1'b0;
             s_refn <= 1'b0;
             s_az   <= 1'b1;
+            fine   <= 1'b0;
             cmp_en <= 1'b0;
         end else begin
             s_in   <= state_next == INT && !calibrating;
             s_cal  <= state_next == WAIT || state_next == AZ || state_next == DONE ||
                       (state_next == INT && calibrating);
             s_refp <= state_next == ZERO || state_next == DOWN;
-            s_refn <= state_next == PRESET || state_next == UP;
+            s_refn <= state_next == PRESET || state_next == UP || fine_next;
             s_az   <= state_next == WAIT || state_next == AZ;
+            fine   <= fine_next;
             cmp_en <= state_next == PRESET || state_next == ZERO ||
-                      state_next == UP || state_next == DOWN ||
+                      state_next == UP || state_next == DOWN || fine_next ||
                       (state_next == INT && count_next == 12'(int_clocks - 13'd1));
         end
 
@@ -250,30 +287,30 @@ module tislope_ctrl (
     // Calibration and offset divider
     // ------------------------------------------------------------------------
 
-    // w = -FS (T_a - n_r) / (M FS + T_a + n_r), kept in 1/16 LSB, with M FS
-    // the calibration's INT length. The quotient carries one more bit for
-    // rounding.
+    // w = -FS (T_a - n_r) / (M FS + T_a + n_r), kept in 1/64 LSB, with M FS
+    // the calibration's INT length and the counts in sixteenths. The
+    // quotient carries one more bit for rounding.
     logic               divide_busy;
     logic [4:0]         divide_step;
     logic               divide_negative;
-    logic [29:0]        remainder;
-    logic [29:0]        divisor;
-    logic [15:0]        quotient;
-    logic [16:0]        quotient_next;
-    logic signed [15:0] offset_fine;
-    logic signed [15:0] offset_rounded;
-    logic [11:0]        magnitude;
+    logic [39:0]        remainder;
+    logic [39:0]        divisor;
+    logic [19:0]        quotient;
+    logic [20:0]        quotient_next;
+    logic signed [19:0] offset_fine;
+    logic signed [19:0] offset_rounded;
+    logic [17:0]        magnitude;
     logic               calibration_end;
 
-    assign magnitude       = balance[12] ? 12'(-balance) : 12'(balance);
+    assign magnitude       = balance[17] ? 18'(-balance) : 18'(balance);
     assign calibration_end = state == DONE && count == 12'd1 && calibrating;
-    assign quotient_next   = {quotient[15:0], remainder >= divisor};
+    assign quotient_next   = {quotient, remainder >= divisor};
 
-    logic [16:0] rounded;
-    logic [15:0] rounded_clipped;
+    logic [20:0] rounded;
+    logic [19:0] rounded_clipped;
 
-    assign rounded         = (quotient_next + 17'd1) >> 1;
-    assign rounded_clipped = rounded > 17'd16383 ? 16'd16383 : rounded[15:0];
+    assign rounded         = (quotient_next + 21'd1) >> 1;
+    assign rounded_clipped = rounded > 21'd524287 ? 20'd524287 : rounded[19:0];
     assign offset_rounded  = divide_negative ? -rounded_clipped : rounded_clipped;
 
     always_ff @(posedge clk or negedge reset_n)
@@ -295,14 +332,14 @@ module tislope_ctrl (
             calibrating     <= 1'b0;
             divide_busy     <= 1'b1;
             divide_step     <= '0;
-            divide_negative <= !balance[12] && balance != 13'sd0;
-            remainder       <= sel12 ? 30'(magnitude) << 16 : 30'(magnitude) << 10;
-            divisor         <= (30'(int_clocks) + 30'(span)) << 16;
+            divide_negative <= !balance[17] && balance != 18'sd0;
+            remainder       <= sel12 ? 40'(magnitude) << 18 : 40'(magnitude) << 12;
+            divisor         <= ((40'(int_clocks) << 4) + 40'(span)) << 19;
             quotient        <= '0;
         end else if (divide_busy) begin
             if (remainder >= divisor) remainder <= remainder - divisor;
             divisor     <= divisor >> 1;
-            quotient    <= quotient_next[15:0];
+            quotient    <= quotient_next[19:0];
             divide_step <= divide_step + 5'd1;
             if (divide_step == 5'(DIVIDE_STEPS - 1)) begin
                 divide_busy <= 1'b0;
@@ -313,47 +350,52 @@ module tislope_ctrl (
 
     // Offset pin in half-LSB units. Ties round away from zero, so that
     // offsets of both signs read alike.
-    logic signed [15:0] half_lsb;
+    logic signed [19:0] half_lsb;
 
-    assign half_lsb = offset_fine[15] ? -((-offset_fine + 16'sd4) >>> 3) :
-                                        (offset_fine + 16'sd4) >>> 3;
+    assign half_lsb = offset_fine[19] ? -((-offset_fine + 20'sd16) >>> 5) :
+                                        (offset_fine + 20'sd16) >>> 5;
 
-    assign offset = half_lsb > 16'sd2047  ? 12'h7ff :
-                    half_lsb < -16'sd2048 ? 12'h800 : half_lsb[11:0];
+    assign offset = half_lsb > 20'sd2047  ? 12'h7ff :
+                    half_lsb < -20'sd2048 ? 12'h800 : half_lsb[11:0];
 
     // ------------------------------------------------------------------------
     // Result
     // ------------------------------------------------------------------------
 
-    // D = T_a - n_r + w (FS + T_a + n_r) / FS, formed in 1/(16 FS) units.
-    // It equals n + w + n w / FS with n = T_a - n_r - n_r c0 / FS, but needs
-    // no division per conversion.
-    logic signed [31:0] product;
-    logic signed [31:0] result;
-    logic signed [31:0] top;
+    // D = T_a - n_r + w (FS + T_a + n_r) / FS, formed in 1/(1024 FS) units
+    // from counts in sixteenths and w in 1/64 LSB. It needs no division per
+    // conversion.
+    logic signed [39:0] product;
+    logic signed [39:0] result;
+    logic signed [39:0] result_sixtyfourths;
+    logic signed [39:0] top;
 
-    assign top    = $signed({19'd0, full_scale});
-    assign result = sel12 ? (product + 32'sd16384) >>> 15 : (product + 32'sd256) >>> 9;
+    assign top                 = $signed({27'd0, full_scale});
+    assign result              = sel12 ? (product + 40'sd1048576) >>> 21 :
+                                         (product + 40'sd16384) >>> 15;
+    assign result_sixtyfourths = sel12 ? (product + 40'sd16384) >>> 15 :
+                                         (product + 40'sd256) >>> 9;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            product <= '0;
-            code    <= '0;
-            ovr     <= 1'b0;
-            valid   <= 1'b0;
+            product     <= '0;
+            code        <= '0;
+            result_fine <= '0;
+            ovr         <= 1'b0;
+            valid       <= 1'b0;
         end else begin
             valid <= 1'b0;
 
             if (state == DONE && count == 12'd0)
-                product <= (sel12 ? 32'(balance) <<< 15 : 32'(balance) <<< 9) +
-                           32'(offset_fine) * $signed({19'd0, span + full_scale});
+                product <= (sel12 ? 40'(balance) <<< 17 : 40'(balance) <<< 11) +
+                           40'(offset_fine) * $signed({22'd0, span + (18'(full_scale) << 4)});
 
             // Quantisation and gain errors can put an in-range full-scale
             // input more than one count past FS, so below a time-out ovr
             // waits for FS + FS/16.
             if (state == DONE && count == 12'd1 && !calibrating && !mode_change) begin
                 valid <= 1'b1;
-                ovr   <= up_overrange || down_overrange ||
+                ovr   <= up_overrange || down_overrange || fine_overrange ||
                          result >= top + (top >>> 4) || result <= -top - (top >>> 4);
                 if (up_overrange || result >= top)
                     code <= 12'(full_scale - 13'd1);
@@ -361,6 +403,12 @@ module tislope_ctrl (
                     code <= 12'(-full_scale);
                 else
                     code <= result[11:0];
+
+                // Full-precision result in 1/64 LSB, neither rounded to a
+                // code nor clamped to full scale
+                result_fine <= result_sixtyfourths > 40'sd524287  ? 20'h7ffff :
+                               result_sixtyfourths < -40'sd524288 ? 20'h80000 :
+                               result_sixtyfourths[19:0];
             end
         end
 

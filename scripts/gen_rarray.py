@@ -6,11 +6,12 @@
 import pathlib
 import sys
 
-UNITS     = 64
-COLUMNS   = 8
-UNIT_L    = 44.06      # um, 44.8 kOhm at tt with w 0.35 um
-PITCH_X   = 220
-PITCH_Y   = 140
+UNITS      = 64
+FINE_UNITS = 16
+COLUMNS    = 8
+UNIT_L     = 44.06      # um, 44.8 kOhm at tt with w 0.35 um
+PITCH_X    = 220
+PITCH_Y    = 140
 
 OUTPUT = pathlib.Path(__file__).resolve().parent.parent / "xschem" / "tislope_rarray.sch"
 
@@ -72,7 +73,7 @@ def build():
 
     # Ports in the order of the symbol
     for index, (kind, net) in enumerate([("iopin", "a"), ("iopin", "b"), ("ipin", "sel12"),
-                                         ("iopin", "vdda"), ("iopin", "vssa")]):
+                                         ("ipin", "fine"), ("iopin", "vdda"), ("iopin", "vssa")]):
         sheet.lines.append(f"C {{{kind}.sym}} -200 {-300 + 20 * index} 0 0 {{name=p{index + 1} lab={net}}}")
 
     # Integration string
@@ -90,30 +91,69 @@ def build():
         sheet.label(net_after(unit), x, y + 30, 1)
         sheet.label("vssa", x - 20, y)
 
-    # Bypass switch and select inverter
+    # Bypass switches
     switch_x = COLUMNS * PITCH_X + 200
-    sheet.text("bypass switch", switch_x - 40, -200, 0.4)
+    sheet.text("coarse bypass", switch_x - 40, -200, 0.4)
     sheet.text("The lvt PMOS carries the switch at ss, -40 C, where the NMOS barely\n"
                "conducts at 0.9 V. W 8 um gives about 3 kOhm there. Both channels\n"
                "may be short because their gates sit 0.9 V beyond off in 12-bit mode.\n"
                "What leaks at 125 C is junction current, so the NMOS is kept small\n"
                "and its leakage to vssa partly offsets the PMOS leakage from vdda.",
                switch_x - 40, -170)
-    sheet.fet("pfet_01v8_lvt", "M1", switch_x, 100, 8, 0.35, "b", "sel12", "tap", "vdda")
-    sheet.fet("nfet_01v8_lvt", "M2", switch_x + 200, 100, 1, 0.15, "tap", "selb", "b", "vssa")
+    sheet.fet("pfet_01v8_lvt", "M1", switch_x, 100, 8, 0.35, "b", "coarse_off", "tap", "vdda")
+    sheet.fet("nfet_01v8_lvt", "M2", switch_x + 200, 100, 1, 0.15, "tap", "coarse_on", "b", "vssa")
 
-    sheet.text("select inverter", switch_x - 40, 300, 0.4)
-    sheet.fet("pfet_01v8", "M3", switch_x, 400, 0.84, 0.15, "selb", "sel12", "vdda", "vdda")
-    sheet.fet("nfet_01v8", "M4", switch_x, 560, 0.42, 0.15, "selb", "sel12", "vssa", "vssa")
+    fine_x = switch_x + 500
+    sheet.text("fine bypass", fine_x - 40, -200, 0.4)
+    sheet.text(f"Closed in FINE, after unit {FINE_UNITS}. Its resistance must be {FINE_UNITS} times\n"
+               "that of the coarse bypass for a fine step of exactly 1/16 clock, so\n"
+               "the PMOS is 1/16 of the coarse width and the NMOS, at the kit's\n"
+               "minimum width, takes its 1/16 from a longer channel.",
+               fine_x - 40, -170)
+    sheet.fet("pfet_01v8_lvt", "M3", fine_x, 100, 0.5, 0.35, "b", "fine_off", f"chain{FINE_UNITS}",
+              "vdda")
+    sheet.fet("nfet_01v8_lvt", "M4", fine_x + 200, 100, 0.42, 1, f"chain{FINE_UNITS}", "fine_on", "b",
+              "vssa")
+
+    # Bypass decode: coarse in 6-bit mode outside FINE, fine in 6-bit FINE
+    decode_x = switch_x
+    sheet.text("bypass decode", decode_x - 40, 300, 0.4)
+    gates = [
+        ("inverter", "fine_b", ["fine"]),
+        ("nor", "coarse_on", ["sel12", "fine"]),
+        ("inverter", "coarse_off", ["coarse_on"]),
+        ("nor", "fine_on", ["sel12", "fine_b"]),
+        ("inverter", "fine_off", ["fine_on"]),
+    ]
+    number = 5
+    for index, (kind, output, inputs) in enumerate(gates):
+        x = decode_x + 300 * index
+        if kind == "inverter":
+            sheet.fet("pfet_01v8", f"M{number}", x, 400, 0.84, 0.15, output, inputs[0], "vdda", "vdda")
+            sheet.fet("nfet_01v8", f"M{number + 1}", x, 560, 0.42, 0.15, output, inputs[0], "vssa",
+                      "vssa")
+            number += 2
+        else:
+            stack = f"{output}_stack"
+            sheet.fet("pfet_01v8", f"M{number}", x, 400, 1.68, 0.15, stack, inputs[0], "vdda", "vdda")
+            sheet.fet("pfet_01v8", f"M{number + 1}", x, 480, 1.68, 0.15, output, inputs[1], stack,
+                      "vdda")
+            sheet.fet("nfet_01v8", f"M{number + 2}", x, 560, 0.42, 0.15, output, inputs[0], "vssa",
+                      "vssa")
+            sheet.fet("nfet_01v8", f"M{number + 3}", x + 150, 560, 0.42, 0.15, output, inputs[1],
+                      "vssa", "vssa")
+            number += 4
 
     # Wire loads
-    sheet.text("wire load estimate", switch_x + 200, 300, 0.4)
-    for index, (net, value) in enumerate([("tap", "3f"), ("selb", "1f")]):
-        x = switch_x + 220 + 120 * index
-        sheet.lines.append(f"C {{capa.sym}} {x} 420 0 0 {{name=C{index + 1}\nm=1\nvalue={value}\n"
+    loads = [("tap", "3f"), (f"chain{FINE_UNITS}", "3f"), ("fine_b", "1f"), ("coarse_on", "1f"),
+             ("coarse_off", "2f"), ("fine_on", "1f"), ("fine_off", "1f")]
+    sheet.text("wire load estimate", decode_x, 700, 0.4)
+    for index, (net, value) in enumerate(loads):
+        x = decode_x + 20 + 120 * index
+        sheet.lines.append(f"C {{capa.sym}} {x} 820 0 0 {{name=C{index + 1}\nm=1\nvalue={value}\n"
                            "lvs_ignore=open}")
-        sheet.label(net, x, 390, 1)
-        sheet.label("vssa", x, 450, 1)
+        sheet.label(net, x, 790, 1)
+        sheet.label("vssa", x, 850, 1)
 
     return "\n".join(sheet.lines) + "\n"
 

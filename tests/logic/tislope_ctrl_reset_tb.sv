@@ -11,17 +11,18 @@ module tislope_ctrl_reset_tb;
     logic        rst_n;
     logic        mode12 = 1'b0;
     logic        cmp = 1'b0;
-    logic        s_in, s_cal, s_refp, s_refn, s_az, sel12, cmp_en;
+    logic        s_in, s_cal, s_refp, s_refn, s_az, sel12, fine, cmp_en;
     logic [11:0] code;
     logic        valid, ovr, cal_done;
     logic [11:0] offset;
+    logic [19:0] result_fine;
     logic [3:0]  state;
 
     tislope_ctrl dut (
         .clk(clk), .rst_n(rst_n), .mode12(mode12), .cmp(cmp),
         .s_in(s_in), .s_cal(s_cal), .s_refp(s_refp), .s_refn(s_refn), .s_az(s_az),
-        .sel12(sel12), .cmp_en(cmp_en), .code(code), .valid(valid), .ovr(ovr),
-        .cal_done(cal_done), .offset(offset), .state(state)
+        .sel12(sel12), .fine(fine), .cmp_en(cmp_en), .code(code), .valid(valid), .ovr(ovr),
+        .cal_done(cal_done), .offset(offset), .result_fine(result_fine), .state(state)
     );
 
     always #10 if (clock_on) clk = ~clk;
@@ -30,9 +31,9 @@ module tislope_ctrl_reset_tb;
     // Checks
     // ------------------------------------------------------------------------
 
-    logic [37:0] outputs;
-    assign outputs = {s_in, s_cal, s_refp, s_refn, s_az, sel12, cmp_en, code, valid, ovr,
-                      cal_done, offset, state};
+    logic [58:0] outputs;
+    assign outputs = {s_in, s_cal, s_refp, s_refn, s_az, sel12, fine, cmp_en, code, valid, ovr,
+                      cal_done, offset, result_fine, state};
 
     int passed  = 0;
     int failed  = 0;
@@ -50,8 +51,8 @@ module tislope_ctrl_reset_tb;
 
     // Switches open except S_az, no result, WAIT
     function automatic bit at_reset_values();
-        return {s_in, s_cal, s_refp, s_refn, s_az, cmp_en, valid, cal_done, state} ==
-               {5'b00001, 1'b0, 1'b0, 1'b0, 4'd0};
+        return {s_in, s_cal, s_refp, s_refn, s_az, fine, cmp_en, valid, cal_done, state} ==
+               {5'b00001, 1'b0, 1'b0, 1'b0, 1'b0, 4'd0};
     endfunction
 
     task automatic run_clocks(input int clocks, input string label);

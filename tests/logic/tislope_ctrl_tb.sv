@@ -14,17 +14,18 @@ module tislope_ctrl_tb;
     logic        rst_n  = 1'b0;
     logic        mode12 = 1'b0;
     logic        cmp    = 1'b0;
-    logic        s_in, s_cal, s_refp, s_refn, s_az, sel12, cmp_en;
+    logic        s_in, s_cal, s_refp, s_refn, s_az, sel12, fine, cmp_en;
     logic [11:0] code;
     logic        valid, ovr, cal_done;
     logic [11:0] offset;
+    logic [19:0] result_fine;
     logic [3:0]  state;
 
     tislope_ctrl dut (
         .clk(clk), .rst_n(rst_n), .mode12(mode12), .cmp(cmp),
         .s_in(s_in), .s_cal(s_cal), .s_refp(s_refp), .s_refn(s_refn), .s_az(s_az),
-        .sel12(sel12), .cmp_en(cmp_en), .code(code), .valid(valid), .ovr(ovr),
-        .cal_done(cal_done), .offset(offset), .state(state)
+        .sel12(sel12), .fine(fine), .cmp_en(cmp_en), .code(code), .valid(valid), .ovr(ovr),
+        .cal_done(cal_done), .offset(offset), .result_fine(result_fine), .state(state)
     );
 
     localparam real PERIOD   = 20.0;
@@ -39,16 +40,19 @@ module tislope_ctrl_tb;
     // ------------------------------------------------------------------------
 
     // Voltages are relative to vag. v_opamp is the offset of vneg, v_comp
-    // the comparator threshold, rc_scale the R C against 1.4 FS clocks.
+    // the comparator threshold, rc_scale the R C against 1.4 FS clocks and
+    // fine_weight the array's rate in FINE against its coarse rate.
     // rin_tau is R Cp of the parasitic on rin and turn_on the closing delay
-    // of a switch, both in ns.
-    real vint     = 0.0;
-    real vin      = 0.0;
-    real v_opamp  = 0.0;
-    real v_comp   = 0.0;
-    real rc_scale = 1.0;
-    real rin_tau  = 0.0;
-    real turn_on  = 0.0;
+    // of a switch, both in ns. fine_stuck holds cmp low in FINE after DOWN.
+    real vint        = 0.0;
+    real vin         = 0.0;
+    real v_opamp     = 0.0;
+    real v_comp      = 0.0;
+    real rc_scale    = 1.0;
+    real fine_weight = 1.0 / 16.0;
+    real rin_tau     = 0.0;
+    real turn_on     = 0.0;
+    bit  fine_stuck  = 1'b0;
 
     // vint change a clock with the input switches {s_in, s_cal, s_refp, s_refn}
     function automatic real slope_of(input logic [3:0] inputs);
@@ -58,6 +62,7 @@ module tislope_ctrl_tb;
         if (inputs[1]) rate = rate - (VR - v_opamp);
         if (inputs[3]) rate = rate - (vin - v_opamp);
         if (inputs[2]) rate = rate + v_opamp;
+        if (fine && !sel12) rate = rate * fine_weight;
         return rate / (rc_scale * 1.4 * (sel12 ? 2048.0 : 32.0));
     endfunction
 
@@ -79,8 +84,8 @@ module tislope_ctrl_tb;
     always @(posedge clk) begin
         advance_half_clock();
         inputs_closed = {s_in, s_cal, s_refp, s_refn};
-        if (state == 4'd3 && dut.state_next == 4'd4) level_start = vint;
-        if (state == 4'd6 && dut.state_next == 4'd7) level_end   = vint;
+        if (dut.state_next == 4'd4 && (state == 4'd3 || state == 4'd8)) level_start = vint;
+        if (dut.state_next == 4'd7 && (state == 4'd6 || state == 4'd9)) level_end   = vint;
     end
 
     // Switch change: for turn_on the new source is not yet connected while
@@ -99,7 +104,7 @@ module tislope_ctrl_tb;
     // Decision on the falling edge, read by the logic half a clock later
     always @(negedge clk) begin
         advance_half_clock();
-        if (cmp_en) cmp <= vint > v_comp;
+        if (cmp_en) cmp <= vint > v_comp && !(fine_stuck && state == 4'd9);
     end
 
     // ------------------------------------------------------------------------
@@ -116,6 +121,40 @@ module tislope_ctrl_tb;
         if (rst_n && ($countones(inputs) > 1 || (!s_az && inputs == 4'b0000))) begin
             switch_faults = switch_faults + 1;
             $display("note  switch fault at %0t ns: %b", $time, inputs);
+        end
+    end
+
+    // The array's mode may change only where a conversion starts again
+    // (AZ) or in WAIT, and the fine bypass closes only in 6-bit FINE with
+    // S_refn.
+    int   array_faults = 0;
+    logic sel12_last   = 1'b0;
+
+    always @(negedge clk) begin
+        if (rst_n && sel12 != sel12_last && state != 4'd0 && state != 4'd1) begin
+            array_faults = array_faults + 1;
+            $display("note  sel12 changed in phase %0d at %0t ns", state, $time);
+        end
+        if (fine && (sel12 || !s_refn || (state != 4'd8 && state != 4'd9))) begin
+            array_faults = array_faults + 1;
+            $display("note  fine asserted outside 6-bit FINE at %0t ns", $time);
+        end
+        sel12_last = sel12;
+    end
+
+    // Longest FINE phase of the current conversion, and of every in-range
+    // 6-bit conversion checked so far
+    int fine_run      = 0;
+    int fine_longest  = 0;
+    int fine_in_range = 0;
+
+    always @(negedge clk) begin
+        if (state == 4'd2) fine_longest = 0;
+        if (state == 4'd8 || state == 4'd9) begin
+            fine_run = fine_run + 1;
+            if (fine_run > fine_longest) fine_longest = fine_run;
+        end else begin
+            fine_run = 0;
         end
     end
 
@@ -163,8 +202,13 @@ module tislope_ctrl_tb;
         string text;
         text = $sformatf("%s V=%+5.1fmV Vc=%+5.1fmV rc=%4.2f", sel12 ? "12bit" : " 6bit",
                          v_opamp * 1e3, v_comp * 1e3, rc_scale);
+        if (fine_weight != 1.0 / 16.0) text = {text, $sformatf(" fine=1/%0.2f", 1.0 / fine_weight)};
         if (turn_on > 0.0) text = {text, $sformatf(" tau=%0.0fns on=%0.1fns", rin_tau, turn_on)};
         return text;
+    endfunction
+
+    function automatic real fine_reading();
+        return $itor($signed(result_fine)) / 64.0;
     endfunction
 
     // ------------------------------------------------------------------------
@@ -220,16 +264,31 @@ module tislope_ctrl_tb;
             report(1'b0, $sformatf("%s x=%+7.4f no valid within %0d clocks", conditions(), x, WATCHDOG));
     endtask
 
-    // One conversion of x, checked against the ideal code
+    // One conversion of x, checked against the ideal code. 6-bit codes must
+    // be exact, and within range the full-precision result must lie within
+    // 1/8 LSB of the input, so that levels 3/8 LSB from a code centre read
+    // that code. 12-bit codes keep whole-clock crossings and may be one off.
+    localparam real FINE_BOUND = 0.125;
+
     task automatic convert_and_check(input real x, input real next_x, input bit expect_ovr);
-        bit seen;
-        int got, ideal;
+        bit  seen, ok;
+        int  got, ideal;
+        real exact, reading;
         next_result(x, next_x, seen);
         if (!seen) return;
-        got   = signed_code(code);
-        ideal = ideal_code(x, sel12);
-        report((got - ideal <= 1) && (ideal - got <= 1) && (ovr == expect_ovr),
-               $sformatf("%s x=%+7.4f code=%+5d ideal=%+5d ovr=%0d", conditions(), x, got, ideal, ovr));
+        got     = signed_code(code);
+        ideal   = ideal_code(x, sel12);
+        exact   = full_scale_of(sel12) * x / VR;
+        reading = fine_reading();
+        if (sel12)
+            ok = (got - ideal <= 1) && (ideal - got <= 1);
+        else
+            ok = got == ideal && (x > VR || x < -VR ||
+                                  (reading - exact <= FINE_BOUND && exact - reading <= FINE_BOUND));
+        if (!sel12 && !expect_ovr && fine_longest > fine_in_range) fine_in_range = fine_longest;
+        report(ok && (ovr == expect_ovr),
+               $sformatf("%s x=%+7.4f code=%+5d ideal=%+5d fine=%+9.4f exact=%+9.4f ovr=%0d",
+                         conditions(), x, got, ideal, reading, exact, ovr));
     endtask
 
     // Levels are converted in order after the calibration
@@ -268,23 +327,28 @@ module tislope_ctrl_tb;
         return mode ? 2 * full_scale_of(mode) : 4 * full_scale_of(mode);
     endfunction
 
-    // The stored w must match its own counts within the arithmetic's
-    // quarter LSB. Against the applied offset it can be off by the two
-    // crossings of the calibration, at most FS (1 + |u|) / (M FS + T_a + n_r).
-    // In 6-bit mode the stored w must also lie within (1 + |u|) / M of the
-    // applied offset, plus the 1/16 LSB of its own rounding.
+    // The stored w must match its own counts (kept in sixteenths) within
+    // its 1/64 LSB resolution. Against the applied offset it can be off by
+    // the two crossings of the calibration, each quantised to a fine step
+    // in 6-bit mode and to a clock in 12-bit mode, so by at most
+    // FS (1 + |u|) q / (M FS + T_a + n_r) with q the step. In 6-bit mode
+    // the stored w must also lie within FS (1 + |u|) q / (M FS) of the
+    // applied offset, plus the 1/64 LSB of its own rounding.
     task automatic check_offset_word(input string label);
-        real applied, stored, exact, bound, magnitude, quarter_bound;
+        real applied, stored, exact, bound, magnitude, quarter_bound, step, clocks;
         int  fs, length, pin;
         fs        = full_scale_of(sel12);
         length    = calibration_clocks(sel12);
+        step      = sel12 ? 1.0 : 1.0 / 16.0;
+        clocks    = length + cal_span / 16.0;
         magnitude = (v_opamp < 0.0 ? -v_opamp : v_opamp) / VR;
         applied   = fs * v_opamp / VR;
-        stored    = dut.offset_fine / 16.0;
-        exact     = -1.0 * fs * cal_balance / (length + cal_span);
-        bound     = fs * (1.0 + magnitude) / (length + cal_span);
+        stored    = dut.offset_fine / 64.0;
+        exact     = -1.0 * fs * (cal_balance / 16.0) / clocks;
+        bound     = fs * (1.0 + magnitude) * step / clocks;
         pin       = signed_code(offset);
-        report(stored - exact <= 0.25 && exact - stored <= 0.25 && pin == round_real(2.0 * stored),
+        report(stored - exact <= 1.0 / 64.0 && exact - stored <= 1.0 / 64.0 &&
+               pin == round_real(2.0 * stored),
                $sformatf("%s %s w=%+9.4f from counts %+9.4f LSB, offset pin=%+5d", conditions(),
                          label, stored, exact, pin));
         report(exact - applied < bound && applied - exact < bound,
@@ -294,7 +358,7 @@ module tislope_ctrl_tb;
                $sformatf("%s %s, INT %0d clocks, expected %0d", conditions(), label,
                          cal_int_clocks, length));
         if (!sel12) begin
-            quarter_bound = fs * (1.0 + magnitude) / length + 1.0 / 16.0;
+            quarter_bound = fs * (1.0 + magnitude) * step / length + 1.0 / 64.0;
             report(stored - applied < quarter_bound && applied - stored < quarter_bound,
                    $sformatf("%s %s stored w %+9.4f applied %+9.4f LSB, error %6.3f bound %6.3f",
                              conditions(), label, stored, applied, stored - applied,
@@ -302,14 +366,14 @@ module tislope_ctrl_tb;
         end
     endtask
 
-    // Fractional reading of the last conversion: the logic's unrounded D
-    // less the held level difference, in LSB
+    // Fractional reading of the last conversion: the logic's full-precision
+    // result less the held level difference, in LSB
     function automatic real fractional_reading();
         int  fs;
         real slope_per_lsb;
         fs            = full_scale_of(sel12);
         slope_per_lsb = VR / (rc_scale * 1.4 * fs);
-        return dut.product / (16.0 * fs) - (level_end - level_start) / slope_per_lsb;
+        return fine_reading() - (level_end - level_start) / slope_per_lsb;
     endfunction
 
     // Code within one count of the ideal and fractional reading within
@@ -345,6 +409,8 @@ module tislope_ctrl_tb;
             4'd5:    return "UP";
             4'd6:    return "DOWN";
             4'd7:    return "DONE";
+            4'd8:    return "FINE_ZERO";
+            4'd9:    return "FINE_DOWN";
             default: return "UNKNOWN";
         endcase
     endfunction
@@ -361,7 +427,7 @@ module tislope_ctrl_tb;
             length = length + 1;
             total  = total + 1;
             if (state != phase) begin
-                $display("info  phase %-6s %5d clocks", phase_name(phase), length);
+                $display("info  phase %-9s %5d clocks", phase_name(phase), length);
                 if (state == 4'd1) break;
                 phase  = state;
                 length = 0;
@@ -382,16 +448,25 @@ module tislope_ctrl_tb;
         int  clocks, got, total, wait_plain, wait_switched;
         real first_code_us, residual;
 
-        // Five function levels, zero and both full scales, 6-bit
-        level_count = 8;
-        levels[0] = -30 * VR / 32;
-        levels[1] = -13 * VR / 32;
-        levels[2] = -1 * VR / 32;
-        levels[3] = 0.0;
-        levels[4] = 2 * VR / 32;
-        levels[5] = 30 * VR / 32;
-        levels[6] = VR;
-        levels[7] = -VR;
+        // Five function levels, zero, both full scales and levels 3/8 LSB
+        // either side of a code centre, 6-bit
+        level_count = 16;
+        levels[0]  = -30 * VR / 32;
+        levels[1]  = -13 * VR / 32;
+        levels[2]  = -1 * VR / 32;
+        levels[3]  = 0.0;
+        levels[4]  = 2 * VR / 32;
+        levels[5]  = 30 * VR / 32;
+        levels[6]  = VR;
+        levels[7]  = -VR;
+        levels[8]  = (-13 - 0.375) * VR / 32;
+        levels[9]  = (-13 + 0.375) * VR / 32;
+        levels[10] = (2 - 0.375) * VR / 32;
+        levels[11] = (2 + 0.375) * VR / 32;
+        levels[12] = (-30 - 0.375) * VR / 32;
+        levels[13] = (30 + 0.375) * VR / 32;
+        levels[14] = -0.375 * VR / 32;
+        levels[15] = 0.375 * VR / 32;
         foreach (opamp_offsets[i])
             foreach (comp_offsets[j])
                 run_levels(1'b0, opamp_offsets[i], comp_offsets[j], 1.0);
@@ -399,6 +474,13 @@ module tislope_ctrl_tb;
         // Same levels at both extremes of R C, summed offsets
         run_levels(1'b0, -0.030, 0.020, 0.71);
         run_levels(1'b0, 0.030, -0.020, 1.4);
+
+        // Fine steps 1% off their 1/16 weight, either way
+        fine_weight = 1.01 / 16.0;
+        run_levels(1'b0, 0.030, 0.020, 1.0);
+        fine_weight = 0.99 / 16.0;
+        run_levels(1'b0, -0.030, -0.020, 1.0);
+        fine_weight = 1.0 / 16.0;
 
         // 12-bit mode, offsets of both signs
         level_count = 6;
@@ -458,9 +540,12 @@ module tislope_ctrl_tb;
                 wait_valid(seen, clocks);
                 got      = signed_code(code);
                 residual = fractional_reading();
-                report(seen && got <= 1 && got >= -1 && !ovr && residual < 1.0 && residual > -1.0,
-                       $sformatf("%s vin=vag code=%+5d residual=%+7.3f LSB ovr=%0d", conditions(),
-                                 got, residual, ovr));
+                report(seen && !ovr && residual < 1.0 && residual > -1.0 &&
+                       (mode ? got <= 1 && got >= -1 :
+                               got == 0 && fine_reading() <= FINE_BOUND &&
+                               fine_reading() >= -FINE_BOUND),
+                       $sformatf("%s vin=vag code=%+5d fine=%+7.4f residual=%+7.3f LSB ovr=%0d",
+                                 conditions(), got, fine_reading(), residual, ovr));
             end
 
         // Parasitic on rin with the switch closing delay, no offsets, read in
@@ -503,7 +588,7 @@ module tislope_ctrl_tb;
             wait_switched = wait_switched + 1;
             if (wait_switched == 30) mode12 = 1'b1;
         end
-        report(wait_plain == 66 && wait_switched == wait_plain && sel12,
+        report(wait_plain == 34 && wait_switched == wait_plain && sel12,
                $sformatf("mode change in WAIT: WAIT %0d clocks, %0d without change, sel12=%0d",
                          wait_switched, wait_plain, sel12));
         convert_and_check(0.1, -0.3, 1'b0);
@@ -532,6 +617,47 @@ module tislope_ctrl_tb;
         convert_and_check(0.3, 0.0, 1'b0);
         check_offset_word("after change in UP");
 
+        // Mode change in either FINE phase: the mode is held until the
+        // sequence restarts, and then both bypasses open together
+        for (int phase = 8; phase < 10; phase++) begin
+            power_up(1'b0, -0.1, 0.015, -0.01, 1.0);
+            convert_and_check(-0.1, -0.1, 1'b0);
+            while (state != 4'(phase)) @(negedge clk);
+            mode12 = 1'b1;
+            @(negedge clk);
+            report(!sel12 && fine && state == 4'(phase),
+                   $sformatf("mode change in %s: sel12=%0d fine=%0d one clock later", phase_name(4'(phase)),
+                             sel12, fine));
+            repeat (2) @(negedge clk);
+            report(sel12 && !fine && !s_refn && !cal_done && state == 4'd1,
+                   $sformatf("mode change in %s: sel12=%0d fine=%0d s_refn=%0d phase %s after 3 clocks",
+                             phase_name(4'(phase)), sel12, fine, s_refn, phase_name(state)));
+            convert_and_check(-0.1, 0.25, 1'b0);
+            convert_and_check(0.25, 0.25, 1'b0);
+            mode12 = 1'b0;
+        end
+
+        report(fine_in_range > 0 && fine_in_range < 32,
+               $sformatf("longest FINE phase of an in-range conversion %0d clocks, time-out 32",
+                         fine_in_range));
+
+        // FINE time-out after DOWN sets ovr, and the next code recovers
+        power_up(1'b0, 0.1, -0.01, 0.005, 1.0);
+        convert_and_check(0.1, 0.1, 1'b0);
+        fine_stuck = 1'b1;
+        while (state != 4'd9) @(negedge clk);
+        clocks = 0;
+        while (state == 4'd9) begin
+            @(negedge clk);
+            clocks = clocks + 1;
+        end
+        fine_stuck = 1'b0;
+        wait_valid(seen, got);
+        report(seen && ovr && clocks == 32,
+               $sformatf("FINE time-out: %0d clocks, ovr=%0d", clocks, ovr));
+        vin = -0.2;
+        convert_and_check(-0.2, -0.2, 1'b0);
+
         // Start-up time and phase lengths, 6-bit, full scale
         power_up(1'b0, VR, 0.030, -0.020, 1.0);
         wait_valid(seen, clocks);
@@ -546,6 +672,9 @@ module tislope_ctrl_tb;
         report(total <= 160, $sformatf(" 6bit negative full-scale conversion %0d clocks", total));
 
         report(switch_faults == 0, $sformatf("one input switch at a time, %0d faults", switch_faults));
+        report(array_faults == 0,
+               $sformatf("array mode held through each conversion, fine only in 6-bit FINE, %0d faults",
+                         array_faults));
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
