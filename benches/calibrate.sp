@@ -33,11 +33,16 @@ linearize v(valid) v(ovr) v(cal_done) v(xconv.xana.vint)
 + v(offset0) v(offset1) v(offset2) v(offset3) v(offset4) v(offset5)
 + v(offset6) v(offset7) v(offset8) v(offset9) v(offset10) v(offset11)
 + v(state0) v(state1) v(state2) v(state3)
++ v(result0) v(result1) v(result2) v(result3) v(result4) v(result5) v(result6) v(result7) v(result8) v(result9)
++ v(result10) v(result11) v(result12) v(result13) v(result14) v(result15) v(result16) v(result17) v(result18)
++ v(result19)
 let vint = v(xconv.xana.vint)
 wrdata waves.txt valid ovr cal_done vint
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
 + offset0 offset1 offset2 offset3 offset4 offset5 offset6 offset7 offset8 offset9 offset10 offset11
 + state0 state1 state2 state3
++ result0 result1 result2 result3 result4 result5 result6 result7 result8 result9
++ result10 result11 result12 result13 result14 result15 result16 result17 result18 result19
 .endc
 
 .end

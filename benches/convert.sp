@@ -1,6 +1,6 @@
-Tislope testbench convert.sp: five 6-bit levels after the power-up calibration
+Tislope testbench convert.sp: nine 6-bit levels after the power-up calibration
 * ============================================================================
-* convert.sp    five 6-bit levels after the power-up calibration
+* convert.sp    nine 6-bit levels after the power-up calibration
 * ============================================================================
 
 .include $ROOT/benches/converter_fixture.sp
@@ -21,16 +21,23 @@ avalid [valid] [valid_logic] level_adc
 acount0 count0_n valid_logic   null null count0 count0_n level_dff
 acount1 count1_n count0_n      null null count1 count1_n level_dff
 acount2 count2_n count1_n      null null count2 count2_n level_dff
+acount3 count3_n count2_n      null null count3 count3_n level_dff
 .model level_dff d_dff(clk_delay=100p set_delay=100p reset_delay=100p ic=0 rise_delay=100p fall_delay=100p)
-acount_dac [count0 count1 count2] [level0 level1 level2] level_dac
+acount_dac [count0 count1 count2 count3] [level0 level1 level2 level3] level_dac
 .model level_dac dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
 
-* codes -30, -13, -1, +2, +30 at 12.5 mV an LSB around vag
+* Codes -30, -13, -1, +2, +30, then levels 3/8 LSB either side of the
+* centres of -13 and +2, at 12.5 mV an LSB around vag
 bvin vin_source 0 v = 0.9 + 0.0125 * (
-+   (v(level0) + 2 * v(level1) + 4 * v(level2)) < 0.5 ? -30 :
-+   (v(level0) + 2 * v(level1) + 4 * v(level2)) < 1.5 ? -13 :
-+   (v(level0) + 2 * v(level1) + 4 * v(level2)) < 2.5 ? -1  :
-+   (v(level0) + 2 * v(level1) + 4 * v(level2)) < 3.5 ? 2   : 30)
++   v(level) < 0.5 ? -30     :
++   v(level) < 1.5 ? -13     :
++   v(level) < 2.5 ? -1      :
++   v(level) < 3.5 ? 2       :
++   v(level) < 4.5 ? 30      :
++   v(level) < 5.5 ? -13.375 :
++   v(level) < 6.5 ? -12.625 :
++   v(level) < 7.5 ? 1.625   : 2.375)
+blevel level 0 v = v(level0) + 2 * v(level1) + 4 * v(level2) + 8 * v(level3)
 rvin vin_source vin 100
 
 * ----------------------------------------------------------------------------
@@ -40,7 +47,7 @@ rvin vin_source vin 100
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 22u uic
+tran 2n 36u uic
 
 * analog supply power over four whole conversions
 let analog_power = -v(vdda) * i(vsup_a)
@@ -50,12 +57,18 @@ meas tran power_w avg analog_power from=t_second to=t_fifth
 let power = power_w * 1000
 echo "power_mw = $&power"
 
-linearize v(valid) v(ovr) v(cal_done)
+linearize v(valid) v(ovr) v(cal_done) v(xconv.xana.vint)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
 + v(state0) v(state1) v(state2) v(state3)
++ v(result0) v(result1) v(result2) v(result3) v(result4) v(result5) v(result6) v(result7) v(result8) v(result9)
++ v(result10) v(result11) v(result12) v(result13) v(result14) v(result15) v(result16) v(result17) v(result18)
++ v(result19)
+let vint = v(xconv.xana.vint)
 wrdata waves.txt valid ovr cal_done
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
 + state0 state1 state2 state3
++ result0 result1 result2 result3 result4 result5 result6 result7 result8 result9
++ result10 result11 result12 result13 result14 result15 result16 result17 result18 result19 vint
 .endc
 
 .end

@@ -20,8 +20,13 @@ set wr_vecnames
 tran 2n 10.5u uic
 linearize v(valid) v(ovr) v(cal_done)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
++ v(result0) v(result1) v(result2) v(result3) v(result4) v(result5) v(result6) v(result7) v(result8) v(result9)
++ v(result10) v(result11) v(result12) v(result13) v(result14) v(result15) v(result16) v(result17) v(result18)
++ v(result19)
 wrdata waves.txt valid ovr cal_done
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
++ result0 result1 result2 result3 result4 result5 result6 result7 result8 result9
++ result10 result11 result12 result13 result14 result15 result16 result17 result18 result19
 .endc
 
 .end

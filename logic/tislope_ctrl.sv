@@ -40,7 +40,7 @@ module tislope_ctrl (
     localparam logic [3:0] FINE_DOWN = 4'd9;
 
     localparam int WAIT_CLOCKS  = 32;
-    localparam int FINE_LIMIT   = 32;
+    localparam int FINE_LIMIT   = 48;
     localparam int DIVIDE_STEPS = 20;
 
     // ------------------------------------------------------------------------

@@ -10,6 +10,8 @@ UNITS      = 64
 FINE_UNITS = 16
 COLUMNS    = 8
 UNIT_L     = 44.06      # um, 44.8 kOhm at tt with w 0.35 um
+TRIM_L     = 11.6       # um, about 11.8 kOhm at tt in series with the fine bypass
+DELAY_L    = 1.0        # um, channel of the swap delay inverters
 PITCH_X    = 220
 PITCH_Y    = 140
 
@@ -105,22 +107,35 @@ def build():
 
     fine_x = switch_x + 500
     sheet.text("fine bypass", fine_x - 40, -200, 0.4)
-    sheet.text(f"Closed in FINE, after unit {FINE_UNITS}. Its resistance must be {FINE_UNITS} times\n"
-               "that of the coarse bypass for a fine step of exactly 1/16 clock, so\n"
-               "the PMOS is 1/16 of the coarse width and the NMOS, at the kit's\n"
-               "minimum width, takes its 1/16 from a longer channel.",
+    sheet.text(f"Closed in FINE, after unit {FINE_UNITS}. For a fine step of exactly 1/16 clock\n"
+               "the fine path must be 16 times the coarse path, so the PMOS is 1/16 of\n"
+               "the coarse width and the NMOS, at the kit's minimum width, takes its\n"
+               "1/16 from a longer channel. RT makes up what else the coarse path\n"
+               "carries 16 times over: the op-amp's virtual-ground error, about\n"
+               "1/(C_int GBW) = 540 Ohm at tt, and the input switch.",
                fine_x - 40, -170)
-    sheet.fet("pfet_01v8_lvt", "M3", fine_x, 100, 0.5, 0.35, "b", "fine_off", f"chain{FINE_UNITS}",
-              "vdda")
-    sheet.fet("nfet_01v8_lvt", "M4", fine_x + 200, 100, 0.42, 1, f"chain{FINE_UNITS}", "fine_on", "b",
-              "vssa")
+    sheet.lines.append(f"C {{sky130_fd_pr/res_high_po_0p35.sym}} {fine_x - 160} 100 0 0 {{name=RT\n"
+                       f"L={TRIM_L}\nmodel=res_high_po_0p35\nspiceprefix=X\nmult=1\n}}")
+    sheet.label(f"chain{FINE_UNITS}", fine_x - 160, 70, 1)
+    sheet.label("fine_tail", fine_x - 160, 130, 1)
+    sheet.label("vssa", fine_x - 180, 100)
+    sheet.fet("pfet_01v8_lvt", "M3", fine_x, 100, 0.5, 0.35, "b", "fine_off", "fine_tail", "vdda")
+    sheet.fet("nfet_01v8_lvt", "M4", fine_x + 200, 100, 0.42, 1, "fine_tail", "fine_on", "b", "vssa")
 
     # Bypass decode: coarse in 6-bit mode outside FINE, fine in 6-bit FINE
     decode_x = switch_x
     sheet.text("bypass decode", decode_x - 40, 300, 0.4)
+    sheet.text("The bypasses swap about 1 ns after fine moves, together with the input\n"
+               "switch that closes on the same edge, so that the old phase's current\n"
+               "runs on in its own path while rin floats. A swap at the edge put about\n"
+               "0.1 clock of charge into every conversion. The delay copies the input\n"
+               "switch's own chain of long-channel inverters.",
+               decode_x - 40, 240)
     gates = [
-        ("inverter", "fine_b", ["fine"]),
-        ("nor", "coarse_on", ["sel12", "fine"]),
+        ("slow inverter", "fine_delay_b", ["fine"]),
+        ("slow inverter", "fine_late", ["fine_delay_b"]),
+        ("inverter", "fine_b", ["fine_late"]),
+        ("nor", "coarse_on", ["sel12", "fine_late"]),
         ("inverter", "coarse_off", ["coarse_on"]),
         ("nor", "fine_on", ["sel12", "fine_b"]),
         ("inverter", "fine_off", ["fine_on"]),
@@ -128,9 +143,11 @@ def build():
     number = 5
     for index, (kind, output, inputs) in enumerate(gates):
         x = decode_x + 300 * index
-        if kind == "inverter":
-            sheet.fet("pfet_01v8", f"M{number}", x, 400, 0.84, 0.15, output, inputs[0], "vdda", "vdda")
-            sheet.fet("nfet_01v8", f"M{number + 1}", x, 560, 0.42, 0.15, output, inputs[0], "vssa",
+        if kind.endswith("inverter"):
+            length = DELAY_L if kind.startswith("slow") else 0.15
+            sheet.fet("pfet_01v8", f"M{number}", x, 400, 0.84, length, output, inputs[0], "vdda",
+                      "vdda")
+            sheet.fet("nfet_01v8", f"M{number + 1}", x, 560, 0.42, length, output, inputs[0], "vssa",
                       "vssa")
             number += 2
         else:
@@ -145,8 +162,9 @@ def build():
             number += 4
 
     # Wire loads
-    loads = [("tap", "3f"), (f"chain{FINE_UNITS}", "3f"), ("fine_b", "1f"), ("coarse_on", "1f"),
-             ("coarse_off", "2f"), ("fine_on", "1f"), ("fine_off", "1f")]
+    loads = [("tap", "3f"), (f"chain{FINE_UNITS}", "3f"), ("fine_tail", "2f"), ("fine_delay_b", "1f"),
+             ("fine_late", "1f"), ("fine_b", "1f"), ("coarse_on", "1f"), ("coarse_off", "2f"),
+             ("fine_on", "1f"), ("fine_off", "1f")]
     sheet.text("wire load estimate", decode_x, 700, 0.4)
     for index, (net, value) in enumerate(loads):
         x = decode_x + 20 + 120 * index

@@ -11,21 +11,36 @@ import numpy as np
 
 CODE_BITS   = 12
 OFFSET_BITS = 12
+RESULT_BITS = 20
 STATE_BITS  = 4
 FS_6BIT     = 32
 
 CLOCK_S     = 20e-9
 
-# Levels of the convert testbench, in the order the testbench applies them
-FUNCTION_CODES = (-30, -13, -1, 2, 30)
+# Full-precision result in 1/64 LSB
+RESULT_STEPS = 64
+
+# Levels of the convert testbench in LSB, in the order the testbench applies
+# them, and the codes they must read
+FUNCTION_LEVELS = (-30, -13, -1, 2, 30, -13.375, -12.625, 1.625, 2.375)
+FUNCTION_CODES  = (-30, -13, -1, 2, 30, -13, -13, 2, 2)
+
+# First code of the startup testbench, at full scale: the result rounds to
+# +FS and the code is clamped to FS - 1
+STARTUP_CODE    = FS_6BIT - 1
+STARTUP_READING = FS_6BIT
 
 # Phase codes on the logic's state output
-ZERO  = 3
-UP    = 5
-DOWN  = 6
+UP        = 5
+DOWN      = 6
+FINE_ZERO = 8
+FINE_DOWN = 9
 
-# Level read this long after ZERO or DOWN ends: late in the two clocks of
-# DONE, before S_az closes, because the kick of the last decision is still
+# FINE counts sixteenths of a coarse clock
+FINE_STEPS = 16
+
+# Level read this long after either FINE phase ends: late in the two clocks
+# of DONE, before S_az closes, because the kick of the last decision is still
 # settling by a few mV 20 ns after it
 HOLD_S = 36e-9
 
@@ -94,12 +109,17 @@ def rising_edges(flags):
 
 
 def results(waves, vddd):
-    """Time of each valid pulse after calibration, with the code and ovr read mid-pulse."""
+    """Time of each valid pulse after calibration, with the code, ovr and the
+    full-precision result in LSB read mid-pulse. The result is None when the
+    testbench does not write it."""
     time     = column(waves, "time")
     valid    = logic_level(column(waves, "valid"), vddd)
     cal_done = logic_level(column(waves, "cal_done"), vddd)
     ovr      = logic_level(column(waves, "ovr"), vddd)
     code     = word(waves, "code", CODE_BITS, vddd, signed=True)
+    reading  = None
+    if "result0" in waves:
+        reading = word(waves, "result", RESULT_BITS, vddd, signed=True) / RESULT_STEPS
 
     found = []
     for start in rising_edges(valid):
@@ -110,7 +130,8 @@ def results(waves, vddd):
             continue
         middle = (start + stop) // 2
         if cal_done[middle]:
-            found.append((time[start], int(code[middle]), bool(ovr[middle])))
+            found.append((time[start], int(code[middle]), bool(ovr[middle]),
+                          None if reading is None else float(reading[middle])))
     return found
 
 
@@ -149,7 +170,7 @@ def last_run_before(state, value, stop):
 
 def held_level(time, vint, state, phase, stop):
     """vint HOLD_S after the last run of phase before stop ends, and that run.
-    ZERO and DOWN both end on a downward crossing with the comparator being
+    Both FINE phases end on an upward crossing with the comparator being
     reset, so reading both at the same delay cancels that disturbance."""
     phase_first, phase_end = last_run_before(state, phase, stop)
     after = phase_end + 1
@@ -166,25 +187,29 @@ def clocks(time, first, last):
 
 
 def residual(waves, vddd, fs=FS_6BIT):
-    """Residual offset of the first conversion after calibration, in LSB: the
-    code plus the remainder between the levels after ZERO and after DOWN,
-    scaled by the UP slope. Also the offset before calibration, the
-    uncorrected count with the same remainder, and the logic's w."""
-    time  = column(waves, "time")
-    vint  = column(waves, "vint")
-    state = word(waves, "state", STATE_BITS, vddd, signed=False)
+    """Residual offset of the first conversion after calibration: the logic's
+    full-precision corrected result, in LSB. Also the offset before
+    calibration (the uncorrected count, FINE after DOWN at 1/16 of a clock,
+    plus the remainder between the levels after the two FINE phases, scaled
+    by the UP slope), the logic's w, the code and the UP slope."""
+    time   = column(waves, "time")
+    vint   = column(waves, "vint")
+    state  = word(waves, "state", STATE_BITS, vddd, signed=False)
     offset = word(waves, "offset", OFFSET_BITS, vddd, signed=True)
 
     found = results(waves, vddd)
     if not found:
         raise MeasureError("no calibrated code")
-    valid_time, code, _ = found[0]
+    valid_time, code, _, reading = found[0]
+    if reading is None:
+        raise MeasureError("no full-precision result in the waveforms")
     stop = int(np.searchsorted(time, valid_time))
     w = offset[stop] / 2.0
 
-    level_end, (down_first, down_end) = held_level(time, vint, state, DOWN, stop)
-    up_first, up_last = last_run_before(state, UP, down_end)
-    level_start, _ = held_level(time, vint, state, ZERO, up_first)
+    level_end, (fine_first, fine_end) = held_level(time, vint, state, FINE_DOWN, stop)
+    down_first, down_end = last_run_before(state, DOWN, fine_first)
+    up_first, up_last = last_run_before(state, UP, down_first)
+    level_start, _ = held_level(time, vint, state, FINE_ZERO, up_first)
 
     # UP slope without its first and last clock, where switches move
     window = (time >= time[up_first] + CLOCK_S) & (time <= time[up_last] - CLOCK_S)
@@ -194,13 +219,14 @@ def residual(waves, vddd, fs=FS_6BIT):
     if slope <= 0:
         raise MeasureError(f"UP slope {slope:.3e} V a clock is not rising")
 
-    # uncorrected count T_a - n_r plus the same remainder, before any use of w
+    # uncorrected count T_a + f/16 - n_r plus the remainder, before any use of w
     up_clocks   = clocks(time, up_first, up_last)
     down_clocks = clocks(time, down_first, down_end)
-    raw = up_clocks - down_clocks + (level_start - level_end) / slope
+    fine_clocks = clocks(time, fine_first, fine_end)
+    raw = (up_clocks + fine_clocks / FINE_STEPS - down_clocks
+           + (level_start - level_end) / slope)
 
-    remainder = (level_start - level_end) * (1.0 + w / fs) / slope
-    return code + remainder, raw, w, code, slope
+    return reading, raw, w, code, slope
 
 
 # ----------------------------------------------------------------------------
@@ -208,10 +234,14 @@ def residual(waves, vddd, fs=FS_6BIT):
 # ----------------------------------------------------------------------------
 
 def convert(waves, vddd):
-    found = results(waves, vddd)
-    codes = [code for _, code, _ in found[:len(FUNCTION_CODES)]]
+    found = results(waves, vddd)[:len(FUNCTION_CODES)]
+    codes = [code for _, code, _, _ in found]
     worst = code_error(codes, FUNCTION_CODES)
     lines = [f"code_{index + 1} = {code}" for index, code in enumerate(codes)]
+    for index, (_, _, _, reading) in enumerate(found):
+        if reading is None:
+            raise MeasureError("no full-precision result in the waveforms")
+        lines.append(f"reading_{index + 1}_lsb = {reading:.4f}")
     lines.append(f"code_error_lsb = {abs(worst)}")
     return lines
 
@@ -219,10 +249,16 @@ def convert(waves, vddd):
 def startup(waves, vddd):
     found = results(waves, vddd)
     start_us = first_code_us(found)
-    _, code, ovr = found[0]
+    _, code, ovr, reading = found[0]
+    if reading is None:
+        raise MeasureError("no full-precision result in the waveforms")
     if ovr:
         raise MeasureError(f"ovr set on the first code ({code}) with a full-scale input")
-    return [f"first_code_us = {start_us:.4f}", f"first_code = {code}"]
+    if code != STARTUP_CODE or int(np.floor(reading + 0.5)) != STARTUP_READING:
+        raise MeasureError(f"first code {code} from {reading:.4f} LSB at full scale, "
+                           f"not {STARTUP_CODE} from a result that rounds to {STARTUP_READING}")
+    return [f"first_code_us = {start_us:.4f}", f"first_code = {code}",
+            f"first_reading_lsb = {reading:.4f}"]
 
 
 def calibrate(waves, vddd):

@@ -15,9 +15,10 @@ VDDD = 1.8
 STEP = 2e-9
 
 
-def write_waves(path, pulses, stop=None, extra=None):
+def write_waves(path, pulses, stop=None, extra=None, readings=None):
     """Bridge-level waveforms with one valid pulse (20 ns) per entry of
-    pulses: (start time, code, ovr, cal_done)."""
+    pulses: (start time, code, ovr, cal_done). readings, one for each pulse
+    in LSB, adds the full-precision result in 1/64 LSB."""
     stop = stop or pulses[-1][0] + 100e-9
     time = np.arange(0.0, stop, STEP)
     columns = {"valid": np.zeros_like(time), "ovr": np.zeros_like(time),
@@ -26,8 +27,11 @@ def write_waves(path, pulses, stop=None, extra=None):
         columns[f"code{bit}"] = np.zeros_like(time)
     for bit in range(4):
         columns[f"state{bit}"] = np.zeros_like(time)
+    if readings is not None:
+        for bit in range(20):
+            columns[f"result{bit}"] = np.zeros_like(time)
 
-    for start, code, ovr, cal_done in pulses:
+    for index, (start, code, ovr, cal_done) in enumerate(pulses):
         held = time >= start
         pulse = held & (time < start + 20e-9)
         columns["valid"][pulse] = VDDD
@@ -36,6 +40,10 @@ def write_waves(path, pulses, stop=None, extra=None):
         pattern = code & 0xFFF
         for bit in range(12):
             columns[f"code{bit}"][held] = VDDD if pattern >> bit & 1 else 0.0
+        if readings is not None:
+            pattern = int(round(readings[index] * 64)) & 0xFFFFF
+            for bit in range(20):
+                columns[f"result{bit}"][held] = VDDD if pattern >> bit & 1 else 0.0
     columns.update(extra or {})
 
     names = ["time"] + list(columns)
@@ -55,16 +63,25 @@ def test_codes_decode_in_twos_complement(tmp_path):
     write_waves(path, [(1e-6, -30, False, True), (2e-6, 30, False, True), (3e-6, -1, False, True),
                        (4e-6, 2, False, True), (5e-6, -2048, True, True)])
     found = measure.results(measure.read_waves(str(path)), VDDD)
-    assert [code for _, code, _ in found] == [-30, 30, -1, 2, -2048]
-    assert [ovr for _, _, ovr in found] == [False, False, False, False, True]
+    assert [code for _, code, _, _ in found] == [-30, 30, -1, 2, -2048]
+    assert [ovr for _, _, ovr, _ in found] == [False, False, False, False, True]
+    assert [reading for _, _, _, reading in found] == [None] * 5
     assert found[1][0] == pytest.approx(2e-6, abs=STEP)
+
+
+def test_full_precision_result_decodes_signed(tmp_path):
+    path = tmp_path / "waves.txt"
+    write_waves(path, [(1e-6, -13, False, True), (2e-6, 31, False, True), (3e-6, 0, False, True)],
+                readings=[-13.375, 32.078125, -0.015625])
+    found = measure.results(measure.read_waves(str(path)), VDDD)
+    assert [reading for _, _, _, reading in found] == [-13.375, 32.078125, -0.015625]
 
 
 def test_pulses_before_calibration_are_skipped(tmp_path):
     path = tmp_path / "waves.txt"
     write_waves(path, [(1e-6, 5, False, False), (2.5e-6, 7, False, True)])
     found = measure.results(measure.read_waves(str(path)), VDDD)
-    assert [code for _, code, _ in found] == [7]
+    assert [code for _, code, _, _ in found] == [7]
 
 
 def test_threshold_follows_logic_supply(tmp_path):
@@ -76,7 +93,7 @@ def test_threshold_follows_logic_supply(tmp_path):
         if name != "time":
             waves[name] = waves[name] * 0.5
     assert measure.results(waves, 1.98) == []
-    assert [code for _, code, _ in measure.results(waves, 1.62)] == [3]
+    assert [code for _, code, _, _ in measure.results(waves, 1.62)] == [3]
 
 
 # ----------------------------------------------------------------------------
@@ -97,31 +114,77 @@ def test_code_error_needs_every_level():
         measure.code_error([-30, -13, -1], (-30, -13, -1, 2, 30))
 
 
+def convert_waves(path, codes, readings):
+    write_waves(path, [(1e-6 * (index + 1), code, False, True) for index, code in enumerate(codes)],
+                readings=readings)
+
+
 def test_convert_figures(tmp_path):
     path = tmp_path / "waves.txt"
-    codes = [-30, -12, -1, 2, 30]
-    write_waves(path, [(1e-6 * (index + 1), code, False, True) for index, code in enumerate(codes)])
+    codes = [-30, -12, -1, 2, 30, -13, -13, 2, 2]
+    readings = [-30.0, -12.4, -1.0, 2.0, 30.0, -13.375, -12.625, 1.625, 2.375]
+    convert_waves(path, codes, readings)
     lines = measure.convert(measure.read_waves(str(path)), VDDD)
     assert "code_error_lsb = 1" in lines
     assert "code_2 = -12" in lines
+    assert "reading_6_lsb = -13.3750" in lines
+
+
+def test_convert_judges_the_levels_near_a_code_edge(tmp_path):
+    # -12.625 must read -13 and 2.375 must read 2; rounding the other way fails
+    path = tmp_path / "waves.txt"
+    convert_waves(path, [-30, -13, -1, 2, 30, -13, -12, 2, 2],
+                  [-30.0, -13.0, -1.0, 2.0, 30.0, -13.3, -12.4, 1.6, 2.3])
+    assert "code_error_lsb = 1" in measure.convert(measure.read_waves(str(path)), VDDD)
+    convert_waves(path, [-30, -13, -1, 2, 30, -13, -13, 2, 3],
+                  [-30.0, -13.0, -1.0, 2.0, 30.0, -13.3, -12.7, 1.6, 2.6])
+    assert "code_error_lsb = 1" in measure.convert(measure.read_waves(str(path)), VDDD)
+    convert_waves(path, list(measure.FUNCTION_CODES), list(measure.FUNCTION_LEVELS))
+    assert "code_error_lsb = 0" in measure.convert(measure.read_waves(str(path)), VDDD)
+
+
+def test_convert_needs_every_level(tmp_path):
+    path = tmp_path / "waves.txt"
+    convert_waves(path, [-30, -13, -1, 2, 30], [-30.0, -13.0, -1.0, 2.0, 30.0])
+    with pytest.raises(measure.MeasureError):
+        measure.convert(measure.read_waves(str(path)), VDDD)
 
 
 def test_startup_time_and_ovr(tmp_path):
     path = tmp_path / "waves.txt"
-    write_waves(path, [(2e-6, 0, False, False), (7.25e-6, 31, False, True)])
+    write_waves(path, [(2e-6, 0, False, False), (7.25e-6, 31, False, True)], readings=[0.0, 31.9375])
     lines = measure.startup(measure.read_waves(str(path)), VDDD)
     value = float(lines[0].split("=")[1])
     assert value == pytest.approx(7.25, abs=0.01)
     assert "first_code = 31" in lines
+    assert "first_reading_lsb = 31.9375" in lines
 
-    write_waves(path, [(7.25e-6, 31, True, True)])
+    write_waves(path, [(7.25e-6, 31, True, True)], readings=[32.0])
+    with pytest.raises(measure.MeasureError):
+        measure.startup(measure.read_waves(str(path)), VDDD)
+
+
+@pytest.mark.parametrize("code, reading", [(31, 31.25), (31, 32.5), (30, 32.0), (32, 32.0),
+                                           (31, -32.0)])
+def test_startup_needs_the_ideal_first_code(tmp_path, code, reading):
+    # a full-scale result from 31 to 33 once read 31; only one that rounds
+    # to +32, clamped to +31, passes now
+    path = tmp_path / "waves.txt"
+    write_waves(path, [(7.25e-6, code, False, True)], readings=[reading])
+    with pytest.raises(measure.MeasureError):
+        measure.startup(measure.read_waves(str(path)), VDDD)
+
+
+def test_startup_without_result_fails(tmp_path):
+    path = tmp_path / "waves.txt"
+    write_waves(path, [(7.25e-6, 31, False, True)])
     with pytest.raises(measure.MeasureError):
         measure.startup(measure.read_waves(str(path)), VDDD)
 
 
 def test_startup_without_code_fails(tmp_path):
     path = tmp_path / "waves.txt"
-    write_waves(path, [(2e-6, 0, False, False)])
+    write_waves(path, [(2e-6, 0, False, False)], readings=[0.0])
     with pytest.raises(measure.MeasureError):
         measure.startup(measure.read_waves(str(path)), VDDD)
 
@@ -175,14 +238,15 @@ def test_missing_supply_setting_fails(tmp_path, monkeypatch):
 CLOCK = 20e-9
 
 
-def conversion_waves(path, level_start, level_end, slope, code=0, offset=3, drop_down=False):
-    """One conversion after calibration: ZERO, INT, UP with a known slope a
-    clock, DOWN, DONE, then the valid pulse. The levels after ZERO and after
-    DOWN are flat, as at vin = vag."""
+def conversion_waves(path, level_start, level_end, slope, code=0, offset=3, reading=0.0,
+                     fine_clocks=12, drop_fine=False):
+    """One conversion after calibration: ZERO, FINE, INT, UP with a known
+    slope a clock, DOWN, FINE, DONE, then the valid pulse. The levels after
+    the two FINE phases are flat, as at vin = vag."""
     start = 1e-6
-    phases = [(3, 3), (4, 32), (5, 8), (6, 3), (7, 2)]
-    if drop_down:
-        phases[3] = (5, 3)
+    phases = [(3, 3), (8, 14), (4, 32), (5, 8), (6, 3), (9, fine_clocks), (7, 2)]
+    if drop_fine:
+        phases[5] = (6, fine_clocks)
     valid_clock = sum(length for _, length in phases)
     stop = start + (valid_clock + 6) * CLOCK
     time = np.arange(0.0, stop, STEP)
@@ -208,33 +272,35 @@ def conversion_waves(path, level_start, level_end, slope, code=0, offset=3, drop
     for bit in range(12):
         extra[f"offset{bit}"] = np.full_like(time, VDDD if (offset & 0xFFF) >> bit & 1 else 0.0)
     write_waves(path, [(0.2e-6, 0, False, False), (start + valid_clock * CLOCK, code, False, True)],
-                stop=stop, extra=extra)
+                stop=stop, extra=extra, readings=[0.0, reading])
 
 
 def test_residual_known_answer(tmp_path):
     path = tmp_path / "waves.txt"
-    conversion_waves(path, 0.900, 0.897, 0.009, code=0, offset=3)
+    conversion_waves(path, 0.900, 0.897, 0.009, code=0, offset=3, reading=0.328125)
     value, raw, w, code, slope = measure.residual(measure.read_waves(str(path)), VDDD)
     assert slope == pytest.approx(0.009, rel=1e-3)
     assert w == 1.5
-    assert value == pytest.approx(0.003 / 0.009 * (1 + 1.5 / 32), abs=1e-3)
-    # eight clocks of UP less three of DOWN, plus the remainder
-    assert raw == pytest.approx(8 - 3 + 0.003 / 0.009, abs=1e-3)
+    assert value == 0.328125
+    # eight clocks of UP and twelve sixteenths of FINE less three of DOWN,
+    # plus the remainder
+    assert raw == pytest.approx(8 + 12 / 16 - 3 + 0.003 / 0.009, abs=1e-3)
 
 
 def test_residual_sign_and_code(tmp_path):
     path = tmp_path / "waves.txt"
-    conversion_waves(path, 0.900, 0.904, 0.008, code=-1, offset=-5)
+    conversion_waves(path, 0.900, 0.904, 0.008, code=-1, offset=-5, reading=-0.578125,
+                     fine_clocks=20)
     value, raw, w, code, _ = measure.residual(measure.read_waves(str(path)), VDDD)
     assert code == -1
     assert w == -2.5
-    assert value == pytest.approx(-1 - 0.004 / 0.008 * (1 - 2.5 / 32), abs=1e-3)
-    assert raw == pytest.approx(5 - 0.5, abs=1e-3)
+    assert value == -0.578125
+    assert raw == pytest.approx(5 + 20 / 16 - 0.5, abs=1e-3)
 
 
-def test_residual_needs_down_phase(tmp_path):
+def test_residual_needs_fine_phase(tmp_path):
     path = tmp_path / "waves.txt"
-    conversion_waves(path, 0.900, 0.897, 0.009, drop_down=True)
+    conversion_waves(path, 0.900, 0.897, 0.009, drop_fine=True)
     with pytest.raises(measure.MeasureError):
         measure.residual(measure.read_waves(str(path)), VDDD)
 
@@ -246,10 +312,20 @@ def test_residual_refuses_falling_up_slope(tmp_path):
         measure.residual(measure.read_waves(str(path)), VDDD)
 
 
+def test_residual_needs_full_precision_result(tmp_path):
+    path = tmp_path / "waves.txt"
+    conversion_waves(path, 0.900, 0.897, 0.009)
+    waves = measure.read_waves(str(path))
+    del waves["result7"]
+    with pytest.raises(measure.MeasureError):
+        measure.residual(waves, VDDD)
+
+
 def test_calibrate_figures(tmp_path):
     path = tmp_path / "waves.txt"
-    conversion_waves(path, 0.900, 0.897, 0.009, code=1, offset=-4)
+    conversion_waves(path, 0.900, 0.897, 0.009, code=1, offset=-4, reading=0.640625)
     lines = measure.calibrate(measure.read_waves(str(path)), VDDD)
-    assert lines[0].startswith("residual_lsb = 1.3")
+    assert lines[0] == "residual_lsb = 0.6406"
     assert "stored_w_lsb = -2.00" in lines
-    assert lines[1] == "raw_offset_lsb = 5.3333"
+    assert lines[1] == "raw_offset_lsb = 6.0833"
+    assert "up_slope_mv = 9.0000" in lines

@@ -41,7 +41,9 @@ module tislope_ctrl_tb;
 
     // Voltages are relative to vag. v_opamp is the offset of vneg, v_comp
     // the comparator threshold, rc_scale the R C against 1.4 FS clocks and
-    // fine_weight the array's rate in FINE against its coarse rate.
+    // fine_weight the array's rate in FINE against its coarse rate. lag is
+    // the op-amp's virtual-ground error in clocks of the present slope
+    // (1 / (2 pi GBW T)), which shifts the vint that the comparator sees.
     // rin_tau is R Cp of the parasitic on rin and turn_on the closing delay
     // of a switch, both in ns. fine_stuck holds cmp low in FINE after DOWN.
     real vint        = 0.0;
@@ -50,6 +52,7 @@ module tislope_ctrl_tb;
     real v_comp      = 0.0;
     real rc_scale    = 1.0;
     real fine_weight = 1.0 / 16.0;
+    real lag         = 0.0;
     real rin_tau     = 0.0;
     real turn_on     = 0.0;
     bit  fine_stuck  = 1'b0;
@@ -104,7 +107,9 @@ module tislope_ctrl_tb;
     // Decision on the falling edge, read by the logic half a clock later
     always @(negedge clk) begin
         advance_half_clock();
-        if (cmp_en) cmp <= vint > v_comp && !(fine_stuck && state == 4'd9);
+        if (cmp_en)
+            cmp <= vint - lag * slope_of({s_in, s_cal, s_refp, s_refn}) > v_comp &&
+                   !(fine_stuck && state == 4'd9);
     end
 
     // ------------------------------------------------------------------------
@@ -203,6 +208,7 @@ module tislope_ctrl_tb;
         text = $sformatf("%s V=%+5.1fmV Vc=%+5.1fmV rc=%4.2f", sel12 ? "12bit" : " 6bit",
                          v_opamp * 1e3, v_comp * 1e3, rc_scale);
         if (fine_weight != 1.0 / 16.0) text = {text, $sformatf(" fine=1/%0.2f", 1.0 / fine_weight)};
+        if (lag > 0.0) text = {text, $sformatf(" lag=%0.2f", lag)};
         if (turn_on > 0.0) text = {text, $sformatf(" tau=%0.0fns on=%0.1fns", rin_tau, turn_on)};
         return text;
     endfunction
@@ -482,6 +488,15 @@ module tislope_ctrl_tb;
         run_levels(1'b0, -0.030, -0.020, 1.0);
         fine_weight = 1.0 / 16.0;
 
+        // Virtual-ground error of the slowest op-amp (12 MHz), which drops
+        // vint by about 0.7 coarse clocks where a coarse ramp turns into FINE
+        lag = 0.66;
+        foreach (opamp_offsets[i])
+            run_levels(1'b0, opamp_offsets[i], opamp_offsets[i] > 0.0 ? -0.020 : 0.020, 1.0);
+        run_levels(1'b0, -0.030, 0.020, 0.71);
+        run_levels(1'b0, 0.030, -0.020, 1.4);
+        lag = 0.0;
+
         // 12-bit mode, offsets of both signs
         level_count = 6;
         levels[0] = 0.0;
@@ -637,8 +652,8 @@ module tislope_ctrl_tb;
             mode12 = 1'b0;
         end
 
-        report(fine_in_range > 0 && fine_in_range < 32,
-               $sformatf("longest FINE phase of an in-range conversion %0d clocks, time-out 32",
+        report(fine_in_range > 0 && fine_in_range < 48,
+               $sformatf("longest FINE phase of an in-range conversion %0d clocks, time-out 48",
                          fine_in_range));
 
         // FINE time-out after DOWN sets ovr, and the next code recovers
@@ -653,7 +668,7 @@ module tislope_ctrl_tb;
         end
         fine_stuck = 1'b0;
         wait_valid(seen, got);
-        report(seen && ovr && clocks == 32,
+        report(seen && ovr && clocks == 48,
                $sformatf("FINE time-out: %0d clocks, ovr=%0d", clocks, ovr));
         vin = -0.2;
         convert_and_check(-0.2, -0.2, 1'b0);
