@@ -5,6 +5,11 @@ Tislope testbench convert.sp: nine 6-bit levels after the power-up calibration
 
 .include $ROOT/benches/converter_fixture.sp
 
+* The comparator decides FINE crossings on overdrives of a fraction of a
+* millivolt. At the default reltol of 1e-3 its trip point wandered by up to
+* 2.4 mV with the history of its decisions at ss_cold, a third of an LSB.
+.options reltol=1e-4
+
 .param t_ramp  = 100n
 .param t_reset = 300n
 .include $ROOT/benches/converter_sources.sp

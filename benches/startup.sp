@@ -5,6 +5,11 @@ Tislope testbench startup.sp: 1 us supply ramp to the first calibrated code
 
 .include $ROOT/benches/converter_fixture.sp
 
+* The comparator decides FINE crossings on overdrives of a fraction of a
+* millivolt. At the default reltol of 1e-3 its trip point wandered by up to
+* 2.4 mV with the history of its decisions at ss_cold, a third of an LSB.
+.options reltol=1e-4
+
 * rst_n is released at the end of the ramp
 .param t_ramp  = 1u
 .param t_reset = 1u

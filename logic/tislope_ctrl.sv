@@ -92,16 +92,16 @@ module tislope_ctrl (
     // ZERO gets the PRESET time-out, because after AZ vint can sit up to the
     // summed offsets (50 mV) above the threshold.
     //
-    // The 6-bit calibration integrates for 4 FS clocks, so a one-count error
-    // of its crossings moves w by a quarter LSB and not half of one.
+    // The calibration integrates for 2 FS clocks in both modes. With the FINE
+    // crossings of 6-bit mode its ends are within 1/16 clock, which moves w by
+    // less than 0.03 LSB, and a longer calibration would cost start-up time.
     always_comb begin
         full_scale   = sel12 ? 13'd2048 : 13'd32;
         extra_clocks = sel12 ? 13'd32   : 13'd4;
         az_clocks    = sel12 ? 13'd128  : 13'd16;
         preset_limit = sel12 ? 13'd640  : 13'd24;
         zero_limit   = sel12 ? 13'd640  : 13'd24;
-        int_clocks   = !calibrating ? full_scale :
-                       sel12        ? full_scale << 1 : full_scale << 2;
+        int_clocks   = calibrating ? full_scale << 1 : full_scale;
         up_limit     = full_scale + (full_scale >> 2) + 13'd8;
         down_limit   = full_scale + (full_scale >> 2) + (extra_clocks << 1) + 13'd8;
     end

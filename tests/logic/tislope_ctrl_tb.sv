@@ -328,9 +328,9 @@ module tislope_ctrl_tb;
         end
     end
 
-    // Calibration INT length M FS, 4 FS in 6-bit mode and 2 FS in 12-bit mode
+    // Calibration INT length M FS, 2 FS in both modes
     function automatic int calibration_clocks(input bit mode);
-        return mode ? 2 * full_scale_of(mode) : 4 * full_scale_of(mode);
+        return 2 * full_scale_of(mode);
     endfunction
 
     // The stored w must match its own counts (kept in sixteenths) within
