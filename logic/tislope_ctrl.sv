@@ -39,6 +39,9 @@ module tislope_ctrl (
     localparam logic [3:0] FINE_ZERO = 4'd8;
     localparam logic [3:0] FINE_DOWN = 4'd9;
 
+    // FINE takes up to about 43 clocks. The coarse crossing overshoots by 0.5
+    // to 1.5 clocks, and where the ramp slows to 1/16 the op-amp's
+    // virtual-ground error collapses and drops vint by about 0.7 clock more.
     localparam int WAIT_CLOCKS  = 32;
     localparam int FINE_LIMIT   = 48;
     localparam int DIVIDE_STEPS = 20;
