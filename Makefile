@@ -8,7 +8,7 @@ BUILD    := build
 CELLS    := tislope_tgate tislope_rarray tislope_opamp tislope_comparator tislope_bias
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all setup netlist cosim test unit signoff clean
+.PHONY: all setup netlist cosim test unit signoff clean record-12bit
 
 all: setup netlist cosim
 
@@ -82,3 +82,22 @@ $(BUILD)/cosim/tislope_cosim.so: $(LOGIC_SOURCES)
 
 logic-test:
 	bash tests/logic/run_tests.sh $(CURDIR)/$(BUILD)/logic_test
+
+# ----------------------------------------------------------------------------
+# 12-bit record on transistors, outside CI
+# ----------------------------------------------------------------------------
+
+RECORD_CORNER ?= tt
+RECORD_LEVELS := code_m1997 code_p3 code_p1997
+RECORD_RUNS   := $(RECORD_LEVELS:%=record-12bit-%)
+
+.PHONY: $(RECORD_RUNS)
+
+# Each level is one ngspice run of 20 to 40 minutes, so run them with make -j3.
+# A run only records its status; the table fails for a failed run or a code
+# that cannot be read.
+record-12bit: $(RECORD_RUNS)
+	$(PYTHON) scripts/record_12bit.py --corner $(RECORD_CORNER) table
+
+$(RECORD_RUNS): record-12bit-%: all
+	$(PYTHON) scripts/record_12bit.py --corner $(RECORD_CORNER) run $*

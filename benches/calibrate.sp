@@ -5,18 +5,21 @@ Tislope testbench calibrate.sp: residual offset at vag after the power-up calibr
 
 .include $ROOT/benches/converter_fixture.sp
 
-.param t_ramp  = 100n
-.param t_reset = 300n
+.param t_ramp     = 100n
+.param t_reset    = 300n
+.param mode12_pin = 0
 .include $ROOT/benches/converter_sources.sp
 
 * input on analog ground, from its own 100 Ohm source
 vvin vin_source 0 pwl(0 0 {t_ramp} 0.9)
 rvin vin_source vin 100
 
+* Steps are held to 50 ps, because with longer ones the trapezoidal rule can
+* flip the sign of the comparator latch's growing difference.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 9.5u uic
+tran 2n 9.5u 0 50p uic
 linearize v(valid) v(ovr) v(cal_done) v(xconv.xana.vint)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
 + v(offset0) v(offset1) v(offset2) v(offset3) v(offset4) v(offset5)

@@ -1,11 +1,12 @@
 Tislope comparator decision delay
 * ============================================================================
-* comparator.sp    comparator delay on a 150 uV overdrive
+* comparator.sp    comparator delay and threshold after long decision runs
 * ============================================================================
 
 .param vcm   = 0.9
 .param small = 150u
 .param large = 10m
+.param edge  = 1.5m
 
 * ----------------------------------------------------------------------------
 * Supplies and sources, each through 100 Ohm
@@ -34,6 +35,31 @@ rinn     inn_src  inn  100
 
 xcmp     inp inn clk en q qb vdda 0  tislope_comparator
 xload    q 0 0 vddd vddd q_logic  sky130_fd_sc_hd__buf_2
+
+* ----------------------------------------------------------------------------
+* Threshold case: a second comparator with its own supply and sources
+* ----------------------------------------------------------------------------
+
+vsupply_ramp  vdda_ramp  0  {vdd}
+
+vclk_ramp  clk_ramp_src  0  pulse({vddd} 0 10n 100p 100p 9.9n 20n)
+rclk_ramp  clk_ramp_src  clk_ramp  100
+
+ven_ramp   en_ramp_src  0  {vddd}
+ren_ramp   en_ramp_src  en_ramp  100
+
+* 100 clocks low, a ramp of 10 uV a clock through the threshold, 100 clocks
+* high and the same ramp down. The corners sit 5 ns off the clock edges,
+* because a corner on an edge stops ngspice with a time step too small.
+vinp_ramp  inp_ramp_src  0  pwl(0 {vcm-edge} 2.005u {vcm-edge} 8.005u {vcm+edge}
++                               10.005u {vcm+edge} 16.005u {vcm-edge})
+rinp_ramp  inp_ramp_src  inp_ramp  100
+
+vinn_ramp  inn_ramp_src  0  {vcm}
+rinn_ramp  inn_ramp_src  inn_ramp  100
+
+xramp      inp_ramp inn_ramp clk_ramp en_ramp q_ramp qb_ramp vdda_ramp 0  tislope_comparator
+xload_ramp q_ramp 0 0 vddd vddd q_ramp_logic  sky130_fd_sc_hd__buf_2
 
 .tran 10p 85n
 
@@ -67,6 +93,17 @@ echo "delay_ns = $&delay_up"
 echo "delay_ns = $&delay_down"
 echo "power_uw = $&power"
 echo "kick_fc = $&kick"
+
+* threshold case, with the step limit of the converter testbenches
+tran 2n 16.1u 0 50p uic
+let ramp_half = v(vdda_ramp)[0] / 2
+let ramp_input = v(inp_ramp_src) - v(inn_ramp_src)
+meas tran t_first_high when v(q_ramp)=$&ramp_half rise=1 td=2u
+meas tran t_first_low  when v(q_ramp)=$&ramp_half fall=1 td=10u
+meas tran rising_v  find ramp_input at=t_first_high
+meas tran falling_v find ramp_input at=t_first_low
+let threshold_shift = (rising_v - falling_v) * 1e6
+echo "threshold_shift_uv = $&threshold_shift"
 .endc
 
 .end

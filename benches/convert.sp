@@ -5,8 +5,9 @@ Tislope testbench convert.sp: five 6-bit levels after the power-up calibration
 
 .include $ROOT/benches/converter_fixture.sp
 
-.param t_ramp  = 100n
-.param t_reset = 300n
+.param t_ramp     = 100n
+.param t_reset    = 300n
+.param mode12_pin = 0
 .include $ROOT/benches/converter_sources.sp
 
 * ----------------------------------------------------------------------------
@@ -37,10 +38,12 @@ rvin vin_source vin 100
 * Run and figures
 * ----------------------------------------------------------------------------
 
+* Steps are held to 50 ps, because with longer ones the trapezoidal rule can
+* flip the sign of the comparator latch's growing difference.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 22u uic
+tran 2n 22u 0 50p uic
 
 * analog supply power over four whole conversions
 let analog_power = -v(vdda) * i(vsup_a)

@@ -3,7 +3,7 @@
 * ============================================================================
 
 * Each testbench sets t_ramp (supply ramp), t_reset (rst_n release) and
-* drives vin itself.
+* mode12_pin (1 for 12-bit mode from reset), and drives vin itself.
 
 * supplies from zero
 vsup_a vdda 0 pwl(0 0 {t_ramp} {vdd})
@@ -21,10 +21,10 @@ rvrefn vrefn_source vrefn 100
 vclk clk_source 0 pulse(0 {vddd} {t_ramp} 100p 100p 9.9n 20n)
 rclk clk_source clk 100
 
-* reset and mode pins, 6-bit mode
+* reset and mode pins
 vrst  rst_source  0 pwl(0 0 {t_reset} 0 {t_reset + 100p} {vddd})
 rrst  rst_source  rst_n  100
-vmode mode_source 0 0
+vmode mode_source 0 {mode12_pin * vddd}
 rmode mode_source mode12 100
 
 xconv vin vag vrefp vrefn clk rst_n mode12 vdda vddd valid ovr cal_done
