@@ -27,7 +27,7 @@ rvin vin_source vin 100
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 192u 0 50p uic
+tran 2n 200u 0 50p uic
 linearize v(vddd) v(valid) v(ovr) v(cal_done) v(xconv.xana.vint)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
 + v(state0) v(state1) v(state2) v(state3)
