@@ -1,4 +1,4 @@
-Tislope comparator decision delay
+Tislope comparator decision delay and threshold after long decision runs
 * ============================================================================
 * comparator.sp    comparator delay and threshold after long decision runs
 * ============================================================================
