@@ -54,6 +54,7 @@ def simulate(name, corner, root):
     if os.path.exists(record_path):
         os.remove(record_path)
 
+    commit = commit_name()
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner,
                "--at", f"ideal_code={LEVELS[name]}", "--out", os.path.join(folder, "signoff")]
     start = time.monotonic()
@@ -63,7 +64,7 @@ def simulate(name, corner, root):
 
     record = {"name": name, "ideal_code": LEVELS[name], "corner": corner,
               "status": finished.returncode, "seconds": round(seconds, 1),
-              "commit": commit_name(), "command": " ".join(command)}
+              "commit": commit, "command": " ".join(command)}
     with open(record_path, "w") as handle:
         json.dump(record, handle, indent=1)
     return finished.returncode
