@@ -5,18 +5,21 @@ Tislope testbench calibrate.sp: residual offset at vag after the power-up calibr
 
 .include $ROOT/benches/converter_fixture.sp
 
-.param t_ramp  = 100n
-.param t_reset = 300n
+.param t_ramp     = 100n
+.param t_reset    = 300n
+.param mode12_pin = 0
 .include $ROOT/benches/converter_sources.sp
 
 * input on analog ground, from its own 100 Ohm source
 vvin vin_source 0 pwl(0 0 {t_ramp} 0.9)
 rvin vin_source vin 100
 
+* Steps are held to 50 ps, because with longer ones the trapezoidal rule can
+* flip the sign of the comparator latch's growing difference.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 9.5u uic
+tran 2n 9.5u 0 50p uic
 
 * vag disturbance after the reset, when S_cal closes onto a charged rin
 meas tran vag_mean avg v(vag) from=1u to=9.5u

@@ -10,8 +10,9 @@ Tislope testbench convert.sp: nine 6-bit levels after the power-up calibration
 * 2.4 mV with the history of its decisions at ss_cold, a third of an LSB.
 .options reltol=1e-4
 
-.param t_ramp  = 100n
-.param t_reset = 300n
+.param t_ramp     = 100n
+.param t_reset    = 300n
+.param mode12_pin = 0
 .include $ROOT/benches/converter_sources.sp
 
 * ----------------------------------------------------------------------------
@@ -49,10 +50,12 @@ rvin vin_source vin 100
 * Run and figures
 * ----------------------------------------------------------------------------
 
+* Steps are held to 50 ps, because with longer ones the trapezoidal rule can
+* flip the sign of the comparator latch's growing difference.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 36u uic
+tran 2n 36u 0 50p uic
 
 * analog supply power over four whole conversions
 let analog_power = -v(vdda) * i(vsup_a)
