@@ -94,7 +94,7 @@ def read_code(path):
     found = results(waves, vddd)
     if not found:
         raise MeasureError(f"no calibrated code in {path}")
-    _, code, ovr = found[0]
+    _, code, ovr, _ = found[0]
     return code, ovr
 
 
