@@ -224,3 +224,175 @@ comparator delay, worst    1.68 ns                 1.19 ns
 bias settling after ramp   0 us                    0 us
 analog power               0.255 mW                0.262 mW
 =========================  ======================  ======================
+
+7. Auto-zero switch
+-------------------
+
+7.1 Junction leakage of the old S_az
+   S_az was a full transmission gate with 63 um of lvt NMOS and 144 um of
+   lvt PMOS junction on vneg. With S_az open the current out of vneg was
+   0.03 pA at 27 C but 328 pA at 125 C, about 5 LSB of 12-bit offset drift
+   through the 2.87 MOhm array. S_az is now a switch of its own,
+   tislope_azswitch, a 3.5/0.15 um lvt NMOS and an 80/0.5 um lvt PMOS (8
+   fingers) driven by the gate's break-before-make chain. Its n+ junction
+   leakage out of vneg and its p+ leakage into it cancel to a few pA.
+
+7.2 PMOS channel leakage at 1.62 V
+   With L 0.35 um at ss, 1.62 V, 125 C and vint at 1.3 V the PMOS gate is
+   only 0.32 V beyond its source, and the channel leaked about 40 pA. L
+   0.5 um gives 2.4 times less leakage for the same on-resistance.
+
+7.3 Settling within AZ
+   A 40 um PMOS settled C_int to 0.1 mV in 343 ns at ss_cold, longer than
+   the 320 ns of the 6-bit AZ phase. 80 um gives 196 ns.
+
+7.4 Dummies against the junction balance
+   With half-size dummies the extracted switch leaked -178 pA. Magic gives a
+   device whose source and drain are on one net the whole diffusion area of
+   that net on top of each finger's share, which overstated the p+ junction
+   on vneg by about 1.7 times. The switch has no dummies, and the NMOS was
+   re-centred at 3.5 um. The charge injected when S_az opens is therefore
+   not cancelled. It is -39 fC at tt, -14 fC at ss_cold and -79 fC at
+   ff_hot (2 to 4 mV on vint), the same at every AZ, and ZERO starts after
+   it.
+
+The figures of the az_leakage testbench on the extracted core, at 125 C at
+each corner's process and supply (signoff sim at commit 559f919), are
+given below. The node figure adds the 12-bit array's bypass switches.
+
+=========================  ================  ================  ================
+Figure                     tt                ss_cold           ff_hot
+=========================  ================  ================  ================
+S_az, vint 0.5 to 1.3 V    0.15 to 0.77 pA   -8.8 to 2.2 pA    -0.71 to -0.65 pA
+vneg node, with the array  2.5 to 3.1 pA     -6.3 to 4.7 pA    1.5 pA
+AZ settling to 0.1 mV      69 ns             196 ns            53 ns
+=========================  ================  ================  ================
+
+8. Fine final crossing
+----------------------
+
+Each 6-bit conversion ends ZERO and DOWN with a FINE phase, which ramps vint
+back up with S_refn through units 1 to 16 of the array at 1/16 of the
+coarse rate until the comparator reads high. FINE after DOWN adds f/16 to
+T_a, and FINE after ZERO only fixes the start level, so both ends of a
+conversion are resolved to 1/16 clock and the code is rounded. 12-bit mode
+skips FINE.
+
+8.1 FINE time-out of 32 clocks too short
+   At tt FINE after DOWN timed out on -12.625 and +2.375 (ovr set). When the
+   ramp slows to 1/16 the op-amp's virtual-ground error (slope over 2 pi
+   GBW, 0.54 of a coarse step at tt and 0.66 at ss_cold) collapses and drops
+   vint by about 0.7 step, so FINE needs up to about 43 clocks. The time-out
+   is now 48 clocks, and the logic testbench's lag model gives at most 41.
+
+8.2 Fine step 1.6% too heavy
+   The coarse path also carries the op-amp's apparent series resistance
+   1/(C_int GBW), about 540 Ohm at tt, and the input switch, both sixteen
+   times over against the fine path. A res_high_po trim (L 11.6 um) in
+   series with the fine bypass brings the weight to within 0.2% of 1/16
+   (fine_weight testbench, signoff sim at commit 0d9bef8: 0.9981 at tt,
+   1.0016 at ss_cold, 0.9988 at ff_hot, against 1.016 to 1.017 untrimmed).
+
+8.3 Bypass swap at the clock edge
+   During each switch's break-before-make the old phase's current flowed
+   through the new path, a constant error of about -0.2 clock a conversion.
+   The swap is now delayed by two long-channel inverters to about the input
+   switch's turn-on, which left about -0.11 clock at tt. Calibration cannot
+   remove a fixed error per conversion, and it shows as readings 0.03 to
+   0.08 LSB low at tt.
+
+8.4 Start-up past 10 us at ss_cold
+   With FINE and the 4 FS calibration, start-up read 10.16 us at ss_cold.
+   With fine crossings the quantisation of a 2 FS calibration is about 0.03
+   LSB, so 6-bit mode calibrates for 2 FS clocks again, and WAIT was cut to
+   32 clocks because the bias settles within the supply ramp at every corner
+   (bias_start). Start-up then read 8.54 us at ss_cold.
+
+8.5 Margins at ss_cold
+   At ss_cold the readings carry about +0.014 |x| LSB of gain-like error of
+   both signs, so -12.625 read -12.500 and +30 read 30.453 on the schematic
+   core (signoff run at commit 266fb46). The codes are right, but the margin
+   of the -12.625 level is about one step of the full-precision result. The
+   cause is not found. The op-amp's virtual-ground error differing between
+   sourcing and sinking at 1.62 V and -40 C is suspected, not shown.
+
+9. Drawn core
+-------------
+
+The integrator core is drawn by layout/tislope_integrator.tcl with the kit's
+Magic device generators, as one row of devices with one metal-3 track a net,
+and C_int (a 4 x 4 array of MIM units) and the Miller capacitor beside the
+row. The input pair is placed A B B A between dummies. The core measures
+about 830 um x 114 um (94,566 um2), and the extraction adds 2,929 fF of
+wiring. Failures met on the way are listed below.
+
+9.1 Generator widths are per finger
+   The kit's generators take w per finger, so the first layout was nf times
+   too wide and failed LU.2.
+
+9.2 One-directional via enclosure
+   Via pads broke the one-direction enclosure rules until the metal around
+   them was stretched along y.
+
+9.3 Single MIM unit with no top-plate stub
+   The Miller capacitor has no top-plate stub of its own, so LVS split
+   vzero. The script takes a stub from the plate contact.
+
+9.4 Capacitor bars crossing via stacks
+   The C_int and Miller capacitor bars crossed each other's via stacks,
+   which shorted vzero to vint, and a plate sat too close to metal-3 tracks
+   (capm.11). Drop positions and capacitor placement were changed.
+
+9.5 Codes sensitive to the wiring on rin
+   The first drawn layout read -32, -14, -1, 2, 28 at tt with whole-clock
+   crossings. rin carries 266 fF of wiring, 36 to 39 fF of it to each of the
+   vin, vag, vrefp and vrefn tracks. Later drawings, and the fine crossing,
+   removed the error (section 12).
+
+10. Comparator threshold and simulator step
+-------------------------------------------
+
+10.1 Threshold that remembered earlier decisions
+   In a 12-bit conversion at tt the comparator read high 6.7 mV below the
+   level at which every downward crossing ended and then toggled, and ideal
+   code +1997 read 1981. The circuit was not the cause. The trapezoidal rule
+   multiplies a growing difference by (1 + h/2 tau)/(1 - h/2 tau) a step,
+   which turns negative for steps h longer than 2 tau, and the latch's tau
+   is about 20 to 30 ps by estimate. At tran 2n with reltol 1e-3 the
+   accepted steps through regeneration were 80 to 160 ps, so the latch could
+   fall either way depending on the step history. The comparator alone at
+   tt read high in 90% of clocks at -2 mV with the testbenches' old setting,
+   at +/-65 uV with steps held to 100 ps and at +/-5 uV (the ramp's step)
+   with 50 ps. On the integrator in 12-bit mode with steps held to 50 ps
+   the three crossings down, up and down sat at -8.077, -8.101 and -8.085
+   mV, the same within 24 uV whatever came before. The -8.1 mV is a
+   constant offset from the kick and cancels in the dual slope. Every
+   whole-converter testbench now runs with steps of at most 50 ps, and
+   convert and startup also at reltol 1e-4 (FINE decides on overdrives of a
+   fraction of a millivolt). A convert run costs about four times the time.
+
+10.2 Threshold case in the comparator testbench
+   The comparator testbench has a second comparator that ramps slowly
+   through the threshold after a long run of low decisions and back after a
+   long run of high ones, and prints threshold_shift_uv. It read 6.4 uV at
+   tt, 7.1 uV at ss_cold and -14.0 uV at ff_hot (signoff sim at commit
+   79a4403), against 195 uV for one 12-bit LSB.
+
+10.3 12-bit record out of memory
+   The first 12-bit record run was stopped by the kernel at 7.6 GB, because
+   ngspice kept every node at every 50 ps step. The record testbench now
+   saves only the signals it writes and interpolates onto the output grid
+   (146 MB a run).
+
+The 12-bit record (``make record-12bit``, one conversion after the power-up
+calibration, mode12 high from reset) at tt, on the schematic core and the
+logic before the fine crossing (commit 79a4403, 67 to 74 minutes a level),
+is given below.
+
+==========  ======  ======  =====  ===
+vin         Ideal   Code    Error  ovr
+==========  ======  ======  =====  ===
+0.509961 V  -1997   -1997   0      0
+0.900586 V  3       3       0      0
+1.290039 V  1997    1997    0      0
+==========  ======  ======  =====  ===

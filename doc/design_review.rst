@@ -14,8 +14,11 @@ it and got only the specification and the plan. They worked concrete cases
 by hand and reported only faults that they could show. A second reading of
 the plan brought five more cases (S1 to S5). The phase sequence and the
 arithmetic that came out of those cases changed the architecture, so the
-changed plan was reviewed again in the same way (C1 to C4). No limit of the
-specification was eased by any fix.
+changed plan was reviewed again in the same way (C1 to C4). The first
+converter was then reviewed from its netlists, waveforms and cases that its
+own testbenches did not run (F1 to F7), and the fine final crossing that one
+of those findings called for was reviewed as a plan before it was built (V1
+to V5). No limit of the specification was eased by any fix.
 
 2. Findings
 -----------
@@ -48,8 +51,8 @@ fix, and the test or run that covers it. A run named as pending is listed in
      - serious
      - Identical switch sequence for every conversion (C_int 20 pF, K = 32
        clocks past the upward crossing), bypass leakage budget of 20 pA.
-     - pending: the model's array-delay parameter and the recorded 12-bit
-       transistor run
+     - 12-bit transistor record at tt (design notes 10); the model's
+       array-delay parameter is pending
    * - R3
      - Transmission gates barely conduct near 0.9 V at ss, -40 C, 1.62 V.
      - serious
@@ -160,12 +163,10 @@ fix, and the test or run that covers it. A run named as pending is listed in
        clock, so quantisation is +/-1 count, not +/-0.5 (code -13 reads -12
        for V = 5.8 mV, comparator offset -7.5 mV).
      - serious
-     - The 6-bit calibration integrates 4 FS clocks, which cuts the error of
-       w to a quarter of an LSB. The conversion's own quantisation stays,
-       because the function rows allow 1 LSB. The finer crossing suggested
-       (S_refn through 8 units at 1/8 weight) is left for the release with
-       the model, which can show its worth.
-     - convert testbench; calibrate testbench (residual_offset)
+     - A FINE phase at 1/16 of the coarse rate follows ZERO and DOWN in
+       6-bit mode (F2 below), so both ends are resolved to 1/16 clock.
+     - convert testbench, nine levels (function_typical, function_corners);
+       calibrate testbench (residual_offset)
    * - C3
      - Ovr at one count beyond full scale is set by a full-scale input once
        C1 and C2 are added (-33.6 reads -34).
@@ -180,8 +181,142 @@ fix, and the test or run that covers it. A run named as pending is listed in
        range at ff, 125 C, 1.62 V against the 60 dB budget (listed open).
      - crossing runs outside CI (design notes, section 6)
 
-3. Open after review
+3. Review of the first converter
+--------------------------------
+
+The landed converter was read from its netlists and waveforms, and cases
+that its own testbenches did not run were simulated. The table below gives
+each finding in the same form as section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - 12-bit mode at tt read 1981 for ideal code +1997. In the long UP phase
+       the comparator first read high 6.7 mV below the level at which every
+       downward crossing ended, then toggled, so DOWN stopped 16 counts
+       short.
+     - serious
+     - The history-dependent threshold came from the simulator, not the
+       circuit. With steps of 80 to 160 ps the trapezoidal rule flipped the
+       sign of the latch's regeneration (design notes 10). Every
+       whole-converter testbench now holds steps to 50 ps, and the crossings
+       then agree within 24 uV whatever came before.
+     - comparator testbench, threshold_shift_uv after long runs of each
+       decision; ``make record-12bit`` at tt (design notes 10)
+   * - F2
+     - 6-bit codes were the fine reading truncated at a die-dependent phase,
+       so at ff_hot every level read one low and at tt -30.02 read -31.
+     - serious
+     - FINE phases at 1/16 rate after ZERO and DOWN, counted into sixteenths,
+       with w in 1/64 LSB and the code rounded from the full-precision
+       result. Reviewed as a plan before it was built (section 4).
+     - convert testbench, five levels and four levels 3/8 LSB from a code
+       centre (function_typical, function_corners); logic testbench
+       (``make logic-test``)
+   * - F3
+     - S_az leaked 328 pA out of vneg at 125 C, about 5 LSB of 12-bit offset
+       drift through the 2.87 MOhm array.
+     - serious
+     - A small auto-zero switch of its own (tislope_azswitch) with balanced
+       n+ and p+ junctions on vneg and no dummies.
+     - az_leakage testbench at tt, ss_cold and ff_hot, on the extracted core
+       (design notes 7)
+   * - F4
+     - At full scale any result from 31 to 33 read 31, so the start-up
+       testbench passed a wrong calibration.
+     - moderate
+     - The start-up measurement fails unless the first code is +31, the
+       full-precision result rounds to +32 and ovr is low.
+     - startup testbench (startup_time); measurement-script tests
+   * - F5
+     - vddd and vdda were equal at every corner, though each ranges over 1.62
+       to 1.98 V.
+     - moderate
+     - Crossing runs with vddd 1.62 V and vdda 1.98 V hot, and the reverse
+       cold.
+     - crossing runs outside CI (design notes 11)
+   * - F6
+     - vag took a 95 mV kick when S_cal closed onto rin still charged to a
+       reference.
+     - minor
+     - Shown not to disturb the calibration. The decoupling that vag needs is
+       stated in the README.
+     - calibrate testbench prints vag_kick_mv; a scratch run with 1 nF on vag
+       (design notes 11)
+   * - F7
+     - ``make all`` stopped with a bare error when PDK_ROOT was unset.
+     - minor
+     - The Makefile names PDK_ROOT when it is unset or wrong, and the README
+       gives the setting.
+     - ``tests/test_build.py``
+
+4. Review of the fine final crossing
+------------------------------------
+
+The plan for F2 (FINE at 1/8 rate, time-out 12, w in 1/16 LSB) was reviewed
+by hand and with a behavioural model of the phase sequence, with no circuit
+simulation. Its findings changed the plan before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A coarse crossing overshoots by 0.5 to 1.5 clocks because the
+       comparator decides on the falling edge and the logic acts on the next
+       rising one, so FINE at 1/8 needs up to 15 clocks against a time-out of
+       12, and 15 to 18% of conversions would set ovr.
+     - serious
+     - FINE at 1/16 with a time-out of 48 clocks, after the simulated
+       op-amp lag raised the longest in-range FINE to about 43 clocks
+       (design notes 8.1).
+     - logic testbench, FINE with the op-amp lag model and a FINE time-out;
+       convert testbench
+   * - V2
+     - With 1/8 resolution the two quantised ends leave +/-0.125 LSB, so a
+       level 3/8 from a code centre has no margin for the fine weight, the
+       rounding of w or analog error (-13 - 3/8 read -13.61 at ss).
+     - serious
+     - 1/16 rate through a tap after unit 16, a fine bypass trimmed so the
+       fine step is 1/16 of the coarse one within 0.2%, w in 1/64 LSB.
+     - fine_weight testbench; convert testbench levels 3/8 LSB from a code
+       centre
+   * - V3
+     - The start-up budget was understated, about 9.8 us worst with offsets
+       of 30 mV.
+     - moderate
+     - WAIT cut from 64 to 32 clocks, and the 6-bit calibration back to 2 FS
+       clocks, whose quantisation is small once crossings are fine.
+     - startup testbench (startup_time)
+   * - V4
+     - A full-scale input rounds to +32, outside the 6-bit code range.
+     - moderate
+     - The code is clamped to -FS to FS-1 after rounding. The full-precision
+       result is not clamped.
+     - startup testbench (first code +31, result rounding to +32); logic
+       testbench
+   * - V5
+     - A mode change during FINE would open both bypasses and stall FINE.
+     - minor
+     - The mode is latched for the conversion and changes only in WAIT or
+       on the edge that restarts AZ.
+     - logic testbench, a mode change in each FINE phase
+
+5. Open after review
 --------------------
 
-The one-count quantisation of each conversion (C2) and the swing of C4 stay open. Both are listed with the crossing runs and the model,
-which come with the next release.
+The swing of C4 stays open, listed with the crossing runs. The array-delay
+parameter of R2, the swing parameter of R4 and the noise estimate of R11 come
+with the model.
