@@ -14,6 +14,16 @@ Tislope testbench calibrate.sp: residual offset at vag after the power-up calibr
 vvin vin_source 0 pwl(0 0 {t_ramp} 0.9)
 rvin vin_source vin 100
 
+* Only the vectors that the figures use are kept, because at 50 ps steps a
+* run that stores every node of the extracted core needs over 7 GB.
+.save v(valid) v(ovr) v(cal_done) v(xconv.xana.vint)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
++ v(offset0) v(offset1) v(offset2) v(offset3) v(offset4) v(offset5) v(offset6) v(offset7) v(offset8) v(offset9) v(offset10) v(offset11)
++ v(state0) v(state1) v(state2) v(state3)
++ v(vag)
++ v(result0) v(result1) v(result2) v(result3) v(result4) v(result5) v(result6) v(result7) v(result8) v(result9)
++ v(result10) v(result11) v(result12) v(result13) v(result14) v(result15) v(result16) v(result17) v(result18) v(result19)
+
 * Steps are held to 50 ps, because with longer ones the trapezoidal rule can
 * flip the sign of the comparator latch's growing difference.
 .control

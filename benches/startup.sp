@@ -5,11 +5,6 @@ Tislope testbench startup.sp: 1 us supply ramp to the first calibrated code
 
 .include $ROOT/benches/converter_fixture.sp
 
-* The comparator decides FINE crossings on overdrives of a fraction of a
-* millivolt. At the default reltol of 1e-3 its trip point wandered by up to
-* 2.4 mV with the history of its decisions at ss_cold, a third of an LSB.
-.options reltol=1e-4
-
 * rst_n is released at the end of the ramp
 .param t_ramp     = 1u
 .param t_reset    = 1u
@@ -19,6 +14,13 @@ Tislope testbench startup.sp: 1 us supply ramp to the first calibrated code
 * full-scale input, vag + 0.4 V, ramped with the supply
 vvin vin_source 0 pwl(0 0 {t_ramp} 1.3)
 rvin vin_source vin 100
+
+* Only the vectors that the figures use are kept, because at 50 ps steps a
+* run that stores every node of the extracted core needs over 7 GB.
+.save v(valid) v(ovr) v(cal_done) v(xconv.xana.vint)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
++ v(result0) v(result1) v(result2) v(result3) v(result4) v(result5) v(result6) v(result7) v(result8) v(result9)
++ v(result10) v(result11) v(result12) v(result13) v(result14) v(result15) v(result16) v(result17) v(result18) v(result19)
 
 * Steps are held to 50 ps, because with longer ones the trapezoidal rule can
 * flip the sign of the comparator latch's growing difference.
