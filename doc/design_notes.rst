@@ -396,3 +396,98 @@ vin         Ideal   Code    Error  ovr
 0.900586 V  3       3       0      0
 1.290039 V  1997    1997    0      0
 ==========  ======  ======  =====  ===
+
+11. Supplies, analog ground and crossings
+-----------------------------------------
+
+11.1 Kick on vag when S_cal closes
+   S_cal closes onto rin while rin still sits at a reference, at the start
+   of the calibration's INT and at every DONE. Behind the testbenches' 100
+   Ohm with no decoupling vag was kicked by 95.3 to 96.3 mV for about a
+   nanosecond (calibrate testbench, vag_kick_mv, ten samples at tt, commit
+   0e8c537). A scratch copy of the same run with 1 nF from vag to ground
+   read 0.38 mV, and the ten samples' offsets before calibration moved by at
+   most 0.075 LSB, part of which is the comparator's own kick on vag. Every
+   residual stayed within -0.69 to 0.79 LSB either way, so the kick does not
+   disturb the calibration beyond its row. The README states the decoupling
+   that vag needs for its other users.
+
+11.2 Split supplies
+   The shortest testbenches were run once outside CI with the two supplies
+   apart (signoff sim on a scratch configuration at commit 9de3ccc, on the
+   extracted core, startup with steps held to 50 ps and reltol 1e-4): vddd
+   1.62 V with vdda 1.98 V at ff, 125 C, passives low, and vddd 1.98 V with
+   vdda 1.62 V at ss, -40 C, passives high. Every row held, as the table
+   below shows.
+
+=============================  ==================  ==================
+Figure                         vddd 1.62 V,        vddd 1.98 V,
+                               vdda 1.98 V, hot    vdda 1.62 V, cold
+=============================  ==================  ==================
+comparator delay, 150 uV       0.93 to 0.98 ns     1.78 to 1.88 ns
+comparator threshold shift     -14.0 uV            7.1 uV
+comparator power, enabled      293.8 uW            209.4 uW
+bias settling after ramp       0 us                0 us
+bias current                   15.5 uA             7.2 uA
+op-amp DC gain                 73.4 dB             76.2 dB
+phase margin, worst loop       74.3 deg            89.4 deg
+fine weight (1 is 1/16)        0.9985              0.9980
+first code after 1 us ramp     7.92 us (+31)       8.64 us (+31)
+full-precision first result    31.922              32.422
+=============================  ==================  ==================
+
+11.3 Calibration at the crossings of section 6
+   The calibrate testbench was run again at ss, -40 C, 1.62 V, passives low
+   and at ff, 125 C, 1.62 V, passives high with the calibration as it now
+   is (2 FS clocks, fine crossings), on the extracted core at commit
+   9de3ccc, with the nominal sample only. The residual offset read -0.109
+   and -0.188 LSB, the offset before calibration -0.234 and -0.268 LSB, and
+   the code at vag 0 at both. Mismatch samples were not run there, because
+   one run takes about 11 minutes of a core.
+
+12. Whole converter on the drawn core
+-------------------------------------
+
+The function rows ask for exactly the ideal code at nine levels, four of
+them 3/8 LSB from a code centre, at every corner. The attempts are listed
+below.
+
+12.1 Whole-clock crossings
+   Release 1 truncated each code at a die-dependent phase, up to 1 LSB off
+   (CI run of commit b6a41ea).
+
+12.2 FINE phases on the schematic core
+   Every level read its ideal code at tt, ss_cold and ff_hot (signoff run
+   at commit 266fb46, reltol 1e-4). The full-precision readings, in LSB, are
+   given below.
+
+==============  ========  ========  ========
+Level           tt        ss_cold   ff_hot
+==============  ========  ========  ========
+-30             -30.016   -29.609   -30.016
+-13             -13.031   -12.875   -13.031
+-1              -1.063    -1.016    -1.063
++2              1.938     1.984     1.938
++30             29.984    30.453    29.984
+-13.375         -13.422   -13.250   -13.422
+-12.625         -12.672   -12.500   -12.672
++1.625          1.563     1.609     1.563
++2.375          2.328     2.359     2.328
+==============  ========  ========  ========
+
+12.3 FINE phases on the extracted core
+   With the drawn core at tt (signoff sim at commit 6489d6c, reltol 1e-4,
+   default steps) the readings were -30.016, -13.078, -1.125, 1.875,
+   29.984, -13.453, -12.703, 1.500 and 2.266, so +1.625 read code 1. The
+   error is -0.125 LSB near zero, -0.078 at 13 and -0.016 at 30 for both
+   signs. This is the pattern of a constant error e a conversion, which
+   the 2 FS calibration takes into w and then scales by (FS + T_a + n_r) /
+   FS, leaving e (1 - k g) with k = FS / (2 FS + T_a0 + n_r0) and g = (FS +
+   T_a + n_r) / FS. The three readings fit e of about -0.28 clock, against
+   about -0.11 clock on the schematic core (note 8.3). The extraction adds
+   266 fF of wiring on rin and slows the switches' gates, so the bypass swap
+   of note 8.3 no longer lands on the input switch's turn-on. The next step
+   is to remove e at its source, by timing the swap to the drawn switches or
+   by moving less charge at the FINE-to-coarse swap at the start of INT.
+   A calibration that measures e as well as the offset would need a second
+   conversion at vag, about 2.2 us, which the start-up row does not leave.

@@ -118,16 +118,18 @@ The codes read for the ideal levels -30, -13, -1, +2, +30 were -31, -13, -1, 2, 
 
 Two commands do all the set-up and the work on a fresh machine, from the project's root. Both need `PDK_ROOT` set to the folder that holds `sky130A` (on the project's machines, `export PDK_ROOT=/opt/pdk`), and stop with a message naming it when it is unset or wrong.
 
-    make all     # Python packages, leaf netlists from xschem, the d_cosim library
-    make test    # measurement-script and logic tests, then signoff run
+    make all     # Python packages, leaf netlists from xschem, the core layout, the d_cosim library
+    make test    # measurement-script, build and logic tests, then signoff run on each configuration
 
-`make test` ends with the verdict of `signoff run signoff/tislope.toml`. CI runs `.ci/run`, which checks the tools, runs both commands and prints `signoff/pending`.
+`make test` ends with the verdicts of `signoff run signoff/tislope_integrator.toml` (the drawn core: DRC, LVS, extraction and its own gain row) and `signoff run signoff/tislope.toml` (the converter). CI runs `.ci/run`, which checks the tools, runs both commands and prints `signoff/pending`.
 
-The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with XSPICE and d_cosim, xschem, Verilator, Icarus Verilog, g++, Python 3 with pip, and the sky130A PDK under `$PDK_ROOT`.
+Two targets run outside CI. `make -j3 record-12bit RECORD_CORNER=tt` converts three 12-bit levels on transistors (about 70 minutes of one core a level) and writes `build/record_12bit/results.txt`. `make picture` draws `doc/tislope_integrator.png` from the layout with the KLayout Python module under `$PYTHON_EXE`.
+
+The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with XSPICE and d_cosim, xschem, Magic, netgen, Verilator, Icarus Verilog, g++, Python 3 with pip, and the sky130A PDK under `$PDK_ROOT`.
 
 ## 5. Sign-off
 
-`signoff` judges every figure against the locked rows of `signoff/tislope.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which gives the reason for each open row, cell and fault. The run also plants the faults listed as `[[fault]]` in `signoff/tislope.toml` (patches under `tests/faults/`) in a copy of the project, and each must make its row fail. The converter is not signed off while that list holds an item.
+`signoff` judges every figure against the locked rows of `signoff/tislope.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which gives the reason for each open row, cell and fault. The run also plants the faults listed as `[[fault]]` in both configurations (patches under `tests/faults/`: the stored offset left out of the reset, the bias start-up device left unconnected, and one finger of the op-amp's input pair joined to the wrong side) in a copy of the project, and each must make its row fail. The converter is not signed off while that list holds an item.
 
 ## 6. Files
 
@@ -137,7 +139,8 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | spice/ | SPICE levels above the leaf cells, and the logic's d_cosim hookup |
 | logic/ | SystemVerilog of the logic |
 | benches/ | ngspice testbenches |
-| scripts/ | measurement script and the array generator |
-| tests/ | tests of the measurement script, logic testbenches |
+| scripts/ | measurement scripts and the array generator |
+| layout/ | Magic script of the integrator core and its picture script |
+| tests/ | tests of the measurement scripts and the build, logic testbenches, planted faults, hand-written cases |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | doc/ | design review and design notes |
