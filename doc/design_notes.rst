@@ -387,7 +387,10 @@ wiring. Failures met on the way are listed below.
 The 12-bit record (``make record-12bit``, one conversion after the power-up
 calibration, mode12 high from reset) at tt, on the schematic core and the
 logic before the fine crossing (commit 79a4403, 67 to 74 minutes a level),
-is given below.
+is given below. A rerun of the +1997 level on the drawn core with the fine
+crossing (commit 89f392c at tt) was stopped unfinished after 88 minutes to
+give the CI run the machine, so the record on the present design is still
+to be made.
 
 ==========  ======  ======  =====  ===
 vin         Ideal   Code    Error  ovr
