@@ -494,3 +494,10 @@ Level           tt        ss_cold   ff_hot
    by moving less charge at the FINE-to-coarse swap at the start of INT.
    A calibration that measures e as well as the offset would need a second
    conversion at vag, about 2.2 us, which the start-up row does not leave.
+
+12.4 Steps held to 50 ps on the extracted core
+   The CI run of commit d5f5c79 (steps held to 50 ps, default reltol) read
+   the same pattern. At tt the readings matched 12.3 to within 1/64 LSB,
+   so +1.625 read 1.500 and code 1. At ss_cold +1.625 read 1.4375 (code 1)
+   and the other eight levels their ideal codes. At ff_hot every level read
+   its ideal code. Both function rows stay open with this figure.

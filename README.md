@@ -88,31 +88,29 @@ vag is the chip's analog ground, and the converter draws a charge from it each t
 
 ## 3. Results
 
-The figures below come from the CI run (`.ci/run` in a clean clone, which ends with `signoff run signoff/tislope.toml`) of commit b6a41ea on 2026-12-23, which took 313 s on 8 cores. Every figure is from the schematic netlists, with no layout extracted yet, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low). The verdict of that run is SIGNOFF OPEN, so every failure is on the pending list.
+The figures below come from a run of `.ci/run` in a clean clone of commit d5f5c79 on 2026-12-24, with every whole-converter testbench on the extracted integrator core and the other blocks on their schematics, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low). That run had not finished when these figures were taken. Its convert runs and the calibrate samples at tt and ss_cold had ended, and so had the configuration of the drawn core, which gave SIGNOFF PASS. Rows whose testbenches had not run yet are given from the runs named beside them, and are marked so.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Five 6-bit levels, worst code error (function_typical, function_corners) | at most 1 LSB | 1 | 1 | 1 | met |
-| Residual offset after calibration, 10 samples a corner | within +/-1 LSB | -0.38 to 0.79 | -0.47 to 0.29 | -0.71 to 0.15 | met |
-| Offset before calibration, 10 samples a corner (reported) | none | -0.38 to 0.33 | -0.38 to 0.51 | -0.40 to 0.28 | stretch |
-| First calibrated code after a 1 us supply ramp | at most 10 us | 7.92 us | 8.02 us | 7.88 us | met |
-| Op-amp DC gain in place, integrating loops | at least 66 dB | 76.8 dB | 76.2 dB | 73.4 dB | met on the schematic, extraction pending |
-| Loop phase margin, worst of four loops | at least 55 deg | 83.9 deg | 90.9 deg | 77.9 deg | met on the schematic, extraction pending |
-| Comparator decision on 150 uV, worst direction | at most 5 ns | 1.29 ns | 1.88 ns | 0.99 ns | met |
-| Analog power during conversion | at most 0.8 mW | 0.290 mW | | | met |
-| Bias within 2% after the supply ramp ends | at most 1 us | 0 us | 0 us | 0 us | met |
-| Reset test, unknown outputs | 0 | 0 | | | met |
-| 12-bit INL, model agreement, logic bench, logic flow, ENOB, drift | | | | | not built yet, pending |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| Nine 6-bit levels, worst code error (function_typical, function_corners) | 0 LSB | 1 | 1 | 0 | CI run, extracted core | missed at tt and ss_cold, pending |
+| Residual offset after calibration, 10 samples a corner | within +/-1 LSB | -0.19 to -0.11 | -0.19 to -0.13 | | CI run, extracted core | met at tt and ss_cold |
+| Offset before calibration, 10 samples a corner (reported) | none | -0.56 to 0.07 | -0.63 to 0.08 | | CI run, extracted core | stretch |
+| Analog power during conversion | at most 0.8 mW | 0.350 mW | | | CI run, extracted core | met |
+| Op-amp DC gain of the core alone (tislope_integrator configuration) | at least 66 dB | 76.8 dB | 76.4 dB | 72.9 dB | CI run, extracted core | met |
+| Op-amp DC gain in place, integrating loops | at least 66 dB | 76.8 dB | 76.2 dB | 73.4 dB | signoff sim at 559f919, extracted core | met there |
+| Loop phase margin, worst of four loops | at least 55 deg | 80.8 deg | 89.4 deg | 74.3 deg | signoff sim at 559f919, extracted core | met there |
+| First calibrated code after a 1 us supply ramp | at most 10 us | 8.46 us | 8.54 us | 7.94 us | tt: signoff sim at 6489d6c, extracted core; ss_cold, ff_hot: signoff run at 266fb46, schematic core | met there |
+| Comparator decision on 150 uV, worst direction | at most 5 ns | 1.29 ns | 1.88 ns | 0.99 ns | signoff sim at 79a4403 | met there |
+| Bias within 2% after the supply ramp ends | at most 1 us | 0 us | 0 us | 0 us | signoff run at 266fb46 | met there |
+| 12-bit INL, model agreement, logic bench, logic flow, ENOB, drift | | | | | | not built yet, pending |
 
-The codes read for the ideal levels -30, -13, -1, +2, +30 were -31, -13, -1, 2, 29 at tt, -30, -14, -1, 3, 30 at ss_cold and -31, -14, -2, 1, 29 at ff_hot. The one-count errors are the quantisation of the crossing that ends a conversion (design review, case C2). Other figures of the same run, which no row judges, are given below.
+The nine levels (-30, -13, -1, +2, +30, then -13.375, -12.625, +1.625, +2.375) read their ideal codes at every corner except +1.625, whose full-precision result was 1.500 at tt and 1.4375 at ss_cold (code 1). The readings at tt were -30.016, -13.078, -1.125, 1.875, 29.984, -13.453, -12.703, 1.500 and 2.266. They carry a constant error of about -0.28 clock a conversion, which the calibration removes only in part (design notes, section 12). On the schematic core every level read its ideal code at all three corners (signoff run at commit 266fb46). The 12-bit record at tt read -1997, 3 and 1997 exactly (commit 79a4403, schematic core, design notes section 10). Other figures of the same CI run, which no row judges, are given below.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Analog power during conversion | 0.290 mW | 0.211 mW | 0.447 mW |
-| Op-amp unity-gain frequency | 14.7 MHz | 12.0 MHz | 18.3 MHz |
-| Lowest op-amp gain over vint 0.475 to 1.325 V | 74.1 dB | 69.8 dB | 71.1 dB |
-| Comparator power at 50 MHz, enabled | 243 uW | 209 uW | 277 uW |
-| Bias current | 10.2 uA | 7.2 uA | 15.5 uA |
+| Analog power during conversion | 0.350 mW | 0.260 mW | 0.508 mW |
+| Core area (drawn) | 94,566 um2 | | |
+| Extracted wiring capacitance of the core | 2,929 fF | | |
 
 ## 4. Use
 
