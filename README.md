@@ -88,19 +88,19 @@ vag is the chip's analog ground, and the converter draws a charge from it each t
 
 ## 3. Results
 
-The figures below come from a run of `.ci/run` in a clean clone of commit d5f5c79 on 2026-12-24, with every whole-converter testbench on the extracted integrator core and the other blocks on their schematics, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low). That run had not finished when these figures were taken. Its convert runs and the calibrate samples at tt and ss_cold had ended, and so had the configuration of the drawn core, which gave SIGNOFF PASS. Rows whose testbenches had not run yet are given from the runs named beside them, and are marked so.
+The figures below come from a run of `.ci/run` in a clean clone of commit d5f5c79 on 2026-12-24, with every whole-converter testbench on the extracted integrator core and the other blocks on their schematics, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low). That run had not finished when these figures were taken. Its convert, integrator_ac and comparator runs had ended, with 28 of the 30 calibrate samples, and so had the configuration of the drawn core, which gave SIGNOFF PASS. Rows whose testbenches had not run yet are given from the runs named beside them, and are marked so.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | Nine 6-bit levels, worst code error (function_typical, function_corners) | 0 LSB | 1 | 1 | 0 | CI run, extracted core | missed at tt and ss_cold, pending |
-| Residual offset after calibration, 10 samples a corner | within +/-1 LSB | -0.19 to -0.11 | -0.19 to -0.13 | | CI run, extracted core | met at tt and ss_cold |
-| Offset before calibration, 10 samples a corner (reported) | none | -0.56 to 0.07 | -0.63 to 0.08 | | CI run, extracted core | stretch |
+| Residual offset after calibration, 10 samples a corner | within +/-1 LSB | -0.19 to -0.11 | -0.19 to -0.13 | -0.13 to -0.08 (8 of 10 samples) | CI run, extracted core | met where run |
+| Offset before calibration, 10 samples a corner (reported) | none | -0.56 to 0.07 | -0.63 to 0.08 | -0.50 to -0.06 (8 of 10 samples) | CI run, extracted core | stretch |
 | Analog power during conversion | at most 0.8 mW | 0.350 mW | | | CI run, extracted core | met |
 | Op-amp DC gain of the core alone (tislope_integrator configuration) | at least 66 dB | 76.8 dB | 76.4 dB | 72.9 dB | CI run, extracted core | met |
-| Op-amp DC gain in place, integrating loops | at least 66 dB | 76.8 dB | 76.2 dB | 73.4 dB | signoff sim at 559f919, extracted core | met there |
-| Loop phase margin, worst of four loops | at least 55 deg | 80.8 deg | 89.4 deg | 74.3 deg | signoff sim at 559f919, extracted core | met there |
+| Op-amp DC gain in place, integrating loops | at least 66 dB | 76.8 dB | 76.2 dB | 73.4 dB | CI run, extracted core | met |
+| Loop phase margin, worst of four loops | at least 55 deg | 80.8 deg | 89.4 deg | 74.3 deg | CI run, extracted core | met |
 | First calibrated code after a 1 us supply ramp | at most 10 us | 8.46 us | 8.54 us | 7.94 us | tt: signoff sim at 6489d6c, extracted core; ss_cold, ff_hot: signoff run at 266fb46, schematic core | met there |
-| Comparator decision on 150 uV, worst direction | at most 5 ns | 1.29 ns | 1.88 ns | 0.99 ns | signoff sim at 79a4403 | met there |
+| Comparator decision on 150 uV, worst direction | at most 5 ns | 1.29 ns | 1.88 ns | 0.99 ns | CI run | met |
 | Bias within 2% after the supply ramp ends | at most 1 us | 0 us | 0 us | 0 us | signoff run at 266fb46 | met there |
 | 12-bit INL, model agreement, logic bench, logic flow, ENOB, drift | | | | | | not built yet, pending |
 
