@@ -99,7 +99,7 @@ The figures below come from a run of `.ci/run` in a clean clone of commit d5f5c7
 | Op-amp DC gain of the core alone (tislope_integrator configuration) | at least 66 dB | 76.8 dB | 76.4 dB | 72.9 dB | CI run, extracted core | met |
 | Op-amp DC gain in place, integrating loops | at least 66 dB | 76.8 dB | 76.2 dB | 73.4 dB | CI run, extracted core | met |
 | Loop phase margin, worst of four loops | at least 55 deg | 80.8 deg | 89.4 deg | 74.3 deg | CI run, extracted core | met |
-| First calibrated code after a 1 us supply ramp | at most 10 us | 8.46 us | 8.54 us | 7.94 us | tt: signoff sim at 6489d6c, extracted core; ss_cold, ff_hot: signoff run at 266fb46, schematic core | met there |
+| First calibrated code after a 1 us supply ramp (code +31, result rounding to +32) | at most 10 us | 8.46 us | 8.60 us | 7.96 us | CI run, extracted core | met |
 | Comparator decision on 150 uV, worst direction | at most 5 ns | 1.29 ns | 1.88 ns | 0.99 ns | CI run | met |
 | Bias within 2% after the supply ramp ends | at most 1 us | 0 us | 0 us | 0 us | signoff run at 266fb46 | met there |
 | 12-bit INL, model agreement, logic bench, logic flow, ENOB, drift | | | | | | not built yet, pending |
