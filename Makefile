@@ -62,7 +62,7 @@ $(BUILD)/netlist/tislope_integrator.spice: spice/tislope_integrator.sp $(CORE:%=
 # Integrator core layout
 # ----------------------------------------------------------------------------
 
-layout: $(BUILD)/layout/tislope_integrator.mag
+layout: $(BUILD)/layout/tislope_integrator.mag $(BUILD)/layout/tislope_integrator.pex.spice
 
 # Magic goes on after a Tcl error, so the old layout is removed first and the
 # log is searched for one.
@@ -71,6 +71,18 @@ $(BUILD)/layout/tislope_integrator.mag: layout/tislope_integrator.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout.log 2>&1
 	@! grep -n 'Error\|error while' $(BUILD)/layout.log
 	@test -f $@
+
+# The project's own extraction is the netlist that every testbench simulates
+# (signoff matches it to the schematic): Magic's, a transistor a finger, with
+# each device's fingers then merged into one instance.
+$(BUILD)/layout/tislope_integrator.ext.spice: layout/tislope_integrator_extract.tcl $(BUILD)/layout/tislope_integrator.mag
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/extract.log 2>&1
+	@! grep -n 'Error\|error while' $(BUILD)/extract.log
+	@grep -q '^.subckt tislope_integrator_flat ' $@ || { echo "no subckt tislope_integrator_flat in $@"; exit 1; }
+
+$(BUILD)/layout/tislope_integrator.pex.spice: scripts/merge_fingers.py $(BUILD)/layout/tislope_integrator.ext.spice
+	$(PYTHON) $^ $@ tislope_integrator
 
 picture: doc/tislope_integrator.png
 
