@@ -14,8 +14,8 @@ Tislope testbench calibrate.sp: residual offset at vag after the power-up calibr
 vvin vin_source 0 pwl(0 0 {t_ramp} 0.9)
 rvin vin_source vin 100
 
-* Only the vectors that the figures use are kept, because at 50 ps steps a
-* run that stores every node of the extracted core needs over 7 GB.
+* Only the vectors that the figures use are kept, because at steps of 100 ps
+* or less a run that stores every node of the extracted core needs gigabytes.
 .save v(valid) v(ovr) v(cal_done) v(xconv.xana.vint)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
 + v(offset0) v(offset1) v(offset2) v(offset3) v(offset4) v(offset5) v(offset6) v(offset7) v(offset8) v(offset9) v(offset10) v(offset11)
@@ -24,31 +24,28 @@ rvin vin_source vin 100
 + v(result0) v(result1) v(result2) v(result3) v(result4) v(result5) v(result6) v(result7) v(result8) v(result9)
 + v(result10) v(result11) v(result12) v(result13) v(result14) v(result15) v(result16) v(result17) v(result18) v(result19)
 
-* Steps are held to 50 ps, because with longer ones the trapezoidal rule can
-* flip the sign of the comparator latch's growing difference.
+* Steps are held to 100 ps, because with longer ones the trapezoidal rule can
+* flip the sign of the comparator latch's growing difference. At 100 ps the
+* comparator alone decides within 65 uV of its threshold, a ninth of one FINE
+* step (design notes 10.1); the 12-bit record holds steps to 50 ps.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 9.5u 0 50p uic
+* In the CI runs the code at vag came by 7.7 us in every sample at every
+* corner, so the run ends at 8.6 us.
+tran 2n 8.6u 0 100p uic
 
 * vag disturbance after the reset, when S_cal closes onto a charged rin
-meas tran vag_mean avg v(vag) from=1u to=9.5u
-meas tran vag_high max v(vag) from=1u to=9.5u
-meas tran vag_low  min v(vag) from=1u to=9.5u
+meas tran vag_mean avg v(vag) from=1u to=8.6u
+meas tran vag_high max v(vag) from=1u to=8.6u
+meas tran vag_low  min v(vag) from=1u to=8.6u
 let vag_kick = (vag_high - vag_mean) * 1000
 if vag_mean - vag_low > vag_high - vag_mean
   let vag_kick = (vag_mean - vag_low) * 1000
 end
 echo "vag_kick_mv = $&vag_kick"
 
-linearize v(valid) v(ovr) v(cal_done) v(xconv.xana.vint)
-+ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
-+ v(offset0) v(offset1) v(offset2) v(offset3) v(offset4) v(offset5)
-+ v(offset6) v(offset7) v(offset8) v(offset9) v(offset10) v(offset11)
-+ v(state0) v(state1) v(state2) v(state3)
-+ v(result0) v(result1) v(result2) v(result3) v(result4) v(result5) v(result6) v(result7) v(result8) v(result9)
-+ v(result10) v(result11) v(result12) v(result13) v(result14) v(result15) v(result16) v(result17) v(result18)
-+ v(result19)
+linearize
 let vint = v(xconv.xana.vint)
 wrdata waves.txt valid ovr cal_done vint
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11

@@ -45,8 +45,8 @@ rvin vin_source vin 100
 * Run and figures
 * ----------------------------------------------------------------------------
 
-* Only the vectors that the figures use are kept, because at 50 ps steps a
-* run that stores every node of the extracted core needs over 7 GB.
+* Only the vectors that the figures use are kept, because at steps of 100 ps
+* or less a run that stores every node of the extracted core needs gigabytes.
 .save v(valid) v(ovr) v(cal_done) v(xconv.xana.vint)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
 + v(state0) v(state1) v(state2) v(state3)
@@ -54,12 +54,16 @@ rvin vin_source vin 100
 + v(result0) v(result1) v(result2) v(result3) v(result4) v(result5) v(result6) v(result7) v(result8) v(result9)
 + v(result10) v(result11) v(result12) v(result13) v(result14) v(result15) v(result16) v(result17) v(result18) v(result19)
 
-* Steps are held to 50 ps, because with longer ones the trapezoidal rule can
-* flip the sign of the comparator latch's growing difference.
+* Steps are held to 100 ps, because with longer ones the trapezoidal rule can
+* flip the sign of the comparator latch's growing difference. At 100 ps the
+* comparator alone decides within 65 uV of its threshold, a ninth of one FINE
+* step (design notes 10.1); the 12-bit record holds steps to 50 ps.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 36u 0 50p uic
+* The ninth level's code came by 32.6 us at every corner, so the run ends
+* at 33.5 us.
+tran 2n 33.5u 0 100p uic
 
 * analog supply power over four whole conversions
 let analog_power = -v(vdda) * i(vsup_a)
@@ -69,12 +73,7 @@ meas tran power_w avg analog_power from=t_second to=t_fifth
 let power = power_w * 1000
 echo "power_mw = $&power"
 
-linearize v(valid) v(ovr) v(cal_done) v(xconv.xana.vint)
-+ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
-+ v(state0) v(state1) v(state2) v(state3)
-+ v(result0) v(result1) v(result2) v(result3) v(result4) v(result5) v(result6) v(result7) v(result8) v(result9)
-+ v(result10) v(result11) v(result12) v(result13) v(result14) v(result15) v(result16) v(result17) v(result18)
-+ v(result19)
+linearize
 let vint = v(xconv.xana.vint)
 wrdata waves.txt valid ovr cal_done
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11

@@ -15,24 +15,22 @@ Tislope testbench startup.sp: 1 us supply ramp to the first calibrated code
 vvin vin_source 0 pwl(0 0 {t_ramp} 1.3)
 rvin vin_source vin 100
 
-* Only the vectors that the figures use are kept, because at 50 ps steps a
-* run that stores every node of the extracted core needs over 7 GB.
+* Only the vectors that the figures use are kept, because at steps of 100 ps
+* or less a run that stores every node of the extracted core needs gigabytes.
 .save v(valid) v(ovr) v(cal_done) v(xconv.xana.vint)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
 + v(result0) v(result1) v(result2) v(result3) v(result4) v(result5) v(result6) v(result7) v(result8) v(result9)
 + v(result10) v(result11) v(result12) v(result13) v(result14) v(result15) v(result16) v(result17) v(result18) v(result19)
 
-* Steps are held to 50 ps, because with longer ones the trapezoidal rule can
-* flip the sign of the comparator latch's growing difference.
+* Steps are held to 100 ps, because with longer ones the trapezoidal rule can
+* flip the sign of the comparator latch's growing difference. At 100 ps the
+* comparator alone decides within 65 uV of its threshold, a ninth of one FINE
+* step (design notes 10.1); the 12-bit record holds steps to 50 ps.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 10.5u 0 50p uic
-linearize v(valid) v(ovr) v(cal_done)
-+ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
-+ v(result0) v(result1) v(result2) v(result3) v(result4) v(result5) v(result6) v(result7) v(result8) v(result9)
-+ v(result10) v(result11) v(result12) v(result13) v(result14) v(result15) v(result16) v(result17) v(result18)
-+ v(result19)
+tran 2n 10.5u 0 100p uic
+linearize
 wrdata waves.txt valid ovr cal_done
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
 + result0 result1 result2 result3 result4 result5 result6 result7 result8 result9

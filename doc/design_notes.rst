@@ -349,6 +349,23 @@ wiring. Failures met on the way are listed below.
    vin, vag, vrefp and vrefn tracks. Later drawings, and the fine crossing,
    removed the error (section 12).
 
+9.6 Extraction for the testbenches
+   Magic extracts each finger as a transistor, so the extracted core had
+   281 transistors against the schematic's 85, and a whole-converter run
+   took 2.4 times as long as on the schematic. layout/tislope_integrator_extract.tcl
+   now extracts a flat copy of the core, and scripts/merge_fingers.py writes
+   the fingers of each device as one instance with m = n, with each net's
+   junction area and perimeter kept. The merged netlist holds the same
+   552 um2 of PMOS and 389 um2 of NMOS junction as signoff's own extraction
+   and 2,927 fF of wiring against its 2,929 fF, and signoff matches it to
+   the schematic (signoff run of signoff/tislope_integrator.toml, SIGNOFF
+   PASS). Magic's own merge was tried first and rejected: it put up to 16
+   times the junction on some nets (961 um2 of PMOS junction on rin against
+   205 um2), and a hierarchical extraction gave each net only part of its
+   junction (408 um2 of PMOS in all). With the merge a 2 us stretch of the
+   calibrate testbench at tt took 77 s against 143 s, and 49 s with steps
+   held to 100 ps (note 10.1).
+
 10. Comparator threshold and simulator step
 -------------------------------------------
 
@@ -366,10 +383,14 @@ wiring. Failures met on the way are listed below.
    with 50 ps. On the integrator in 12-bit mode with steps held to 50 ps
    the three crossings down, up and down sat at -8.077, -8.101 and -8.085
    mV, the same within 24 uV whatever came before. The -8.1 mV is a
-   constant offset from the kick and cancels in the dual slope. Every
-   whole-converter testbench now runs with steps of at most 50 ps, and
-   convert and startup also at reltol 1e-4 (FINE decides on overdrives of a
-   fraction of a millivolt). A convert run costs about four times the time.
+   constant offset from the kick and cancels in the dual slope. The 12-bit
+   record holds steps to 50 ps. The 6-bit testbenches (convert, calibrate,
+   startup) hold them to 100 ps, where the comparator's +/-65 uV is a ninth
+   of one FINE step (0.56 mV at tt) and 0.007 LSB. At tt on the drawn core
+   the convert testbench at 100 ps read the same codes as the CI run of
+   commit d5f5c79 at 50 ps, and the same full-precision results within 1/64
+   LSB except -30, which read 1/16 LSB lower (signoff sim at commit
+   178156d). reltol is the default.
 
 10.2 Threshold case in the comparator testbench
    The comparator testbench has a second comparator that ramps slowly
@@ -501,3 +522,41 @@ Level           tt        ss_cold   ff_hot
    so +1.625 read 1.500 and code 1. At ss_cold +1.625 read 1.4375 (code 1)
    and the other eight levels their ideal codes. At ff_hot every level read
    its ideal code. Both function rows stay open with this figure.
+
+12.5 Bypass swap timed to the drawn switches
+   A scratch testbench that wrote rin, vint and the array's swap nodes
+   through the calibration at tt found the cause of e. On the drawn core
+   each input and reference switch turns on (rin half-way to its new level)
+   3.2 to 3.7 ns after the state changes, against 1.4 to 1.5 ns on the
+   schematic: the gate wiring of each switch (55 to 78 fF on gate_p and
+   gate_n, 20 to 25 fF on en_late and en_late_b) slows its long-channel
+   break-before-make inverters. The bypass still swapped about 1.1 ns after
+   the edge, as note 8.3 set it for the schematic. At the start of INT the
+   coarse path therefore opened while rin still floated at vrefn, and at
+   the start of FINE after DOWN the fine path took over while rin still
+   floated at vrefp. The effective switching time of each transition, where
+   the straight lines of vint before and after it meet, is given below in
+   ns after the state change.
+
+=====================  ==============  ===============  ==============
+Transition             schematic core  drawn, L 1.0 um  drawn, L 2.0 um
+=====================  ==============  ===============  ==============
+INT to UP              2.12            4.25             4.25
+UP to DOWN             2.20            4.46             4.46
+DOWN to FINE           2.26            2.52             4.00
+=====================  ==============  ===============  ==============
+
+   The error of a conversion is the sum over its transitions of the
+   effective time times the change of slope, which is zero when the times
+   are equal. With the swap delay inverters at L 1.0 um the DOWN-to-FINE
+   term and the early swap at the start of INT (0.10 clock of charge, from
+   the same testbench) add to about -0.2 clock. The swap delay inverters are
+   now L 2.0 um, which puts the swap at 3.5 ns at tt against the switches'
+   3.2 ns, and at 5.2 ns at ss_cold against 5.2 ns. The convert testbench at
+   tt then read every level's ideal code, with the full-precision results
+   -30.016, -13.031, -1.047, 1.953, 29.984, -13.422, -12.656, 1.5625 and
+   2.328 (signoff sim at commit 178156d with the change, steps held to 100
+   ps). The swap delay now follows the drawn core, not the schematic. On
+   the schematic alone the swap lands about 2 ns after its faster switches
+   turn on; no schematic-only convert run was made with it, and every
+   whole-converter testbench simulates the drawn core.

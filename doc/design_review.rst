@@ -205,9 +205,11 @@ each finding in the same form as section 2.
      - serious
      - The history-dependent threshold came from the simulator, not the
        circuit. With steps of 80 to 160 ps the trapezoidal rule flipped the
-       sign of the latch's regeneration (design notes 10). Every
-       whole-converter testbench now holds steps to 50 ps, and the crossings
-       then agree within 24 uV whatever came before.
+       sign of the latch's regeneration (design notes 10). The 12-bit
+       record holds steps to 50 ps, where the crossings agree within 24 uV
+       whatever came before, and the 6-bit testbenches hold them to 100 ps,
+       where the comparator alone decides within 65 uV, a ninth of one FINE
+       step.
      - comparator testbench, threshold_shift_uv after long runs of each
        decision; ``make record-12bit`` at tt (design notes 10)
    * - F2
@@ -216,7 +218,9 @@ each finding in the same form as section 2.
      - serious
      - FINE phases at 1/16 rate after ZERO and DOWN, counted into sixteenths,
        with w in 1/64 LSB and the code rounded from the full-precision
-       result. Reviewed as a plan before it was built (section 4).
+       result. Reviewed as a plan before it was built (section 4). On the
+       drawn core the bypass swap is timed to the switches' slower turn-on
+       (design notes 12.5).
      - convert testbench, five levels and four levels 3/8 LSB from a code
        centre (function_typical, function_corners); logic testbench
        (``make logic-test``)

@@ -11,7 +11,7 @@ FINE_UNITS = 16
 COLUMNS    = 8
 UNIT_L     = 44.06      # um, 44.8 kOhm at tt with w 0.35 um
 TRIM_L     = 11.6       # um, about 11.8 kOhm at tt in series with the fine bypass
-DELAY_L    = 1.0        # um, channel of the swap delay inverters
+DELAY_L    = 2.0        # um, channel of the swap delay inverters, set to the drawn core
 PITCH_X    = 220
 PITCH_Y    = 140
 
@@ -125,11 +125,11 @@ def build():
     # Bypass decode: coarse in 6-bit mode outside FINE, fine in 6-bit FINE
     decode_x = switch_x
     sheet.text("bypass decode", decode_x - 40, 300, 0.4)
-    sheet.text("The bypasses swap about 1 ns after fine moves, together with the input\n"
-               "switch that closes on the same edge, so that the old phase's current\n"
-               "runs on in its own path while rin floats. A swap at the edge put about\n"
-               "0.1 clock of charge into every conversion. The delay copies the input\n"
-               "switch's own chain of long-channel inverters.",
+    sheet.text("The bypasses swap when the input switch that closes on the same edge\n"
+               "turns on in the drawn core (3.2 ns at tt, 5.2 ns at ss_cold), so that\n"
+               "the old phase's current runs on in its own path while rin floats.\n"
+               "Swapping earlier lets rin, still at vrefn, drive the coarse path: a\n"
+               "constant charge in every conversion, 0.1 clock at a 2 ns lead.",
                decode_x - 40, 240)
     gates = [
         ("slow inverter", "fine_delay_b", ["fine"]),

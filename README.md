@@ -53,7 +53,7 @@ The analog blocks are transistors on the kit's devices. The leaf cells are xsche
 | tislope_opamp | xschem | two-stage Miller op-amp, NMOS input pair in common centroid, lvt PMOS loads |
 | tislope_comparator | xschem | gated clock, double-tail regenerative latch evaluating on the falling edge, NOR SR latch |
 | tislope_bias | xschem | beta multiplier with a start-up leg, 10 uA into the op-amp |
-| tislope_integrator | SPICE, drawn | op-amp, C_int, the four input switches and S_az, drawn by `layout/tislope_integrator.tcl` and simulated from its extraction |
+| tislope_integrator | SPICE, drawn | op-amp, C_int, the four input switches and S_az, drawn by `layout/tislope_integrator.tcl` and simulated from its extraction (`layout/tislope_integrator_extract.tcl`, fingers merged by `scripts/merge_fingers.py`) |
 | tislope_analog | SPICE | integrator, array, comparator and bias |
 | tislope_ctrl | SystemVerilog | phases, up/down counts, calibration arithmetic, output register |
 | tislope_cosim | SystemVerilog | d_cosim wrapper of tislope_ctrl |
@@ -116,7 +116,7 @@ The nine levels (-30, -13, -1, +2, +30, then -13.375, -12.625, +1.625, +2.375) r
 
 Two commands do all the set-up and the work on a fresh machine, from the project's root. Both need `PDK_ROOT` set to the folder that holds `sky130A` (on the project's machines, `export PDK_ROOT=/opt/pdk`), and stop with a message naming it when it is unset or wrong.
 
-    make all     # Python packages, leaf netlists from xschem, the core layout, the d_cosim library
+    make all     # Python packages, leaf netlists from xschem, the core layout and its extraction, the d_cosim library
     make test    # measurement-script, build and logic tests, then signoff run on each configuration
 
 `make test` ends with the verdicts of `signoff run signoff/tislope_integrator.toml` (the drawn core: DRC, LVS, extraction and its own gain row) and `signoff run signoff/tislope.toml` (the converter). CI runs `.ci/run`, which checks the tools, runs both commands and prints `signoff/pending`.
@@ -137,8 +137,8 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | spice/ | SPICE levels above the leaf cells, and the logic's d_cosim hookup |
 | logic/ | SystemVerilog of the logic |
 | benches/ | ngspice testbenches |
-| scripts/ | measurement scripts and the array generator |
-| layout/ | Magic script of the integrator core and its picture script |
+| scripts/ | measurement scripts, the array generator and the finger merge of the extracted core |
+| layout/ | Magic scripts that draw and extract the integrator core, and its picture script |
 | tests/ | tests of the measurement scripts and the build, logic testbenches, planted faults, hand-written cases |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | doc/ | design review and design notes |
