@@ -408,10 +408,14 @@ wiring. Failures met on the way are listed below.
 The 12-bit record (``make record-12bit``, one conversion after the power-up
 calibration, mode12 high from reset) at tt, on the schematic core and the
 logic before the fine crossing (commit 79a4403, 67 to 74 minutes a level),
-is given below. A rerun of the +1997 level on the drawn core with the fine
-crossing (commit 89f392c at tt) was stopped unfinished after 88 minutes to
-give the CI run the machine, so the record on the present design is still
-to be made.
+is given below. Two reruns on the drawn core were stopped unfinished: the
++1997 level at commit 89f392c after 88 minutes, and all three levels at
+commit 4d09e47 after 122 minutes, when a rate measured on the calibrate
+testbench showed that with a transistor a finger (note 9.6) one 195 us run
+needs about five and a half hours. With the fingers merged a run needs an
+estimated one and a half to two hours of one core, and the record on the
+present design is still to be made. 12-bit mode keeps both bypasses of the array open, so the swap
+timing of note 12.5 does not enter it.
 
 ==========  ======  ======  =====  ===
 vin         Ideal   Code    Error  ovr
