@@ -379,19 +379,47 @@ module tislope_ctrl (
     assign result_sixtyfourths = sel12 ? (product + 40'sd16384) >>> 15 :
                                          (product + 40'sd256) >>> 9;
 
+    // product is summed as the counts run, so that no multiplier or wide
+    // sum lies between the last count and the result (a 20 x 18 bit multiply
+    // misses the clock at ss, -40 C, 1.6 V). It starts in INT from w times
+    // the full-scale term, and each counted clock adds its share of the
+    // balance term and of w times span, taken from registered steps.
+    //
+    // w must be settled a clock before INT. The divider writes offset_fine 20
+    // clocks after the calibration's DONE, and the next INT starts at least
+    // 23 clocks after it (AZ 16, PRESET 5, ZERO and FINE_ZERO 1 each).
+    logic signed [24:0] step_up;
+    logic signed [24:0] step_down;
+    logic signed [20:0] step_fine;
+
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            product     <= '0;
+            step_up   <= '0;
+            step_down <= '0;
+            step_fine <= '0;
+            product   <= '0;
+        end else begin
+            step_up   <= (25'(offset_fine) <<< 4) + (sel12 ? 25'sd2097152 : 25'sd32768);
+            step_down <= (25'(offset_fine) <<< 4) - (sel12 ? 25'sd2097152 : 25'sd32768);
+            step_fine <= 21'(offset_fine) + (sel12 ? 21'sd131072 : 21'sd2048);
+
+            case (state)
+                INT:       product <= sel12 ? 40'(offset_fine) <<< 15 : 40'(offset_fine) <<< 9;
+                UP:        product <= product + 40'(step_up);
+                DOWN:      product <= product + 40'(step_down);
+                FINE_DOWN: product <= product + 40'(step_fine);
+                default: ;
+            endcase
+        end
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
             code        <= '0;
             result_fine <= '0;
             ovr         <= 1'b0;
             valid       <= 1'b0;
         end else begin
             valid <= 1'b0;
-
-            if (state == DONE && count == 12'd0)
-                product <= (sel12 ? 40'(balance) <<< 17 : 40'(balance) <<< 11) +
-                           40'(offset_fine) * $signed({22'd0, span + (18'(full_scale) << 4)});
 
             // Quantisation and gain errors can put an in-range full-scale
             // input more than one count past FS, so below a time-out ovr
