@@ -439,6 +439,9 @@ vin         Ideal   Code    Error  ovr
    residual stayed within -0.69 to 0.79 LSB either way, so the kick does not
    disturb the calibration beyond its row. The README states the decoupling
    that vag needs for its other users.
+   In the CI run of commit a11408e (fingers merged, steps held to 100 ps,
+   swap of note 12.5) the kick read 110 to 113 mV over the ten samples at
+   tt.
 
 11.2 Split supplies
    The shortest testbenches were run once outside CI with the two supplies
@@ -564,3 +567,50 @@ DOWN to FINE           2.26            2.52             4.00
    the schematic alone the swap lands about 2 ns after its faster switches
    turn on; no schematic-only convert run was made with it, and every
    whole-converter testbench simulates the drawn core.
+
+12.6 Result at every corner
+   In the CI run of commit a11408e every level read its ideal code at tt,
+   ss_cold and ff_hot. The readings closest to a rounding boundary are
+   +1.625, which read 1.5625 at every corner, and -12.625, which read
+   -12.5625 at ss_cold. Both are 1/16 LSB inside the boundary, so the
+   function rows hold with a margin of one FINE step. A rerun of ff_hot with
+   a longer run (36 us) read -1.016 and 2.422 for -1 and +2.375 where the CI
+   run read -1.125 and 2.250, so readings at ff_hot move by up to 1/8 LSB
+   with the simulator's step sequence.
+
+13. Logic through the flow
+--------------------------
+
+tislope_ctrl goes through the kit's stock OpenROAD flow on sky130hd with
+flow/run.sh, and the logic_flow testbench prints its violations and slacks
+from OpenSTA on the routed result at the slow (ss, -40 C, 1.60 V) and fast
+(ff, -40 C, 1.95 V) cell corners with a 5% derate. At 1.6 V the kit's cells
+are slower cold than hot (inv_2 0.264 ns at -40 C against 0.220 ns at 100
+C), and the kit has no 125 C or 1.98 V library, so these are the nearest
+corners to the specification's range. cmp is timed from the falling edge,
+on which the comparator decides, with at most 5 ns, its decision limit.
+
+13.1 Result multiplier missed setup
+   The product of w and (span + 16 FS) was formed in one clock at the start
+   of DONE, and at the slow corner it took 24.4 ns against 20.6 ns. The
+   product is now summed as the counts run: INT loads w times the
+   full-scale term, and each UP, DOWN and FINE clock adds a registered step.
+   The logic testbench still passes (618 cases), and a scratch comparison of
+   the old and new logic in Icarus over three million clocks (fixed seed,
+   both modes, offsets of both signs, resets) found no difference in 20,459
+   results. That comparison is not part of the tests.
+
+13.2 Settling of w before INT
+   The sum needs w settled a clock before INT. The divider writes it 20
+   clocks after the calibration's DONE, and the next INT starts at least 23
+   clocks after DONE in 6-bit mode, so a longer division or a shorter AZ or
+   PRESET would break the sum. The logic notes this beside the sum.
+
+13.3 Run time
+   With one core and the single-clock multiplier the flow took 21 minutes,
+   15 of them in detailed routing. Parallel-prefix adders
+   (SWAP_ARITH_OPERATORS) made setup worse (-1.96 ns after global routing,
+   7,646 cells). With the summed product and two cores the flow takes about
+   7 minutes (logic_flow at commit 4d76640): no violations, setup slack
+   +0.613 ns slow and +3.847 ns fast, hold slack +0.327 ns slow and +0.119
+   ns fast, 26,074 um2 of cells and 3,476 cells without fill.

@@ -55,7 +55,7 @@ The analog blocks are transistors on the kit's devices. The leaf cells are xsche
 | tislope_bias | xschem | beta multiplier with a start-up leg, 10 uA into the op-amp |
 | tislope_integrator | SPICE, drawn | op-amp, C_int, the four input switches and S_az, drawn by `layout/tislope_integrator.tcl` and simulated from its extraction (`layout/tislope_integrator_extract.tcl`, fingers merged by `scripts/merge_fingers.py`) |
 | tislope_analog | SPICE | integrator, array, comparator and bias |
-| tislope_ctrl | SystemVerilog | phases, up/down counts, calibration arithmetic, output register |
+| tislope_ctrl | SystemVerilog | phases, up/down counts, calibration arithmetic, the result summed as the counts run, output register |
 | tislope_cosim | SystemVerilog | d_cosim wrapper of tislope_ctrl |
 
 The drawn core is shown below (about 830 um x 114 um, 94,566 um2). The picture is made by `make picture` (`layout/tislope_integrator_png.py`).
@@ -84,33 +84,53 @@ The pins of the converter are listed below.
 
 ### 2.1 Analog ground and references
 
-vag is the chip's analog ground, and the converter draws a charge from it each time S_cal closes onto rin while rin still sits at a reference (at the start of the calibration's INT and at every DONE). rin carries a few hundred fF of switch junctions and wiring, so behind the testbenches' 100 Ohm with no decoupling vag is kicked by 95 to 96 mV for about a nanosecond (calibrate testbench, vag_kick_mv, ten samples at tt). The comparator also kicks vag on every clock in which it runs. Neither disturbs the calibration beyond the residual-offset row: with 1 nF from vag to vssa the kick fell to 0.38 mV, and the ten samples' offsets before calibration moved by at most 0.075 LSB (scratch run of the calibrate testbench at tt, commit 0e8c537, before the fine crossing). Other users of vag on the chip will see the kick, so vag must be decoupled to vssa with at least 1 nF close to the macro. vrefp and vrefn take the same kind of charge when their switches close, and the same decoupling is advised for them. That case was not simulated separately.
+vag is the chip's analog ground, and the converter draws a charge from it each time S_cal closes onto rin while rin still sits at a reference (at the start of the calibration's INT and at every DONE). rin carries a few hundred fF of switch junctions and wiring, so behind the testbenches' 100 Ohm with no decoupling vag is kicked by 110 to 113 mV for about a nanosecond (calibrate testbench, vag_kick_mv, ten samples at tt, CI run of commit a11408e). The comparator also kicks vag on every clock in which it runs. Neither disturbs the calibration beyond the residual-offset row: with 1 nF from vag to vssa the kick fell to 0.38 mV, and the ten samples' offsets before calibration moved by at most 0.075 LSB (scratch run of the calibrate testbench at tt, commit 0e8c537, before the fine crossing). Other users of vag on the chip will see the kick, so vag must be decoupled to vssa with at least 1 nF close to the macro. vrefp and vrefn take the same kind of charge when their switches close, and the same decoupling is advised for them. That case was not simulated separately.
 
 ## 3. Results
 
-The figures below come from a run of `.ci/run` in a clean clone of commit d5f5c79 on 2026-12-24, with every whole-converter testbench on the extracted integrator core and the other blocks on their schematics, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low). That run had not finished when these figures were taken. Its convert, integrator_ac and comparator runs had ended, with 28 of the 30 calibrate samples, and so had the configuration of the drawn core, which gave SIGNOFF PASS. Rows whose testbenches had not run yet are given from the runs named beside them, and are marked so.
+The transistor figures below come from a run of `.ci/run` in a clean clone of commit a11408e on 2026-12-24 (SIGNOFF OPEN, 1,563 s on 8 cores), with every whole-converter testbench on the extracted integrator core and the other blocks on their schematics, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low). The logic flow figures come from `signoff sim signoff/tislope.toml logic_flow` at commit 4d76640.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Nine 6-bit levels, worst code error (function_typical, function_corners) | 0 LSB | 1 | 1 | 0 | CI run, extracted core | missed at tt and ss_cold, pending |
-| Residual offset after calibration, 10 samples a corner | within +/-1 LSB | -0.19 to -0.11 | -0.19 to -0.13 | -0.13 to -0.08 (8 of 10 samples) | CI run, extracted core | met where run |
-| Offset before calibration, 10 samples a corner (reported) | none | -0.56 to 0.07 | -0.63 to 0.08 | -0.50 to -0.06 (8 of 10 samples) | CI run, extracted core | stretch |
-| Analog power during conversion | at most 0.8 mW | 0.350 mW | | | CI run, extracted core | met |
+| Nine 6-bit levels, worst code error (function_typical, function_corners) | 0 LSB | 0 | 0 | 0 | CI run, extracted core | met |
+| Residual offset after calibration, 10 samples a corner | within +/-1 LSB | -0.08 to 0.06 | -0.08 to 0.02 | -0.14 to 0.03 | CI run, extracted core | met |
+| Offset before calibration, 10 samples a corner (reported) | none | -0.60 to 0.20 | -0.58 to 0.35 | -0.57 to 0.19 | CI run, extracted core | stretch |
+| Analog power during conversion | at most 0.8 mW | 0.352 mW | | | CI run, extracted core | met |
 | Op-amp DC gain of the core alone (tislope_integrator configuration) | at least 66 dB | 76.8 dB | 76.4 dB | 72.9 dB | CI run, extracted core | met |
 | Op-amp DC gain in place, integrating loops | at least 66 dB | 76.8 dB | 76.2 dB | 73.4 dB | CI run, extracted core | met |
 | Loop phase margin, worst of four loops | at least 55 deg | 80.8 deg | 89.4 deg | 74.3 deg | CI run, extracted core | met |
-| First calibrated code after a 1 us supply ramp (code +31, result rounding to +32) | at most 10 us | 8.46 us | 8.60 us | 7.96 us | CI run, extracted core | met |
+| First calibrated code after a 1 us supply ramp (code +31, result rounding to +32) | at most 10 us | 8.66 us | 8.82 us | 8.14 us | CI run, extracted core | met |
 | Comparator decision on 150 uV, worst direction | at most 5 ns | 1.29 ns | 1.88 ns | 0.99 ns | CI run | met |
-| Bias within 2% after the supply ramp ends | at most 1 us | 0 us | 0 us | 0 us | signoff run at 266fb46 | met there |
-| 12-bit INL, model agreement, logic bench, logic flow, ENOB, drift | | | | | | not built yet, pending |
+| Bias within 2% after the supply ramp ends | at most 1 us | 0 us | 0 us | 0 us | CI run | met |
+| Logic flow, routing and DRC violations | 0 | 0 | | | logic_flow at 4d76640 | met |
+| Logic flow, worst setup slack, 5% derate (slow and fast cell corners) | at least 0 ns | +0.613 ns slow, +3.847 ns fast | | | logic_flow at 4d76640 | met |
+| Logic flow, worst hold slack, 5% derate | at least 0 ns | +0.327 ns slow, +0.119 ns fast | | | logic_flow at 4d76640 | met |
+| 12-bit INL, model agreement, logic bench, ENOB, drift | | | | | | not built yet, pending |
 
-The nine levels (-30, -13, -1, +2, +30, then -13.375, -12.625, +1.625, +2.375) read their ideal codes at every corner except +1.625, whose full-precision result was 1.500 at tt and 1.4375 at ss_cold (code 1). The readings at tt were -30.016, -13.078, -1.125, 1.875, 29.984, -13.453, -12.703, 1.500 and 2.266. They carry a constant error of about -0.28 clock a conversion, which the calibration removes only in part (design notes, section 12). On the schematic core every level read its ideal code at all three corners (signoff run at commit 266fb46). The 12-bit record at tt read -1997, 3 and 1997 exactly (commit 79a4403, schematic core, design notes section 10). Other figures of the same CI run, which no row judges, are given below.
+The full-precision readings of the nine levels (-30, -13, -1, +2, +30, then -13.375, -12.625, +1.625, +2.375) are given below in LSB. Each rounds to its ideal code. The closest to a rounding boundary are +1.625, which read 1.5625 at every corner, and -12.625, which read -12.5625 at ss_cold, 1/16 LSB inside.
 
-| Figure | tt | ss_cold | ff_hot |
+| Level | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Analog power during conversion | 0.350 mW | 0.260 mW | 0.508 mW |
-| Core area (drawn) | 94,566 um2 | | |
-| Extracted wiring capacitance of the core | 2,929 fF | | |
+| -30 | -30.016 | -29.688 | -30.063 |
+| -13 | -13.031 | -12.938 | -13.063 |
+| -1 | -1.047 | -1.063 | -1.125 |
+| +2 | 1.953 | 1.938 | 1.938 |
+| +30 | 29.984 | 30.375 | 29.875 |
+| -13.375 | -13.422 | -13.313 | -13.438 |
+| -12.625 | -12.656 | -12.563 | -12.688 |
+| +1.625 | 1.563 | 1.563 | 1.563 |
+| +2.375 | 2.328 | 2.313 | 2.250 |
+
+The 12-bit record at tt read -1997, 3 and 1997 exactly (commit 79a4403, schematic core, design notes section 10). It has not yet been repeated on the drawn core. Other figures, which no row judges, are given below.
+
+| Figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| Analog power during conversion | 0.352 mW | 0.262 mW | 0.510 mW | CI run |
+| vag kick when S_cal closes, 100 Ohm, no decoupling | 110 to 113 mV | | | CI run, 10 samples |
+| Core area (drawn) | 94,566 um2 | | | CI run |
+| Extracted wiring capacitance of the core | 2,927 fF | | | CI run |
+| Logic area, standard cells without fill | 26,074 um2 | | | logic_flow at 4d76640 |
+| Logic cell count, with tap cells, without fill | 3,476 | | | logic_flow at 4d76640 |
 
 ## 4. Use
 
@@ -121,9 +141,9 @@ Two commands do all the set-up and the work on a fresh machine, from the project
 
 `make test` ends with the verdicts of `signoff run signoff/tislope_integrator.toml` (the drawn core: DRC, LVS, extraction and its own gain row) and `signoff run signoff/tislope.toml` (the converter). CI runs `.ci/run`, which checks the tools, runs both commands and prints `signoff/pending`.
 
-Two targets run outside CI. `make -j3 record-12bit RECORD_CORNER=tt` converts three 12-bit levels on transistors (about 70 minutes of one core a level) and writes `build/record_12bit/results.txt`. `make picture` draws `doc/tislope_integrator.png` from the layout with the KLayout Python module under `$PYTHON_EXE`.
+Two targets run outside CI. `make -j3 record-12bit RECORD_CORNER=tt` converts three 12-bit levels on transistors (about 70 minutes of one core a level on the schematic core, an estimated 1.5 to 2 hours on the drawn core) and writes `build/record_12bit/results.txt`. `make picture` draws `doc/tislope_integrator.png` from the layout with the KLayout Python module under `$PYTHON_EXE`. `bash flow/run.sh` takes the logic through the kit's stock OpenROAD flow into `build/flow` (about 7 minutes of 2 cores); CI runs it inside the logic_flow testbench.
 
-The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with XSPICE and d_cosim, xschem, Magic, netgen, Verilator, Icarus Verilog, g++, Python 3 with pip, and the sky130A PDK under `$PDK_ROOT`.
+The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with XSPICE and d_cosim, xschem, Magic, netgen, Verilator, Icarus Verilog, g++, OpenROAD, Yosys and KLayout with OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3 with pip, and the sky130A PDK under `$PDK_ROOT`.
 
 ## 5. Sign-off
 
@@ -136,6 +156,7 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | xschem/ | leaf schematics and symbols |
 | spice/ | SPICE levels above the leaf cells, and the logic's d_cosim hookup |
 | logic/ | SystemVerilog of the logic |
+| flow/ | OpenROAD flow configuration, constraints, run and timing scripts of the logic |
 | benches/ | ngspice testbenches |
 | scripts/ | measurement scripts, the array generator and the finger merge of the extracted core |
 | layout/ | Magic scripts that draw and extract the integrator core, and its picture script |
