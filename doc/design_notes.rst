@@ -576,7 +576,9 @@ DOWN to FINE           2.26            2.52             4.00
    function rows hold with a margin of one FINE step. A rerun of ff_hot with
    a longer run (36 us) read -1.016 and 2.422 for -1 and +2.375 where the CI
    run read -1.125 and 2.250, so readings at ff_hot move by up to 1/8 LSB
-   with the simulator's step sequence.
+   with the simulator's step sequence. The CI run of commit 8939574 (the
+   result summed as the counts run, section 13) read every ideal code again,
+   with +1.625 at 1.5469 at ff_hot, 3/64 LSB inside the boundary.
 
 13. Logic through the flow
 --------------------------

@@ -84,42 +84,42 @@ The pins of the converter are listed below.
 
 ### 2.1 Analog ground and references
 
-vag is the chip's analog ground, and the converter draws a charge from it each time S_cal closes onto rin while rin still sits at a reference (at the start of the calibration's INT and at every DONE). rin carries a few hundred fF of switch junctions and wiring, so behind the testbenches' 100 Ohm with no decoupling vag is kicked by 110 to 113 mV for about a nanosecond (calibrate testbench, vag_kick_mv, ten samples at tt, CI run of commit a11408e). The comparator also kicks vag on every clock in which it runs. Neither disturbs the calibration beyond the residual-offset row: with 1 nF from vag to vssa the kick fell to 0.38 mV, and the ten samples' offsets before calibration moved by at most 0.075 LSB (scratch run of the calibrate testbench at tt, commit 0e8c537, before the fine crossing). Other users of vag on the chip will see the kick, so vag must be decoupled to vssa with at least 1 nF close to the macro. vrefp and vrefn take the same kind of charge when their switches close, and the same decoupling is advised for them. That case was not simulated separately.
+vag is the chip's analog ground, and the converter draws a charge from it each time S_cal closes onto rin while rin still sits at a reference (at the start of the calibration's INT and at every DONE). rin carries a few hundred fF of switch junctions and wiring, so behind the testbenches' 100 Ohm with no decoupling vag is kicked by 110 to 113 mV for about a nanosecond (calibrate testbench, vag_kick_mv, ten samples at tt, CI run of commit a11408e, the same in that of 8939574). The comparator also kicks vag on every clock in which it runs. Neither disturbs the calibration beyond the residual-offset row: with 1 nF from vag to vssa the kick fell to 0.38 mV, and the ten samples' offsets before calibration moved by at most 0.075 LSB (scratch run of the calibrate testbench at tt, commit 0e8c537, before the fine crossing). Other users of vag on the chip will see the kick, so vag must be decoupled to vssa with at least 1 nF close to the macro. vrefp and vrefn take the same kind of charge when their switches close, and the same decoupling is advised for them. That case was not simulated separately.
 
 ## 3. Results
 
-The transistor figures below come from a run of `.ci/run` in a clean clone of commit a11408e on 2026-12-24 (SIGNOFF OPEN, 1,563 s on 8 cores), with every whole-converter testbench on the extracted integrator core and the other blocks on their schematics, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low). The logic flow figures come from `signoff sim signoff/tislope.toml logic_flow` at commit 4d76640.
+The transistor figures below come from a run of `.ci/run` in a clean clone of commit 8939574 on 2026-12-24 (SIGNOFF OPEN with only pending items open, 1,724 s on 8 cores), with every whole-converter testbench on the extracted integrator core and the other blocks on their schematics, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low). The logic flow figures come from the logic_flow testbench of the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | Nine 6-bit levels, worst code error (function_typical, function_corners) | 0 LSB | 0 | 0 | 0 | CI run, extracted core | met |
-| Residual offset after calibration, 10 samples a corner | within +/-1 LSB | -0.08 to 0.06 | -0.08 to 0.02 | -0.14 to 0.03 | CI run, extracted core | met |
-| Offset before calibration, 10 samples a corner (reported) | none | -0.60 to 0.20 | -0.58 to 0.35 | -0.57 to 0.19 | CI run, extracted core | stretch |
+| Residual offset after calibration, 10 samples a corner | within +/-1 LSB | -0.08 to 0.00 | -0.09 to 0.00 | -0.14 to 0.03 | CI run, extracted core | met |
+| Offset before calibration, 10 samples a corner (reported) | none | -0.63 to 0.20 | -0.58 to 0.35 | -0.57 to 0.18 | CI run, extracted core | stretch |
 | Analog power during conversion | at most 0.8 mW | 0.352 mW | | | CI run, extracted core | met |
 | Op-amp DC gain of the core alone (tislope_integrator configuration) | at least 66 dB | 76.8 dB | 76.4 dB | 72.9 dB | CI run, extracted core | met |
 | Op-amp DC gain in place, integrating loops | at least 66 dB | 76.8 dB | 76.2 dB | 73.4 dB | CI run, extracted core | met |
 | Loop phase margin, worst of four loops | at least 55 deg | 80.8 deg | 89.4 deg | 74.3 deg | CI run, extracted core | met |
-| First calibrated code after a 1 us supply ramp (code +31, result rounding to +32) | at most 10 us | 8.66 us | 8.82 us | 8.14 us | CI run, extracted core | met |
+| First calibrated code after a 1 us supply ramp (code +31, result rounding to +32) | at most 10 us | 8.66 us | 8.82 us | 8.12 us | CI run, extracted core | met |
 | Comparator decision on 150 uV, worst direction | at most 5 ns | 1.29 ns | 1.88 ns | 0.99 ns | CI run | met |
 | Bias within 2% after the supply ramp ends | at most 1 us | 0 us | 0 us | 0 us | CI run | met |
-| Logic flow, routing and DRC violations | 0 | 0 | | | logic_flow at 4d76640 | met |
-| Logic flow, worst setup slack, 5% derate (slow and fast cell corners) | at least 0 ns | +0.613 ns slow, +3.847 ns fast | | | logic_flow at 4d76640 | met |
-| Logic flow, worst hold slack, 5% derate | at least 0 ns | +0.327 ns slow, +0.119 ns fast | | | logic_flow at 4d76640 | met |
+| Logic flow, routing and DRC violations | 0 | 0 | | | CI run | met |
+| Logic flow, worst setup slack, 5% derate (slow and fast cell corners) | at least 0 ns | +0.613 ns slow, +3.847 ns fast | | | CI run | met |
+| Logic flow, worst hold slack, 5% derate | at least 0 ns | +0.327 ns slow, +0.119 ns fast | | | CI run | met |
 | 12-bit INL, model agreement, logic bench, ENOB, drift | | | | | | not built yet, pending |
 
-The full-precision readings of the nine levels (-30, -13, -1, +2, +30, then -13.375, -12.625, +1.625, +2.375) are given below in LSB. Each rounds to its ideal code. The closest to a rounding boundary are +1.625, which read 1.5625 at every corner, and -12.625, which read -12.5625 at ss_cold, 1/16 LSB inside.
+The full-precision readings of the nine levels (-30, -13, -1, +2, +30, then -13.375, -12.625, +1.625, +2.375) are given below in LSB. Each rounds to its ideal code. The closest to a rounding boundary are +1.625, which read 1.5469 at ff_hot and 1.5625 elsewhere, and -12.625, which read -12.5625 at ss_cold, 3/64 and 1/16 LSB inside.
 
 | Level | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| -30 | -30.016 | -29.688 | -30.063 |
-| -13 | -13.031 | -12.938 | -13.063 |
-| -1 | -1.047 | -1.063 | -1.125 |
-| +2 | 1.953 | 1.938 | 1.938 |
-| +30 | 29.984 | 30.375 | 29.875 |
-| -13.375 | -13.422 | -13.313 | -13.438 |
-| -12.625 | -12.656 | -12.563 | -12.688 |
-| +1.625 | 1.563 | 1.563 | 1.563 |
-| +2.375 | 2.328 | 2.313 | 2.250 |
+| -30 | -30.016 | -29.688 | -30.047 |
+| -13 | -13.031 | -12.938 | -13.000 |
+| -1 | -1.047 | -1.063 | -1.016 |
+| +2 | 1.953 | 1.938 | 1.984 |
+| +30 | 29.984 | 30.375 | 29.953 |
+| -13.375 | -13.422 | -13.313 | -13.375 |
+| -12.625 | -12.656 | -12.563 | -12.625 |
+| +1.625 | 1.563 | 1.563 | 1.547 |
+| +2.375 | 2.328 | 2.313 | 2.359 |
 
 The 12-bit record at tt read -1997, 3 and 1997 exactly (commit 79a4403, schematic core, design notes section 10). It has not yet been repeated on the drawn core. Other figures, which no row judges, are given below.
 
@@ -129,8 +129,8 @@ The 12-bit record at tt read -1997, 3 and 1997 exactly (commit 79a4403, schemati
 | vag kick when S_cal closes, 100 Ohm, no decoupling | 110 to 113 mV | | | CI run, 10 samples |
 | Core area (drawn) | 94,566 um2 | | | CI run |
 | Extracted wiring capacitance of the core | 2,927 fF | | | CI run |
-| Logic area, standard cells without fill | 26,074 um2 | | | logic_flow at 4d76640 |
-| Logic cell count, with tap cells, without fill | 3,476 | | | logic_flow at 4d76640 |
+| Logic area, standard cells without fill | 26,074 um2 | | | CI run |
+| Logic cell count, with tap cells, without fill | 3,476 | | | CI run |
 
 ## 4. Use
 
