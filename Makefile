@@ -144,7 +144,7 @@ RECORD_RUNS   := $(RECORD_LEVELS:%=record-12bit-%)
 
 .PHONY: $(RECORD_RUNS)
 
-# Each level is one ngspice run of 20 to 40 minutes, so run them with make -j3.
+# Each level is one ngspice run of one to two hours, so run them with make -j3.
 # A run only records its status; the table fails for a failed run or a code
 # that cannot be read.
 record-12bit: $(RECORD_RUNS)
