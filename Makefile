@@ -23,9 +23,9 @@ $(error no sky130A under PDK_ROOT=$(PDK_ROOT): point PDK_ROOT at the folder that
 endif
 endif
 
-.PHONY: all setup netlist layout picture cosim test unit signoff clean record-12bit
+.PHONY: all setup netlist layout picture cosim model test unit signoff clean record-12bit
 
-all: setup netlist layout cosim
+all: setup netlist layout cosim model
 
 # ----------------------------------------------------------------------------
 # Python packages the measurement scripts and their tests import
@@ -133,6 +133,25 @@ $(BUILD)/cosim/tislope_cosim.so: $(LOGIC_SOURCES)
 
 logic-test:
 	bash tests/logic/run_tests.sh $(CURDIR)/$(BUILD)/logic_test
+
+# ----------------------------------------------------------------------------
+# Real-number model of the converter, in Verilator
+# ----------------------------------------------------------------------------
+
+MODEL_SOURCES := logic/tislope_ctrl.sv model/tislope_analog_model.sv model/tislope_model.sv \
+                 model/tislope_model_tb.sv
+MODEL_WORK    := $(BUILD)/model/work
+
+model: $(BUILD)/model/tislope_model_sim
+
+# tislope_ctrl carries no timescale of its own, so the model's 1 ns is taken
+# for it.
+$(BUILD)/model/tislope_model_sim: $(MODEL_SOURCES)
+	rm -rf $(MODEL_WORK) && mkdir -p $(MODEL_WORK)
+	verilator --binary --timing -O2 -Wno-fatal -Wno-lint -Wno-style -Wno-TIMESCALEMOD \
+	    --top-module tislope_model_tb -Mdir $(MODEL_WORK) -o tislope_model_sim \
+	    $(MODEL_SOURCES) > $(BUILD)/model/build.log 2>&1 || { cat $(BUILD)/model/build.log; exit 1; }
+	mv $(MODEL_WORK)/tislope_model_sim $@
 
 # ----------------------------------------------------------------------------
 # 12-bit record on transistors, outside CI

@@ -1,0 +1,187 @@
+#!/usr/bin/env python3
+# ============================================================================
+# model_bench.py    model testbench: block runs, fit, model, transistors
+# ============================================================================
+
+import os
+import subprocess
+import sys
+
+ROOT      = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SIMULATOR = os.path.join(ROOT, "build", "model", "tislope_model_sim")
+DECK      = os.path.join(ROOT, "benches", "model_convert.sp")
+
+# Block parameters are simulated at these temperatures at the corner's
+# process and supply; the corner's own temperature is always one of them.
+TEMPERATURES = (27, -40, 125)
+CALIBRATION_TEMPERATURE = 27
+
+MODEL_TASKS = ("levels", "sweep", "sine", "offset")
+
+# Parameters printed beside the figures, with their scale and unit
+SHOWN = (
+    ("opamp_unity_hz",      1e-6,  "opamp_unity_mhz"),
+    ("cint_f",              1e12,  "cint_pf"),
+    ("rin_cap_f",           1e15,  "rin_cap_ff"),
+    ("array_r12_ohm",       1e-6,  "array_r12_mohm"),
+    ("array_r6_ohm",        1e-3,  "array_r6_kohm"),
+    ("array_rfine_ohm",     1e-3,  "array_rfine_kohm"),
+    ("array_vc1_12_per_v",  1e6,   "array_vc1_12_ppm_per_v"),
+    ("array_tau12_s",       1e9,   "array_tau12_ns"),
+    ("array_swap_on_s",     1e9,   "array_swap_on_ns"),
+    ("switch_on_s",         1e9,   "switch_on_ns"),
+    ("switch_ron_0p9_ohm",  1.0,   "switch_ron_0p9_ohm"),
+    ("az_charge_c",         1e15,  "az_charge_fc"),
+    ("comparator_offset_v", 1e3,   "comparator_offset_mv"),
+    ("comparator_delay_s",  1e9,   "comparator_delay_ns"),
+    ("comparator_kick_c",   1e15,  "comparator_kick_fc"),
+    ("comparator_noise_v",  1e6,   "comparator_noise_uv"),
+)
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+# ----------------------------------------------------------------------------
+# Transistor run of the five levels
+# ----------------------------------------------------------------------------
+
+def start_transistors(folder, header, netlist):
+    """Writes the deck behind the corner's header and cells and starts ngspice."""
+    os.makedirs(folder, exist_ok=True)
+    with open(DECK) as handle:
+        lines = handle.read().replace("$ROOT", ROOT).splitlines()
+    title, body = lines[0], lines[1:]
+    with open(os.path.join(folder, "run.sp"), "w") as deck:
+        deck.write(title + "\n")
+        deck.write(f".include {header}\n")
+        deck.write(f".include {netlist}\n")
+        deck.write("\n".join(body) + "\n")
+    with open(os.path.join(folder, ".spiceinit"), "w") as init:
+        init.write("set num_threads=1\n")
+    log = open(os.path.join(folder, "run.log"), "w")
+    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                            stderr=subprocess.STDOUT), log
+
+
+# ----------------------------------------------------------------------------
+# Blocks and model
+# ----------------------------------------------------------------------------
+
+def characterise(folder, temperature):
+    """Block runs and fit at one temperature; returns the parameter file."""
+    command = [sys.executable, os.path.join(ROOT, "scripts", "model_blocks.py"),
+               "--out", folder, "--temp", str(temperature)]
+    finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    with open(folder + ".log", "w") as log:
+        log.write(finished.stdout + finished.stderr)
+    if finished.returncode != 0:
+        raise BenchError(f"block runs at {temperature} C failed, see {folder}.log")
+    path = os.path.join(folder, "params.txt")
+    if not os.path.isfile(path):
+        raise BenchError(f"block runs at {temperature} C wrote no {path}")
+    return path
+
+
+def run_model(folder, task, parameters, supply, extra=()):
+    table = os.path.join(folder, f"model_{task}.txt")
+    command = [SIMULATOR, f"+params={parameters}", f"+task={task}", f"+out={table}",
+               f"+supply={supply}", "+seed=1", *extra]
+    finished = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, f"model_{task}.log"), "w") as log:
+        log.write(finished.stdout + finished.stderr)
+    if finished.returncode != 0 or "$finish" not in finished.stdout + finished.stderr:
+        raise BenchError(f"model task {task} failed, see model_{task}.log")
+    return table
+
+
+def read_parameters(path):
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields or fields[0].startswith("#"):
+                continue
+            if len(fields) != 2:
+                raise BenchError(f"{path}: line does not parse: {line.strip()}")
+            values[fields[0]] = float(fields[1])
+    return values
+
+
+def shown_parameters(values):
+    lines = []
+    for name, scale, shown in SHOWN:
+        if name not in values:
+            raise BenchError(f"parameter {name} missing")
+        lines.append(f"{shown} = {values[name] * scale:.6g}")
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main():
+    folder  = environment("SIGNOFF_DIR")
+    header  = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    supply  = float(environment("SIGNOFF_VDD"))
+    corner_temperature = round(float(environment("SIGNOFF_TEMP")))
+    if corner_temperature not in TEMPERATURES:
+        raise BenchError(f"corner temperature {corner_temperature} C is not one of {TEMPERATURES}")
+    if not os.access(SIMULATOR, os.X_OK):
+        raise BenchError(f"no model simulator {SIMULATOR}: run make model")
+
+    # The transistor run is the longest step, so it goes first and runs
+    # beside the block runs and the model.
+    transistors, transistor_log = start_transistors(os.path.join(folder, "convert"), header, netlist)
+    try:
+        parameters = {}
+        for temperature in TEMPERATURES:
+            parameters[temperature] = characterise(os.path.join(folder, f"blocks_{temperature}"),
+                                                   temperature)
+
+        own = parameters[corner_temperature]
+        for task in MODEL_TASKS:
+            run_model(folder, task, own, supply)
+        run_model(folder, "drift", parameters[CALIBRATION_TEMPERATURE], supply,
+                  (f"+cold={parameters[-40]}", f"+hot={parameters[125]}"))
+    except BaseException:
+        transistors.kill()
+        raise
+
+    if transistors.wait() != 0:
+        raise BenchError("transistor run failed, see convert/run.log")
+    transistor_log.close()
+    with open(os.path.join(folder, "convert", "run.log")) as log:
+        for line in log:
+            if line.lstrip().lower().startswith("error") or "aborted" in line:
+                raise BenchError(f"transistor run: {line.strip()}")
+    if not os.path.isfile(os.path.join(folder, "convert", "waves.txt")):
+        raise BenchError("transistor run wrote no waves.txt")
+
+    measured = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "model_measure.py"), folder],
+                              cwd=ROOT, capture_output=True, text=True)
+    sys.stderr.write(measured.stderr)
+    if measured.returncode != 0:
+        raise BenchError("model_measure.py failed")
+    sys.stdout.write(measured.stdout)
+    for line in shown_parameters(read_parameters(own)):
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        sys.exit(1)
