@@ -139,6 +139,14 @@ def results(waves, vddd):
 # Figures
 # ----------------------------------------------------------------------------
 
+def first_results(waves, vddd, count):
+    """The first count calibrated conversions, as results() gives them."""
+    found = results(waves, vddd)
+    if len(found) < count:
+        raise MeasureError(f"{len(found)} calibrated codes for {count} levels")
+    return found[:count]
+
+
 def code_error(codes, ideal):
     """Largest code error, in LSB, with its sign."""
     if len(codes) < len(ideal):
@@ -234,7 +242,7 @@ def residual(waves, vddd, fs=FS_6BIT):
 # ----------------------------------------------------------------------------
 
 def convert(waves, vddd):
-    found = results(waves, vddd)[:len(FUNCTION_CODES)]
+    found = first_results(waves, vddd, len(FUNCTION_CODES))
     codes = [code for _, code, _, _ in found]
     worst = code_error(codes, FUNCTION_CODES)
     lines = [f"code_{index + 1} = {code}" for index, code in enumerate(codes)]

@@ -114,6 +114,16 @@ def test_code_error_needs_every_level():
         measure.code_error([-30, -13, -1], (-30, -13, -1, 2, 30))
 
 
+def test_first_results_needs_the_count(tmp_path):
+    path = tmp_path / "waves.txt"
+    write_waves(path, [(1e-6, -30, False, True), (2e-6, -13, False, True), (3e-6, -1, False, True)])
+    waves = measure.read_waves(str(path))
+    assert [code for _, code, _, _ in measure.first_results(waves, VDDD, 2)] == [-30, -13]
+    assert len(measure.first_results(waves, VDDD, 3)) == 3
+    with pytest.raises(measure.MeasureError):
+        measure.first_results(waves, VDDD, 4)
+
+
 def convert_waves(path, codes, readings):
     write_waves(path, [(1e-6 * (index + 1), code, False, True) for index, code in enumerate(codes)],
                 readings=readings)
