@@ -195,6 +195,10 @@ module tislope_analog_model (
         offset_override_v = offset_v;
     endtask
 
+    task automatic own_offset();
+        offset_override = 0;
+    endtask
+
     task automatic set_supply(input real level_v);
         supply_v = level_v;
     endtask
