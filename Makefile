@@ -23,7 +23,7 @@ $(error no sky130A under PDK_ROOT=$(PDK_ROOT): point PDK_ROOT at the folder that
 endif
 endif
 
-.PHONY: all setup netlist layout picture cosim test unit signoff clean record-12bit
+.PHONY: all setup netlist layout picture cosim test unit signoff clean record-12bit plots
 
 all: setup netlist layout cosim
 
@@ -152,3 +152,21 @@ record-12bit: $(RECORD_RUNS)
 
 $(RECORD_RUNS): record-12bit-%: all
 	$(PYTHON) scripts/record_12bit.py --corner $(RECORD_CORNER) run $*
+
+# ----------------------------------------------------------------------------
+# Datasheet plots, outside CI
+# ----------------------------------------------------------------------------
+
+PLOT_WAVES  ?= $(BUILD)/signoff/tislope/spec/convert/tt/waves.txt
+PLOT_SWEEP  ?= $(BUILD)/signoff/tislope/spec/model/tt/model_sweep.txt
+PLOT_VDDD   ?= 1.8
+PLOT_TITLE  ?= vint, one 6-bit conversion, extracted core, tt
+PLOT_CORNER ?= tt
+
+# The waveforms are those of the convert testbench at the corner whose
+# logic supply is PLOT_VDDD, and the sweep is the model's 12-bit table.
+plots: setup
+	$(PYTHON) scripts/datasheet_plots.py --out doc time
+	$(PYTHON) scripts/datasheet_plots.py --out doc waves $(PLOT_WAVES) --vddd $(PLOT_VDDD) \
+	    --title "$(PLOT_TITLE)"
+	$(PYTHON) scripts/datasheet_plots.py --out doc sweep $(PLOT_SWEEP) --corner $(PLOT_CORNER)

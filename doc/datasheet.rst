@@ -1,0 +1,738 @@
+..
+   ===========================================================================
+   datasheet.rst    Tislope datasheet
+   ===========================================================================
+
+Tislope datasheet
+=================
+
+12-bit dual-slope integrating ADC with a 6-bit fast mode and offset
+self-calibration at power-up, for SKY130.
+
+1. Description
+--------------
+
+Tislope converts vin - vag over +/-0.4 V into a two's complement code of 12
+bits, or of 6 bits in its fast mode. It integrates the input for a fixed time
+and then counts the clocks that the references take to bring the integrator
+back to the comparator's threshold. After every reset and every mode change
+it converts analog ground once, stores the op-amp offset as w and removes
+from every later result both that offset and the gain difference between the
+two references that the offset causes. It is intended for slow bridge and
+thermocouple signals on an industrial sensor-interface chip, beside a 1.8 V
+logic core, over 1.62 to 1.98 V and -40 to 125 C.
+
+The converter is an analog macro, tislope_analog, and control logic,
+tislope_ctrl, which the chip's logic flow synthesises. The block diagram is
+given below.
+
+::
+
+     vin ---[S_in ]--+
+     vag ---[S_cal]--+ rin          C_int 20 pF (cap_mim_m3_1)
+    vrefp --[S_refp]-+--[R array]--+----||----+
+    vrefn --[S_refn]-+    sel12    | vneg      |            clk, cmp_en
+                                   +--[S_az]---+               |
+                                   |           |        +------+-----+
+                                   +-(-)\      | vint   |  comparator | cmp   +-------------+
+                             vag ----(+) op-amp >-------+-(+)  NOR SR |------>| tislope_ctrl|--> code, valid,
+                                       /  ibias         |  (-) latch  |       | phases,     |    ovr, cal_done,
+                                       ^                +------+------+       | counts,     |    offset,
+                                       |                 vag --+              | calibration |    result_fine
+                                 bias (beta multiplier,                       +-------------+
+                                 start-up leg)                     switch controls, sel12, fine ^ clk rst_n mode12
+
+The blocks of the macro are listed below. Every device is a kit device
+(res_high_po, cap_mim_m3_1 and the kit's FETs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Block
+     - Content
+   * - Integrator core
+     - Two-stage Miller op-amp with an NMOS input pair in common centroid,
+       C_int of 20 pF, the four input and reference switches (lvt
+       transmission gates with half-size dummies and their own
+       break-before-make) and the auto-zero switch S_az. This block is drawn.
+   * - Array
+     - 64 res_high_po units of 44.8 kOhm. In 6-bit mode a bypass leaves one
+       unit in the path, and in FINE a second bypass after unit 16 gives
+       1/16 of the coarse rate.
+   * - Comparator
+     - Clocked double-tail regenerative latch that evaluates on the falling
+       clock edge while cmp_en is high, followed by a NOR SR latch.
+   * - Bias
+     - Beta multiplier with a start-up leg, 10 uA into the op-amp.
+
+2. Pins
+-------
+
+The pins of the converter (macro and logic together) are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 22 48
+
+   * - Pin
+     - Direction
+     - Range
+     - Function
+   * - vin
+     - input
+     - 0.5 to 1.3 V
+     - analog input, vag +/- 0.4 V
+   * - vag
+     - input
+     - 0.9 V
+     - analog ground, decoupled as in section 3.3
+   * - vrefp, vrefn
+     - input
+     - 1.3 V, 0.5 V
+     - references, decoupled as in section 3.3
+   * - clk
+     - input
+     - 50 MHz
+     - clock of the logic and the comparator
+   * - rst_n
+     - input
+     - logic
+     - asynchronous reset, released synchronously
+   * - mode12
+     - input
+     - logic
+     - high for 12-bit mode, synchronised in the logic
+   * - code[11:0]
+     - output
+     - -FS to FS-1
+     - two's complement, 6-bit codes sign-extended
+   * - valid
+     - output
+     - logic
+     - one-clock pulse with each new code
+   * - ovr
+     - output
+     - logic
+     - over-range of the last code
+   * - cal_done
+     - output
+     - logic
+     - calibration stored
+   * - offset[11:0]
+     - output
+     - logic
+     - stored w in half-LSB units, ties rounded away from zero
+   * - result_fine[19:0]
+     - output
+     - logic
+     - unrounded and unclamped result in 1/64 LSB, for testbenches
+   * - vdda, vssa
+     - supply
+     - 1.62 to 1.98 V
+     - analog supply of the macro
+   * - vddd
+     - supply
+     - 1.62 to 1.98 V
+     - logic supply of tislope_ctrl and the control buffers
+
+FS is 2048 in 12-bit mode and 32 in 6-bit mode, and one LSB is 0.4 V / FS
+(195 uV and 12.5 mV).
+
+3. Integration
+--------------
+
+3.1 Macro and logic
+~~~~~~~~~~~~~~~~~~~
+
+tislope_analog holds the integrator core, the array, the comparator and the
+bias. tislope_ctrl is SystemVerilog that the chip's logic flow synthesises on
+sky130_fd_sc_hd cells. Each switch and array control leaves a flop of
+tislope_ctrl and reaches the macro through a sky130_fd_sc_hd__buf_2 on vddd,
+as in every whole-converter testbench. The signals between the two are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Signal
+     - Direction
+     - Function
+   * - s_in, s_cal, s_refp, s_refn
+     - to macro
+     - input and reference switches onto rin, at most one asserted at a time
+   * - s_az
+     - to macro
+     - auto-zero switch across C_int, asserted in WAIT, AZ and reset
+   * - sel12
+     - to macro
+     - array mode, high for 12-bit. It changes only in WAIT or on the edge
+       that starts AZ.
+   * - fine
+     - to macro
+     - FINE path of the array, asserted only in the 6-bit FINE phases
+   * - cmp_en
+     - to macro
+     - comparator clock gate, asserted in PRESET, ZERO, UP, DOWN, FINE and
+       the last clock of INT
+   * - cmp
+     - to logic
+     - comparator decision, from the NOR SR latch
+   * - clk
+     - to both
+     - the comparator evaluates on the falling edge of the same clock
+
+3.2 Timing
+~~~~~~~~~~
+
+Every control is registered on the rising clock edge from the next phase, so
+no decode glitch reaches a switch, and the next phase's switch is asserted on
+the edge that ends the last phase. There is no whole-clock break between
+phases. Each transmission gate instead closes about 1 ns after its enable
+rises and opens at once (break-before-make inside the cell), so two sources
+never meet on rin and rin never floats for a clock. The figures of the gate
+alone, from a scratch deck with two gates on 300 fF (schematic), are given
+below.
+
+============  =========  ==========  =======
+Corner        turn-on    turn-off    gap
+============  =========  ==========  =======
+tt            1.14 ns    0.31 ns     0.82 ns
+ss_cold       1.71 ns    0.45 ns     1.26 ns
+ff_hot        0.91 ns    0.28 ns     0.63 ns
+============  =========  ==========  =======
+
+On the drawn core the gate wiring slows each switch, and rin is half-way to
+its new source 3.2 to 3.7 ns after the state changes at tt. The array delays
+its bypass swap by two long-channel inverters to match (about 3.5 ns at tt
+and 5.2 ns at ss_cold), so the swap follows the drawn switches and not the
+schematic ones.
+
+The comparator decides on the falling edge, and tislope_ctrl reads cmp on the
+next rising edge with no synchroniser, because a flop would add a clock to
+every crossing. The path from the falling edge through the comparator to the
+logic's flops must therefore fit in half a clock (10 ns). The comparator
+takes at most 5 ns (the specification's limit, 1.88 ns worst in section 6),
+and the logic flow times cmp as an input 5 ns after the falling edge.
+
+The logic through the kit's stock OpenROAD flow on sky130hd gave the figures
+below (logic_flow testbench, CI run of commit 8939574, slow corner ss, -40 C,
+1.60 V, fast corner ff, -40 C, 1.95 V, 5% derate). The kit has no 125 C or
+1.98 V library, so these are the nearest corners to the specification's
+range.
+
+===============================  ===================  ===================
+Figure                           slow                 fast
+===============================  ===================  ===================
+worst setup slack                +0.613 ns            +3.847 ns
+worst hold slack                 +0.327 ns            +0.119 ns
+routing and DRC violations       0
+standard-cell area, no fill      26,074 um2
+cells with tap cells, no fill    3,476
+===============================  ===================  ===================
+
+3.3 Analog ground and references
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+vag is the chip's analog ground. The converter draws a charge from it each
+time S_cal closes onto rin while rin still sits at a reference, at the start
+of the calibration's INT and at every DONE. rin carries a few hundred fF of
+switch junctions and wiring, so behind the testbenches' 100 Ohm with no
+decoupling vag is kicked by 110 to 113 mV for about a nanosecond (calibrate
+testbench, ten samples at tt, CI run of commit 8939574). The comparator also
+kicks vag on every clock in which it runs. With 1 nF from vag to vssa the kick
+fell to 0.38 mV, and the ten samples' offsets before calibration moved by at
+most 0.075 LSB (scratch run of the calibrate testbench at tt, on an earlier
+design without the fine crossing). vag must be decoupled to vssa with at
+least 1 nF close to the macro, because other users of vag on the chip will
+see the kick. vrefp and vrefn take the same kind of charge when their
+switches close, and the same decoupling is advised for them, though that
+case was not simulated separately.
+
+3.4 Input resistance and source impedance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The input is connected to the array only during INT and is open otherwise.
+During INT it draws (vin - vag) / R_in, and the code is the mean of vin over
+the INT window (0.64 us in 6-bit, 40.96 us in 12-bit mode). When S_in closes,
+the source also takes the charge of rin from its previous level (vrefn in
+6-bit, vrefp in 12-bit mode). The
+input resistance in each mode is given below, with the source resistance
+that keeps the gain error within 1/4 LSB at full scale.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 20 28
+
+   * - Mode
+     - Path from vin
+     - R_in
+     - Source resistance for 1/4 LSB
+   * - 12-bit
+     - S_in, 64 units in series
+     - about 2.87 MOhm
+     - at most 350 Ohm
+   * - 6-bit
+     - S_in, unit 1 and the coarse bypass
+     - about 44.8 kOhm plus switches
+     - at most 350 Ohm
+
+These source resistances are a calculation, not a simulation. A source
+resistance Rs in series with R_in lowers the input current by Rs / R_in, so
+it adds a gain error of about Rs / R_in, that is FS Rs / R_in LSB at full
+scale. 1/4 LSB then needs Rs at most R_in / (4 FS), 2.87 MOhm / 8192 in 12-bit
+and 44.8 kOhm / 128 in 6-bit mode. Both come to 350 Ohm because the array
+scales R_in with FS. The switches on the path (29 to 84 Ohm for the
+transmission gate at tt, up to 272 Ohm at ss_cold, and the bypass, about
+3 kOhm at ss_cold) add to R_in and relax the 6-bit figure slightly. The
+references see the same rule, because their own source resistance changes
+the de-integration current in the same ratio. res_high_po varies with the
+process corner, so R_in is given at tt.
+
+4. Operation
+------------
+
+4.1 Phases
+~~~~~~~~~~
+
+Every conversion follows the same sequence of switches, whatever the sign of
+the input. ZERO ramps vint down with vrefp to the threshold, INT integrates
+the input for FS clocks, UP ramps vint up with vrefn until it is above the
+threshold and K clocks more, and DOWN ramps it down with vrefp to the
+threshold again. Both ends of the count are downward crossings, so the
+comparator's offset and latency, the op-amp's lag and the array's delay fall
+on two alike crossings and cancel. In 6-bit mode ZERO and DOWN are each
+followed by a FINE phase, which ramps vint back up with vrefn through units 1
+to 16 of the array at 1/16 of the coarse rate until the comparator reads high.
+Both ends of a 6-bit conversion are then resolved to 1/16 clock, and the code
+is rounded rather than truncated. 12-bit mode skips FINE, so its crossings
+are whole clocks. The phases are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 26 29 29
+
+   * - Phase
+     - Switches
+     - 6-bit
+     - 12-bit
+   * - WAIT
+     - S_cal, S_az
+     - 32 clocks, after reset only
+     - 32 clocks, after reset only
+   * - AZ
+     - S_cal, S_az
+     - 16 clocks
+     - 128 clocks
+   * - PRESET
+     - S_refn
+     - until cmp is high (time-out 24), then K = 4 clocks
+     - until cmp is high (time-out 640), then K = 32 clocks
+   * - ZERO
+     - S_refp
+     - until cmp is low, time-out 24
+     - until cmp is low, time-out 640
+   * - FINE
+     - S_refn, fine
+     - until cmp is high, time-out 48
+     - skipped
+   * - INT
+     - S_in (S_cal when calibrating)
+     - 32 clocks (64 when calibrating)
+     - 2048 clocks (4096 when calibrating)
+   * - UP
+     - S_refn
+     - until cmp is high, then 4 clocks, time-out 48
+     - until cmp is high, then 32 clocks, time-out 2568
+   * - DOWN
+     - S_refp
+     - until cmp is low, time-out 56
+     - until cmp is low, time-out 2632
+   * - FINE
+     - S_refn, fine
+     - as above, counted in sixteenths
+     - skipped
+   * - DONE
+     - S_cal
+     - 2 clocks
+     - 2 clocks
+
+With T_a clocks of UP plus f/16 for the FINE clocks after DOWN, n_r clocks of
+DOWN and the stored w, the code is
+
+.. math::
+
+   D = \mathrm{round}\left(T_a - n_r + w \, \frac{FS + T_a + n_r}{FS}\right)
+
+which equals FS (vin - vag) / 0.4 V for any op-amp offset. The code saturates
+at -FS and FS-1, and ovr is set on an UP, DOWN or FINE time-out or when the
+result reaches FS + FS/16 in magnitude (34 in 6-bit, 2176 in 12-bit mode).
+valid pulses for one clock at the end of DONE, and the outputs hold until the
+next code.
+
+4.2 Conversion time
+~~~~~~~~~~~~~~~~~~~
+
+The conversion time depends on the input, because UP or DOWN runs for about FS
+(vin - vag) / 0.4 V clocks in magnitude, and in 6-bit mode also on where the
+crossings fall within a clock, because that sets the FINE lengths. The plot
+below gives the time from the start of AZ to the end of DONE against the input
+in both modes, computed by ``scripts/datasheet_plots.py`` from the phase rules
+of tislope_ctrl on the behavioural integrator of the logic testbench (the
+op-amp and comparator offsets, R C of 1.4 FS clocks, and the op-amp's lag of
+0.54 clock at tt, by which the comparator sees every coarse crossing late).
+The light band covers the logic testbench's ranges (op-amp offset +/-30 mV,
+comparator offset +/-20 mV, R C from 0.71 to 1.4 of nominal, lag 0 to 0.66
+clock). In 6-bit mode each curve is drawn as its range over each LSB.
+
+.. figure:: tislope_conversion_time.png
+   :alt: conversion time against input in both modes
+
+   Conversion time against vin - vag, made by scripts/datasheet_plots.py
+   (``make plots``).
+
+The times from the same script at zero and full scale are given below. The
+first code after reset release adds the reset synchroniser, WAIT and the
+calibration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 24 24 28
+
+   * - Mode
+     - Input
+     - No offsets, lag 0.54
+     - Longest, testbench ranges
+     - First code after reset release
+   * - 6-bit
+     - -FS
+     - 174 clocks, 3.48 us
+     - 187 clocks, 3.74 us
+     - 7.64 us
+   * - 6-bit
+     - 0
+     - 142 clocks, 2.84 us
+     - 149 clocks, 2.98 us
+     - 7.00 us
+   * - 6-bit
+     - +FS
+     - 174 clocks, 3.48 us
+     - 195 clocks, 3.90 us
+     - 7.64 us
+   * - 12-bit
+     - -FS
+     - 4,362 clocks, 87.2 us
+     - 5,245 clocks, 104.9 us
+     - 175.3 us
+   * - 12-bit
+     - 0
+     - 2,320 clocks, 46.4 us
+     - 3,031 clocks, 60.6 us
+     - 134.4 us
+   * - 12-bit
+     - +FS
+     - 4,368 clocks, 87.4 us
+     - 5,231 clocks, 104.6 us
+     - 175.4 us
+
+The formula was checked against the logic testbench. With that testbench's
+conditions for its phase log (op-amp offset +30 mV, comparator offset
+-20 mV, nominal R C, no lag) the script gives 134 clocks at +FS and 147 at
+-FS in 6-bit mode, phase by phase the same as the log that ``make
+logic-test`` prints, and 315 clocks (6.30 us) from reset release to the first
+code at +FS against the testbench's 6.300 us. With no offsets and a lag of
+0.54 clock it gives 172 clocks at -30 and +30 LSB, against 171 and 173 clocks
+for the same levels on transistors (convert testbench at tt, CI run of commit
+8939574), where the FINE phases took 30 to 34 clocks. The 12-bit figures were
+checked by hand on the same model, not against a simulation.
+
+5. Calibration
+--------------
+
+The calibration runs after every reset (after WAIT) and after every change
+of mode12, which restarts the sequence at AZ. It is one conversion with S_cal
+on during INT, so vag is converted, and INT lasts 2 FS clocks in both modes.
+A 20-step division then gives
+
+.. math::
+
+   w = -FS \, \frac{T_a - n_r}{2 FS + T_a + n_r}
+
+which is the op-amp offset in LSB. It is stored in 1/64 LSB, and cal_done is
+asserted 20 clocks after the calibration's DONE. The offset pin shows w in
+half-LSB units. No code is given for the calibration conversion, and the
+first code follows one conversion later. The calibration does not run again
+until the next reset or mode change.
+
+The offset Vos on vneg enters a conversion twice. The input is integrated as
+vin - vag - Vos, and the references as 0.4 V + Vos in UP and 0.4 V - Vos in
+DOWN, so the two polarities see different reference rates. The charge
+balance gives FS (vin - vag) / 0.4 V = T_a - n_r + w (FS + T_a + n_r) / FS, in
+which the term w removes the offset and w (T_a + n_r) / FS removes the gain
+difference between the polarities. The comparator's offset needs no
+calibration, because both ends of the count are downward crossings. A
+constant error in every conversion (charge moved at the switch changes) is
+not removed by the calibration and shows as readings a few hundredths of an
+LSB low at tt.
+
+6. Characteristics
+------------------
+
+The corners are given below.
+
+============  =========  ======  =======  ========  ==========
+Corner        Process    vdda    vddd     Temp      Passives
+============  =========  ======  =======  ========  ==========
+tt            tt         1.8 V   1.8 V    27 C      typical
+ss_cold       ss         1.62 V  1.62 V   -40 C     high
+ff_hot        ff         1.98 V  1.98 V   125 C     low
+============  =========  ======  =======  ========  ==========
+
+The characteristics at each corner are given below. The transistor figures
+come from the CI run of commit 8939574 (``.ci/run`` in a clean clone, SIGNOFF
+OPEN with only pending items open). Extracted means a whole-converter or
+integrator testbench on the extracted integrator core, with the array,
+comparator and bias on their schematics. Model rows are filled from the
+real-number model, which is not yet built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 12 12 20
+
+   * - Characteristic
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Nine 6-bit levels, worst code error
+     - 0 LSB
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - Residual offset after calibration, 6-bit, 10 mismatch samples
+     - within +/-1 LSB
+     - -0.08 to 0.00 LSB
+     - -0.09 to 0.00 LSB
+     - -0.14 to 0.03 LSB
+     - extracted
+   * - Offset before calibration, 6-bit, 10 mismatch samples
+     - reported
+     - -0.63 to 0.20 LSB
+     - -0.58 to 0.35 LSB
+     - -0.57 to 0.18 LSB
+     - extracted
+   * - Analog power during conversion, logic excluded
+     - at most 0.8 mW at tt
+     - 0.352 mW
+     - 0.262 mW
+     - 0.510 mW
+     - extracted
+   * - First calibrated code after a 1 us supply ramp, 6-bit, full scale
+     - at most 10 us
+     - 8.66 us
+     - 8.82 us
+     - 8.12 us
+     - extracted
+   * - Op-amp DC gain, core alone
+     - at least 66 dB
+     - 76.8 dB
+     - 76.4 dB
+     - 72.9 dB
+     - extracted
+   * - Op-amp DC gain in place, integrating loops
+     - at least 66 dB
+     - 76.8 dB
+     - 76.2 dB
+     - 73.4 dB
+     - extracted
+   * - Loop phase margin, worst of four loops
+     - at least 55 deg
+     - 80.8 deg
+     - 89.4 deg
+     - 74.3 deg
+     - extracted
+   * - Comparator decision on 150 uV, worst direction
+     - at most 5 ns
+     - 1.29 ns
+     - 1.88 ns
+     - 0.99 ns
+     - schematic
+   * - Bias within 2% after the supply ramp ends
+     - at most 1 us
+     - 0 us
+     - 0 us
+     - 0 us
+     - schematic
+   * - 12-bit INL after calibration
+     - within +/-2 LSB
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - model
+   * - Model against transistors, 6-bit codes of five levels
+     - within +/-1 LSB
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - model
+   * - 12-bit ENOB, noise estimated from .noise (stretch)
+     - at least 10.5 bit
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - model, estimate
+   * - Offset drift after a 27 C calibration, -40 to 125 C, 12-bit (stretch)
+     - within 2 LSB
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - model
+   * - Residual offset, 12-bit, op-amp offset of -30, -15, +15 and +30 mV
+     - reported
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - model
+
+The full-precision readings of the nine levels of the convert testbench are
+given below in LSB (extracted, same CI run). Each rounds to its ideal code.
+The closest to a rounding boundary are +1.625, which read 1.547 at ff_hot
+(3/64 LSB inside), and -12.625, which read -12.563 at ss_cold (1/16 LSB
+inside).
+
+=========  ========  ========  ========
+Level      tt        ss_cold   ff_hot
+=========  ========  ========  ========
+-30        -30.016   -29.688   -30.047
+-13        -13.031   -12.938   -13.000
+-1         -1.047    -1.063    -1.016
++2         1.953     1.938     1.984
++30        29.984    30.375    29.953
+-13.375    -13.422   -13.313   -13.375
+-12.625    -12.656   -12.563   -12.625
++1.625     1.563     1.563     1.547
++2.375     2.328     2.313     2.359
+=========  ========  ========  ========
+
+A 12-bit conversion of three levels on transistors at tt gave the codes
+below (``make record-12bit``, schematic integrator core, commit 79a4403,
+before the fine crossing of 6-bit mode).
+
+==========  ======  ======  ===
+vin         Ideal   Code    ovr
+==========  ======  ======  ===
+0.509961 V  -1997   -1997   0
+0.900586 V  3       3       0
+1.290039 V  1997    1997    0
+==========  ======  ======  ===
+
+7. Linearity
+------------
+
+The 12-bit transfer and INL are taken from the real-number model, because a
+transistor sweep of 4,096 codes is far too long to simulate. The model runs
+the real tislope_ctrl and models each analog block by equations whose
+parameters come from block simulations at the same corner. Its sweep
+(model_sweep.txt) steps x = vin - vag upwards by 1/4 LSB from -2048.5 to
++2047.5 LSB after the power-up calibration, with noise off. The transition
+T(k) is the first x at which the code is k or more, and INL is the deviation
+of T(k) from the end-point line through T(-2047) and T(+2047), in LSB of that
+line, over codes -2047 to +2047. DNL is the step from T(k) to T(k+1) less one
+LSB. On the 1/4 LSB grid of the sweep both are resolved to 1/4 LSB.
+
+The plots (tislope_transfer_12bit.png and tislope_inl_12bit.png, made by
+``make plots`` from the model's sweep) are not yet made, because the model is
+not yet built.
+
+8. Integrator waveform
+----------------------
+
+The plot below shows vint through one 6-bit conversion of +30 LSB (vin =
+1.275 V) on transistors, with the phases shaded. It is the fifth level of
+the convert testbench at tt on the extracted core, from the CI run of commit
+8939574. INT ramps vint down from the threshold by about 0.24 V, UP brings it
+back and K clocks above, and DOWN and the FINE phase after it end the
+conversion just above the threshold again. The ripple in PRESET, ZERO, FINE,
+UP and DOWN is the comparator's kick on every enabled clock, and the spikes
+at the phase changes are the switches' charge. The conversion took 173
+clocks (AZ 16, PRESET 6, ZERO 9, FINE 34, INT 32, UP 36, DOWN 8, FINE 30,
+DONE 2) and read 29.984 LSB.
+
+.. figure:: tislope_conversion_vint.png
+   :alt: vint through one 6-bit conversion with the phases marked
+
+   vint of one 6-bit conversion, extracted core, tt, made by
+   scripts/datasheet_plots.py from the convert testbench's waveforms.
+
+9. Layout
+---------
+
+The integrator core is drawn with the kit's Magic device generators as one
+row of devices with one metal-3 track a net, and C_int (a 4 x 4 array of MIM
+units) and the Miller capacitor beside the row. The input pair is placed A B
+B A between dummies. The core measures about 830 um x 114 um (94,566 um2),
+and its extraction adds 2,927 fF of wiring. Every CI run checks DRC and LVS
+of the core and simulates its extraction. The array, comparator and bias are
+not drawn yet and are simulated from their schematics with estimated wire
+loads.
+
+.. figure:: tislope_integrator.png
+   :alt: integrator core layout
+
+   Integrator core layout, made by ``make picture``.
+
+10. Not verified
+----------------
+
+The following was not verified, or only in part.
+
+- The 12-bit record (-1997, 3 and 1997 read exactly) was made on the
+  schematic core at tt, before the fine crossing. Two reruns on the drawn
+  core were stopped unfinished, and the record on the present design is
+  still to be made. No 12-bit conversion has been run on transistors at
+  ss_cold or ff_hot.
+- 12-bit INL, the model's agreement with the transistors, the self-checking
+  bench of the logic around the model, ENOB and offset drift wait for the
+  real-number model. Meanwhile the behavioural logic testbench runs in ``make
+  test``.
+- Noise is only estimated. ngspice has no periodic noise analysis and its
+  devices are silent in transient, so the ENOB row will use estimates from
+  .noise. The comparator's noise (61 uV rms a decision at tt and 81 uV at
+  ff_hot, against a 60 uV budget) is a transient estimate of the input pair
+  alone, not yet a .noise figure.
+- CI runs no crossing of the specification's ranges and no split supply. The
+  crossings (ss, -40 C, 1.62 V, passives low, and ff, 125 C, 1.62 V, passives
+  high) and the split supplies (vddd and vdda 0.36 V apart either way) were
+  run once outside CI on earlier designs. At the crossings, before the fine
+  crossing of 6-bit mode, the five levels read -30, -12, -1, 2, 30 (cold) and
+  -29, -13, -1, 2, 30 (hot), and the calibration was rerun there on the
+  nominal sample only. Neither has been run with the present design.
+- The op-amp's lowest gain over the vint range at ff, 125 C, 1.62 V is
+  55.1 dB against the 60 dB budget (crossing run outside CI). It misses no row
+  and stays open.
+- The planted circuit fault that must move a figure of the model is not
+  built, and the check that the residual offset fails with the correction
+  disabled waits for the model's 12-bit calibration at 15 and 30 mV.
+- Mismatch samples were run only for the residual offset and the offset
+  before calibration (ten a corner). The function levels were simulated on
+  the nominal sample alone.
+- The margin of the function rows is one or less FINE step (+1.625 read 3/64
+  LSB inside its boundary at ff_hot), and readings at ff_hot move by up to
+  1/8 LSB with the simulator's step sequence.
+- At ss_cold the readings read high by about 0.014 LSB for every LSB of
+  input magnitude, for both signs, and the cause is not found.
+- The decoupling of vag was simulated on an earlier design, and that of vrefp
+  and vrefn not at all. The source-impedance figures of section 3.4 are a
+  calculation.
+- The conversion times of section 4.2 come from the phase rules on a
+  behavioural integrator, checked against the logic testbench and against
+  two 6-bit conversions on transistors at tt.
+- The logic was timed at -40 C only (ss, 1.60 V and ff, 1.95 V), because the
+  kit has no 125 C or 1.98 V library.
+- Only the integrator core is drawn. The array's substrate capacitance and
+  the wiring of the array, comparator and bias are schematic estimates.
+- The swap delay of the array is timed to the drawn core. No schematic-only
+  convert run was made with it.
