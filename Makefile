@@ -138,20 +138,18 @@ logic-test:
 # Real-number model of the converter, in Verilator
 # ----------------------------------------------------------------------------
 
-MODEL_SOURCES := logic/tislope_ctrl.sv model/tislope_analog_model.sv model/tislope_model.sv \
-                 model/tislope_model_tb.sv
-MODEL_WORK    := $(BUILD)/model/work
+MODEL_BLOCKS  := logic/tislope_ctrl.sv model/tislope_analog_model.sv model/tislope_model.sv
+MODEL_FLAGS   := --binary --timing -O2 -Wno-fatal -Wno-lint -Wno-style -Wno-TIMESCALEMOD
 
-model: $(BUILD)/model/tislope_model_sim
+model: $(BUILD)/model/tislope_model_sim $(BUILD)/model/tislope_logic_bench
 
-# tislope_ctrl carries no timescale of its own, so the model's 1 ns is taken
-# for it.
-$(BUILD)/model/tislope_model_sim: $(MODEL_SOURCES)
-	rm -rf $(MODEL_WORK) && mkdir -p $(MODEL_WORK)
-	verilator --binary --timing -O2 -Wno-fatal -Wno-lint -Wno-style -Wno-TIMESCALEMOD \
-	    --top-module tislope_model_tb -Mdir $(MODEL_WORK) -o tislope_model_sim \
-	    $(MODEL_SOURCES) > $(BUILD)/model/build.log 2>&1 || { cat $(BUILD)/model/build.log; exit 1; }
-	mv $(MODEL_WORK)/tislope_model_sim $@
+# One executable a testbench. tislope_ctrl carries no timescale of its own, so
+# the model's 1 ns is taken for it.
+$(BUILD)/model/%: $(MODEL_BLOCKS) model/%_tb.sv
+	rm -rf $(BUILD)/model/$*.work && mkdir -p $(BUILD)/model/$*.work
+	verilator $(MODEL_FLAGS) --top-module $*_tb -Mdir $(BUILD)/model/$*.work -o $* \
+	    $(MODEL_BLOCKS) model/$*_tb.sv > $(BUILD)/model/$*.log 2>&1 || { cat $(BUILD)/model/$*.log; exit 1; }
+	mv $(BUILD)/model/$*.work/$* $@
 
 # ----------------------------------------------------------------------------
 # 12-bit record on transistors, outside CI

@@ -22,9 +22,10 @@ LSB_6_V  = SPAN_V / 32
 LEVELS      = FUNCTION_LEVELS[:5]
 LEVEL_CODES = FUNCTION_CODES[:5]
 
-# 12-bit sweep in LSB
-SWEEP_FIRST = -2048.5
-SWEEP_LAST  = 2047.5
+# 12-bit sweep in LSB, past both full scales so that a gain error of up to
+# 2.5% still leaves the transitions into -2047 and +2047 inside it
+SWEEP_FIRST = -2100.0
+SWEEP_LAST  = 2100.0
 SWEEP_STEP  = 0.25
 SWEEP_ROWS  = int(round((SWEEP_LAST - SWEEP_FIRST) / SWEEP_STEP)) + 1
 

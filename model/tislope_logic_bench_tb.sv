@@ -1,10 +1,10 @@
 // ============================================================================
-// tislope_logic_bench.sv    self-checking logic testbench around the model
+// tislope_logic_bench_tb.sv    self-checking logic testbench around the model
 // ============================================================================
 
 `timescale 1ns / 1ps
 
-module tislope_logic_bench;
+module tislope_logic_bench_tb;
 
     localparam real VAG  = 0.9;
     localparam real SPAN = 0.4;

@@ -1,10 +1,10 @@
 // ============================================================================
-// tislope_model_tb.sv    model runs of the model testbench, one a task
+// tislope_model_sim_tb.sv    model runs of the model testbench, one a task
 // ============================================================================
 
 `timescale 1ns / 1ps
 
-module tislope_model_tb;
+module tislope_model_sim_tb;
 
     localparam real VAG   = 0.9;
     localparam real VREFP = 1.3;
@@ -105,19 +105,21 @@ module tislope_model_tb;
         end
     endtask
 
-    // 1/4 LSB steps from -2048.5 to +2047.5 LSB. The input changes on valid,
-    // ahead of the next INT.
+    // 1/4 LSB steps from -2100 to +2100 LSB, past both full scales so that
+    // a gain error of up to 2.5% still reaches both end codes and stays below
+    // the over-range limit of 2176. The input changes on valid, ahead of the
+    // next INT.
     task automatic run_sweep();
         int steps;
         real x;
 
         $fdisplay(table_handle, "# x_volts code result_fine ovr");
-        steps = 4 * 4096;
-        x = -2048.5 * lsb_volts(1);
+        steps = 4 * 4200;
+        x = -2100.0 * lsb_volts(1);
         vin = VAG + x;
         power_up(1);
         for (int k = 0; k <= steps; k++) begin
-            x = (-2048.5 + 0.25 * k) * lsb_volts(1);
+            x = (-2100.0 + 0.25 * k) * lsb_volts(1);
             vin = VAG + x;
             next_code();
             write_row(x);
