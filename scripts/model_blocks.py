@@ -1,0 +1,376 @@
+#!/usr/bin/env python3
+# ============================================================================
+# model_blocks.py    block decks and fit of the converter model
+# ============================================================================
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+
+VAG = 0.9
+STEP_V = 0.4
+BOLTZMANN = 1.380649e-23
+
+NAMES = (
+    [f"opamp_input_{k}" for k in range(11)]
+    + ["opamp_unity_hz", "cint_f", "rin_cap_f",
+       "array_r12_ohm", "array_r6_ohm", "array_rfine_ohm",
+       "array_vc1_12_per_v", "array_vc2_12_per_v2",
+       "array_vc1_6_per_v", "array_vc2_6_per_v2",
+       "array_vc1_fine_per_v", "array_vc2_fine_per_v2",
+       "array_tau12_s", "array_tau6_s", "array_taufine_s",
+       "array_swap_on_s", "array_swap_off_s",
+       "switch_on_s", "switch_ron_0p5_ohm", "switch_ron_0p9_ohm", "switch_ron_1p3_ohm",
+       "switch_charge_c", "az_charge_c",
+       "comparator_offset_v", "comparator_memory_v", "comparator_delay_s",
+       "comparator_kick_c", "comparator_noise_v", "integrator_noise_v2_per_hz"])
+
+DECK_NAMES = ["opamp", "array", "switch", "switch_dc", "integrator",
+              "comparator_place", "comparator", "noise"]
+
+
+class FitError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Reading ngspice output
+# ----------------------------------------------------------------------------
+
+LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S*)\s*$")
+
+
+def parse_values(text):
+    """Every 'name = number' line, in order, as lists of floats by name."""
+    values = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if not match:
+            continue
+        name, word = match.groups()
+        try:
+            number = float(word)
+        except ValueError:
+            raise FitError(f"{name} does not parse: {line.strip()!r}")
+        if not math.isfinite(number):
+            raise FitError(f"{name} is not finite: {line.strip()!r}")
+        values.setdefault(name, []).append(number)
+    return values
+
+
+def one(values, name):
+    if name not in values:
+        raise FitError(f"missing value {name}")
+    if len(values[name]) != 1:
+        raise FitError(f"{name} printed {len(values[name])} times, expected once")
+    return values[name][0]
+
+
+def many(values, name, count=None):
+    if name not in values:
+        raise FitError(f"missing value {name}")
+    series = np.array(values[name], dtype=float)
+    if count is not None and len(series) != count:
+        raise FitError(f"{name} has {len(series)} values, expected {count}")
+    return series
+
+
+# ----------------------------------------------------------------------------
+# Fits, each from printed values only
+# ----------------------------------------------------------------------------
+
+def fit_opamp_transfer(vint, vinput, log):
+    """opamp_input at vint = 0.40 + 0.10 k, clipped points take the last reached."""
+    vint = np.asarray(vint, dtype=float)
+    vinput = np.asarray(vinput, dtype=float)
+    if len(vint) < 2 or len(vint) != len(vinput):
+        raise FitError("op-amp transfer needs two equal columns of at least two points")
+    order = np.argsort(vint)
+    vint, vinput = vint[order], vinput[order]
+    if np.any(np.diff(vint) <= 0):
+        raise FitError("op-amp transfer: vint is not monotonic in the battery")
+    targets = 0.40 + 0.10 * np.arange(11)
+    reached = (targets >= vint[0]) & (targets <= vint[-1])
+    if not reached.any():
+        raise FitError(f"op-amp transfer reaches none of the points (vint {vint[0]:.3f} to {vint[-1]:.3f} V)")
+    result = np.interp(targets, vint, vinput)
+    first, last = np.flatnonzero(reached)[[0, -1]]
+    for k in range(11):
+        if k < first:
+            result[k] = result[first]
+            log(f"opamp_input_{k}: vint {targets[k]:.2f} V not reached (lowest {vint[0]:.4f} V), "
+                f"value of opamp_input_{first} used")
+        elif k > last:
+            result[k] = result[last]
+            log(f"opamp_input_{k}: vint {targets[k]:.2f} V not reached (highest {vint[-1]:.4f} V), "
+                f"value of opamp_input_{last} used")
+    return result
+
+
+def fit_resistance(u, r):
+    """R0, vc1, vc2 of R(u) = R0 (1 + vc1 u + vc2 u^2), least squares over |u| <= 0.4 V."""
+    u = np.asarray(u, dtype=float)
+    r = np.asarray(r, dtype=float)
+    keep = (np.abs(u) <= STEP_V + 1e-3) & (np.abs(u) > 1e-3)
+    if keep.sum() < 3 or len(u) != len(r):
+        raise FitError("array sweep needs at least three points with u away from zero")
+    c2, c1, c0 = np.polyfit(u[keep], r[keep], 2)
+    if c0 <= 0:
+        raise FitError(f"array resistance fit gives R0 = {c0:g}")
+    return c0, c1 / c0, c2 / c0
+
+
+def fit_step_delay(deficit, step_mid):
+    """First-order delay: deficit integral from zero less the step's midpoint."""
+    return deficit - step_mid
+
+
+def fit_switch_on(times):
+    times = np.asarray(times, dtype=float)
+    if len(times) == 0:
+        raise FitError("no switch turn-on times")
+    return float(times.mean()), float(times.max() - times.min())
+
+
+def fit_ron(drop, current):
+    current = np.asarray(current, dtype=float)
+    if np.any(current <= 0):
+        raise FitError("switch current must flow from the source pin into rin")
+    return np.asarray(drop, dtype=float) / current
+
+
+def fit_threshold(x, q, supply, rising):
+    """Threshold of one ramp: midpoint of the two inputs around the first change."""
+    x = np.asarray(x, dtype=float)
+    high = np.asarray(q, dtype=float) > supply / 2
+    if len(x) != len(high) or len(x) < 2:
+        raise FitError("threshold ramp needs equal columns of at least two decisions")
+    wanted = high if rising else ~high
+    if wanted[0]:
+        raise FitError(f"{'rising' if rising else 'falling'} ramp starts already past the threshold")
+    if not wanted.any():
+        raise FitError(f"{'rising' if rising else 'falling'} ramp never crosses the threshold "
+                       f"(inputs {x[0]:.5f} to {x[-1]:.5f} V)")
+    k = int(np.argmax(wanted))
+    return 0.5 * (x[k - 1] + x[k]), abs(x[k] - x[k - 1])
+
+
+def fit_kick(on_start, on_end, off_start, off_end, clocks, cint):
+    return cint * ((on_end - on_start) - (off_end - off_start)) / clocks
+
+
+def fit_comparator_noise(pair_density, integration):
+    """rms of one decision: white density of the pair over 1/(2 T) of bandwidth."""
+    if pair_density <= 0 or integration <= 0:
+        raise FitError("comparator noise needs a positive density and integration time")
+    return math.sqrt(pair_density / (2 * integration))
+
+
+def fit_params(values, temp_c):
+    """All parameters from the printed values of every deck, and the log lines."""
+    params = {}
+    lines = []
+    log = lines.append
+
+    # op-amp
+    opamp = values["opamp"]
+    params_input = fit_opamp_transfer(many(opamp, "dc_vint_v"), many(opamp, "dc_input_v"), log)
+    for k, value in enumerate(params_input):
+        params[f"opamp_input_{k}"] = value
+    log("opamp_input_0..10: .dc of the battery from vint to vneg, -0.6 to 0.6 V in 20 mV, "
+        "v(vneg) - 0.9 interpolated onto vint 0.4 to 1.4 V, 12-bit array, switches open, comparator on vint")
+    gain = 1.0 / abs((params_input[10] - params_input[0]) / 1.0)
+    log(f"  mean gain over vint 0.4 to 1.4 V {20 * math.log10(gain):.1f} dB")
+    params["opamp_unity_hz"] = one(opamp, "unity_hz")
+    log("opamp_unity_hz: .ac, |v(vint) / (v(vag) - v(vneg))| = 1, C_int and comparator on vint, "
+        "DC loop through 1e9 H")
+
+    # C_int
+    integ = values["integrator"]
+    charge = one(integ, "ramp_charge_c")
+    step = one(integ, "ramp_vint_step_v")
+    if step == 0:
+        raise FitError("C_int ramp did not move vint")
+    params["cint_f"] = charge / step
+    log("cint_f: charge into vrefn (integral of its source current) over 8 clocks of S_refn "
+        "through the 6-bit array divided by the rise of vint, comparator off")
+
+    # rin
+    sdc = values["switch_dc"]
+    params["rin_cap_f"] = one(sdc, "rin_cap_f")
+    log(f"rin_cap_f: .ac at 1 MHz into rin through 100 Ohm, every input switch open, S_az on, "
+        f"less a lone 12-bit array's admittance ({one(sdc, 'lone_array_cap_f'):.3g} F, in its delays)")
+
+    # array
+    arr = values["array"]
+    for path, label in (("12", "sel12 = 1"), ("6", "sel12 = 0, fine = 0"), ("fine", "sel12 = 0, fine = 1")):
+        r0, vc1, vc2 = fit_resistance(many(arr, f"dc{path}_u_v"), many(arr, f"dc{path}_r_ohm"))
+        params[f"array_r{path}_ohm"] = r0
+        params[f"array_vc1_{path}_per_v"] = vc1
+        params[f"array_vc2_{path}_per_v2" if path != "fine" else "array_vc2_fine_per_v2"] = vc2
+        log(f"array_r{path}_ohm, array_vc1_{path}_per_v, array_vc2_{path}_per_v2: .dc of a from 0.5 to "
+            f"1.3 V with b at 0.9 V ({label}), R = pin voltage / b source current, quadratic least squares. "
+            f"The kit's res_high_po model has no voltage coefficient, so vc1 and vc2 are those of the "
+            f"bypass and fine switches alone")
+        params[f"array_tau{path}_s"] = fit_step_delay(one(arr, f"step{path}_deficit_s"), one(arr, "step_mid_s"))
+        log(f"array_tau{path}_s: integral of (1 - i/i_final) of the current into b after a 0.4 V step "
+            f"at a (100 ps edge), from the edge's midpoint, 3 us run")
+    late = one(arr, "step12_late_a")
+    final = one(arr, "step12_final_a")
+    if abs(late - final) > 1e-3 * abs(final):
+        log(f"  12-bit step still settling at 2.5 us: {late:.6g} A against {final:.6g} A at 3 us")
+    params["array_swap_on_s"] = one(arr, "swap_on_s")
+    params["array_swap_off_s"] = one(arr, "swap_off_s")
+    log("array_swap_on_s, array_swap_off_s: 50% of fine at its buf_2 input to 50% of the change "
+        "of the current into b, a at 0.5 V, b at 0.9 V, sel12 = 0")
+
+    # switches
+    sw = values["switch"]
+    on_times = [one(sw, "switch_on_up_s"), one(sw, "switch_on_down_s"), one(sw, "switch_on_fine_s")]
+    params["switch_on_s"], spread = fit_switch_on(on_times)
+    log(f"switch_on_s: mean of INT to UP, UP to DOWN and DOWN to FINE "
+        f"({', '.join(f'{t * 1e9:.3f}' for t in on_times)} ns, spread {spread * 1e9:.3f} ns), "
+        f"50% of the control at its buf_2 input to rin half-way to the new level, 6-bit array")
+    levels = many(sdc, "ron_level_v", 3)
+    ron = fit_ron(many(sdc, "ron_drop_v", 3), many(sdc, "ron_current_a", 3))
+    for level, name in zip((0.5, 0.9, 1.3), ("0p5", "0p9", "1p3")):
+        matches = np.flatnonzero(np.isclose(levels, level))
+        if len(matches) != 1:
+            raise FitError(f"on-resistance level {level} V missing")
+        params[f"switch_ron_{name}_ohm"] = ron[matches[0]]
+    log("switch_ron_*: .op, S_in and S_az on, 1 uA drawn from rin, 12-bit array, "
+        "(v(vin) - v(rin)) / the vin source's branch current")
+    rin_step = one(sw, "rin_open_v") - one(sw, "rin_closed_v")
+    params["switch_charge_c"] = params["rin_cap_f"] * rin_step
+    log(f"switch_charge_c: rin_cap_f times the step of rin ({rin_step * 1e3:.3f} mV) 10 ns after S_in "
+        f"opens at 0.9 V with no other switch on, 12-bit array")
+
+    # S_az
+    az_step = one(integ, "az_across_after_v") - one(integ, "az_across_before_v")
+    params["az_charge_c"] = params["cint_f"] * az_step
+    log(f"az_charge_c: cint_f times the step of vint - vneg ({az_step * 1e3:.3f} mV), 40 ns after "
+        f"S_az opens from the auto-zero operating point, S_cal on")
+
+    # comparator in place
+    place = values["comparator_place"]
+    supply = one(place, "supply_v")
+    down, down_step = fit_threshold(many(place, "ramp_down_x_v"), many(place, "ramp_down_q_v"), supply, rising=False)
+    up, up_step = fit_threshold(many(place, "ramp_up_x_v"), many(place, "ramp_up_q_v"), supply, rising=True)
+    params["comparator_offset_v"] = 0.5 * (down + up)
+    log(f"comparator_offset_v: mean of the falling ({down * 1e3:.3f} mV) and rising ({up * 1e3:.3f} mV) "
+        f"thresholds in place, S_refp then S_refn through the FINE path "
+        f"({down_step * 1e3:.3f} and {up_step * 1e3:.3f} mV a clock), steps held to 100 ps")
+    params["comparator_kick_c"] = fit_kick(one(place, "hold_on_start_v"), one(place, "hold_on_end_v"),
+                                           one(integ, "hold_off_start_v"), one(integ, "hold_off_end_v"),
+                                           3, params["cint_f"])
+    log("comparator_kick_c: cint_f times the difference of vint's change per clock over the same 3 "
+        "clocks after S_az opens, cmp_en high (comparator_place) and low (integrator), S_cal on, 6-bit array")
+
+    # comparator alone
+    cmp = values["comparator"]
+    params["comparator_memory_v"] = one(cmp, "threshold_rising_v") - one(cmp, "threshold_falling_v")
+    log("comparator_memory_v: rising threshold after 15 low decisions less falling threshold after "
+        "15 high decisions, 20 uV a clock, steps held to 100 ps")
+    delays = [one(cmp, "delay_rise_s"), one(cmp, "delay_fall_s")]
+    params["comparator_delay_s"] = max(delays)
+    log(f"comparator_delay_s: worse of {delays[0] * 1e9:.3f} ns (q rising) and {delays[1] * 1e9:.3f} ns "
+        f"(q falling), 150 uV after 10 mV the other way, steps of 10 ps")
+
+    # noise
+    noise = values["noise"]
+    integration = one(cmp, "integration_s")
+    pair = one(noise, "pair_input_v2_per_hz")
+    params["comparator_noise_v"] = fit_comparator_noise(pair, integration)
+    log(f"comparator_noise_v: estimate, input pair and tail copied with eval high and drains held at "
+        f"the supply, .noise at 100 MHz ({pair:.3g} V2/Hz) over a bandwidth of 1/(2 T) with "
+        f"T = {integration * 1e9:.3f} ns, falling edge to di_p at half supply; the latch is left out")
+    params["integrator_noise_v2_per_hz"] = one(noise, "integrator_input_1k_v2_per_hz")
+    thermal = 4 * BOLTZMANN * (temp_c + 273.15) * params["array_r12_ohm"]
+    log(f"integrator_noise_v2_per_hz: .noise of vint referred to vin at 1 kHz, 12-bit array, "
+        f"option sparse; 4kTR of the array is {thermal:.3g} V2/Hz, and 100 kHz reads "
+        f"{one(noise, 'integrator_input_100k_v2_per_hz'):.3g} V2/Hz as the op-amp's noise gain rises")
+
+    for name in NAMES:
+        if name not in params:
+            raise FitError(f"parameter {name} not fitted")
+        if not math.isfinite(params[name]):
+            raise FitError(f"parameter {name} is not finite ({params[name]})")
+    return params, lines
+
+
+def format_params(params, temp_c):
+    out = [f"# Tislope block parameters at {temp_c:g} C"]
+    out += [f"{name} {params[name]:.9g}" for name in NAMES]
+    return "\n".join(out) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Running the decks
+# ----------------------------------------------------------------------------
+
+def write_deck(body_path, out_path, header, netlist, temp_c):
+    """The deck's title, the corner's header and cells, then the temperature.
+
+    A second .temp after the header's own wins in ngspice 45 and applies to
+    every analysis; .option temp= does not override the header's .temp.
+    """
+    title, _, rest = body_path.read_text().partition("\n")
+    out_path.write_text(f"{title}\n.include {header}\n.include {netlist}\n.temp {temp_c:g}\n{rest}")
+
+
+def run_deck(deck, log_path):
+    with open(log_path, "w") as log_file:
+        status = subprocess.run(["ngspice", "-b", str(deck)], stdout=log_file, stderr=subprocess.STDOUT,
+                                cwd=deck.parent, timeout=600).returncode
+    text = Path(log_path).read_text()
+    if status != 0:
+        raise FitError(f"ngspice failed on {deck.name} (status {status}), see {log_path}")
+    for line in text.splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE) and "Reference value" not in line:
+            raise FitError(f"ngspice error in {deck.name}: {line.strip()}")
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="block decks and fit of the converter model")
+    parser.add_argument("--out", required=True, type=Path)
+    parser.add_argument("--temp", type=float)
+    args = parser.parse_args(argv)
+
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        temp_c = args.temp if args.temp is not None else float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as missing:
+        sys.exit(f"model_blocks: {missing.args[0]} is not set")
+    except ValueError:
+        sys.exit("model_blocks: SIGNOFF_TEMP does not parse")
+
+    out = args.out.resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    (out / ".spiceinit").write_text("set num_threads=1\n")
+    values = {}
+    try:
+        for name in DECK_NAMES:
+            deck = out / f"{name}.cir"
+            write_deck(DECKS / f"{name}.sp", deck, header, netlist, temp_c)
+            values[name] = parse_values(run_deck(deck, out / f"{name}.log"))
+        params, lines = fit_params(values, temp_c)
+    except (FitError, subprocess.TimeoutExpired, OSError) as error:
+        sys.exit(f"model_blocks: {error}")
+
+    (out / "params.txt").write_text(format_params(params, temp_c))
+    (out / "blocks.log").write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main()
