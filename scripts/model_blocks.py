@@ -168,6 +168,13 @@ def fit_kick(on_start, on_end, off_start, off_end, clocks, cint):
     return cint * ((on_end - on_start) - (off_end - off_start)) / clocks
 
 
+def fit_worst_delay(delays):
+    delays = np.asarray(delays, dtype=float)
+    if len(delays) == 0 or np.any(delays <= 0):
+        raise FitError("comparator delays must be positive")
+    return float(delays.max())
+
+
 def fit_comparator_noise(pair_density, integration):
     """rms of one decision: white density of the pair over 1/(2 T) of bandwidth."""
     if pair_density <= 0 or integration <= 0:
@@ -281,7 +288,7 @@ def fit_params(values, temp_c):
     log("comparator_memory_v: rising threshold after 15 low decisions less falling threshold after "
         "15 high decisions, 20 uV a clock, steps held to 100 ps")
     delays = [one(cmp, "delay_rise_s"), one(cmp, "delay_fall_s")]
-    params["comparator_delay_s"] = max(delays)
+    params["comparator_delay_s"] = fit_worst_delay(delays)
     log(f"comparator_delay_s: worse of {delays[0] * 1e9:.3f} ns (q rising) and {delays[1] * 1e9:.3f} ns "
         f"(q falling), 150 uV after 10 mV the other way, steps of 10 ps")
 

@@ -29,13 +29,13 @@ rclk       clk_src    clk     100
 * Phases, in ns from the auto-zero operating point:
 *   15          S_az opens, S_cal holds rin on vag
 *   25          cmp_en rises, the hold goes on with the comparator clocked
-*   105 to 545  S_refp through the FINE path ramps vint down, 0.5 mV a clock
-*   545 to 785  S_refn through the FINE path ramps it back up
+*   105 to 625  S_refp through the FINE path ramps vint down, 0.5 mV a clock
+*   625 to 950  S_refn through the FINE path ramps it back up
 * Every corner sits 5 ns after a rising clock edge, away from the decisions.
 vs_cal   s_cal_drv   0  pwl(0 {vddd} 105n {vddd} 105.1n 0)
 vs_az    s_az_drv    0  pwl(0 {vddd} 15n {vddd} 15.1n 0)
-vs_refp  s_refp_drv  0  pwl(0 0 105n 0 105.1n {vddd} 545n {vddd} 545.1n 0)
-vs_refn  s_refn_drv  0  pwl(0 0 545n 0 545.1n {vddd})
+vs_refp  s_refp_drv  0  pwl(0 0 105n 0 105.1n {vddd} 625n {vddd} 625.1n 0)
+vs_refn  s_refn_drv  0  pwl(0 0 625n 0 625.1n {vddd})
 vfine    fine_drv    0  pwl(0 0 105n 0 105.1n {vddd})
 vcmp_en  cmp_en_drv  0  pwl(0 0 25n 0 25.1n {vddd})
 vs_in    s_in_drv    0  0
@@ -74,7 +74,7 @@ xload cmp 0 0 vddd vddd cmp_logic sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-tran 1n 790n 0 100p
+tran 1n 950n 0 100p
 
 * hold, 3 clocks with the comparator clocked
 meas tran hold_on_a find v(vint) at=45n
@@ -88,7 +88,7 @@ let x_in = v(vint) - v(vag)
 let supply = v(vdda)[0]
 echo "supply_v = $&supply"
 let k = 0
-repeat 22
+repeat 25
   let t_edge = 129.7n + k * 20n
   let t_read = 138n + k * 20n
   meas tran xk find x_in at=$&t_edge
@@ -98,9 +98,9 @@ repeat 22
   let k = k + 1
 end
 let k = 0
-repeat 12
-  let t_edge = 549.7n + k * 20n
-  let t_read = 558n + k * 20n
+repeat 16
+  let t_edge = 629.7n + k * 20n
+  let t_read = 638n + k * 20n
   meas tran xk find x_in at=$&t_edge
   meas tran qk find v(cmp) at=$&t_read
   echo "ramp_up_x_v = $&xk"
