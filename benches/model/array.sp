@@ -56,6 +56,10 @@ vbswap     bswap_src  0  0.9
 rbswap     bswap_src  bswap   100
 xswap      aswap bswap off fine vdda 0 tislope_rarray
 
+* The trapezoidal rule rings on the stiff b nodes after the swap edges and
+* puts false crossings into the swap times, so the run integrates with gear.
+.option method=gear
+
 .control
 set num_threads=1
 
@@ -103,7 +107,11 @@ meas tran i_coarse find i(vbswap) at=45n
 meas tran i_fine find i(vbswap) at=245n
 let i_mid = (i_coarse + i_fine) / 2
 meas tran swap_on trig v(fine_a) val=$&half_logic rise=1 targ i(vbswap) val=$&i_mid cross=1
-meas tran swap_off trig v(fine_a) val=$&half_logic fall=1 targ i(vbswap) val=$&i_mid cross=1 td=250n
+* The falling edge couples a spike into b through the switch gates, so the
+* return is the last crossing of the run.
+meas tran fine_fall when v(fine_a)=$&half_logic fall=1
+meas tran coarse_back when i(vbswap)=$&i_mid cross=last
+let swap_off = coarse_back - fine_fall
 echo "swap_on_s = $&swap_on"
 echo "swap_off_s = $&swap_off"
 echo "swap_coarse_a = $&i_coarse"
