@@ -407,13 +407,21 @@ module tislope_analog_model (
         return sigma * radius * $cos(angle);
     endfunction
 
+    // The kick on vint and vag disturbs vneg for a moment, and the array
+    // turns that into charge on C_int, so the charge scales with the path's
+    // conductance. comparator_kick_c is simulated on the 6-bit path.
+    function automatic real kick_charge();
+        return comparator_kick_c * (array_r6_ohm + opamp_series_ohm()) /
+               (array_ohm(path, 0.0) + opamp_series_ohm());
+    endfunction
+
     task automatic decide();
         real threshold;
 
         threshold = comparator_offset_v + (decision ? -0.5 : 0.5) * comparator_memory_v;
         if (noise_on) threshold += gaussian(comparator_noise_v);
         decision = supply_v >= SUPPLY_WORKS_V && (vint - vag) > threshold;
-        vc      -= comparator_kick_c / cint_f;
+        vc      -= kick_charge() / cint_f;
         vint     = output_level();
     endtask
 

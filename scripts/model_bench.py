@@ -54,11 +54,27 @@ def environment(name):
 # Transistor run of the five levels
 # ----------------------------------------------------------------------------
 
+def expanded(path, depth=0):
+    """Lines of a deck with its project includes written in place and $ROOT
+    replaced, as signoff does for its own decks; ngspice reads no variable
+    inside a model's string (the d_cosim library)."""
+    if depth > 8:
+        raise BenchError(f"includes nested too deep at {path}")
+    lines = []
+    with open(path) as handle:
+        for line in handle.read().splitlines():
+            fields = line.split()
+            if len(fields) == 2 and fields[0].lower() == ".include" and fields[1].startswith("$ROOT/"):
+                lines += expanded(fields[1].replace("$ROOT", ROOT), depth + 1)
+            else:
+                lines.append(line.replace("$ROOT", ROOT))
+    return lines
+
+
 def start_transistors(folder, header, netlist):
     """Writes the deck behind the corner's header and cells and starts ngspice."""
     os.makedirs(folder, exist_ok=True)
-    with open(DECK) as handle:
-        lines = handle.read().replace("$ROOT", ROOT).splitlines()
+    lines = expanded(DECK)
     title, body = lines[0], lines[1:]
     with open(os.path.join(folder, "run.sp"), "w") as deck:
         deck.write(title + "\n")
@@ -163,7 +179,9 @@ def main():
     transistor_log.close()
     with open(os.path.join(folder, "convert", "run.log")) as log:
         for line in log:
-            if line.lstrip().lower().startswith("error") or "aborted" in line:
+            lowered = line.strip().lower()
+            if lowered.startswith("error") or "aborted" in lowered or "failed" in lowered \
+                    or "cannot open" in lowered:
                 raise BenchError(f"transistor run: {line.strip()}")
     if not os.path.isfile(os.path.join(folder, "convert", "waves.txt")):
         raise BenchError("transistor run wrote no waves.txt")

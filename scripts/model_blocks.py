@@ -276,11 +276,15 @@ def fit_params(values, temp_c):
     log(f"comparator_offset_v: mean of the falling ({down * 1e3:.3f} mV) and rising ({up * 1e3:.3f} mV) "
         f"thresholds in place, S_refp then S_refn through the FINE path "
         f"({down_step * 1e3:.3f} and {up_step * 1e3:.3f} mV a clock), steps held to 100 ps")
-    params["comparator_kick_c"] = fit_kick(one(place, "hold_on_start_v"), one(place, "hold_on_end_v"),
+    params["comparator_kick_c"] = fit_kick(one(integ, "hold_on_start_v"), one(integ, "hold_on_end_v"),
                                            one(integ, "hold_off_start_v"), one(integ, "hold_off_end_v"),
                                            3, params["cint_f"])
-    log("comparator_kick_c: cint_f times the difference of vint's change per clock over the same 3 "
-        "clocks after S_az opens, cmp_en high (comparator_place) and low (integrator), S_cal on, 6-bit array")
+    first = (one(integ, "hold_first_end_v") - one(integ, "hold_first_start_v")) / 3
+    later = (one(integ, "hold_off_end_v") - one(integ, "hold_off_start_v")) / 3
+    log(f"comparator_kick_c: cint_f times the difference of vint's change per clock, 3 clocks with "
+        f"cmp_en high (from the third clock after it rises) against the 3 clocks before it rises, "
+        f"one run, S_cal on, 6-bit array; the hold drifted {first * 1e6:.2f} and then "
+        f"{later * 1e6:.2f} uV a clock with the comparator off")
 
     # comparator alone
     cmp = values["comparator"]

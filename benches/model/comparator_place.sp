@@ -1,6 +1,6 @@
-Tislope model block: comparator kick and threshold in place
+Tislope model block: comparator threshold in place
 * ============================================================================
-* comparator_place.sp    comparator kick and threshold in place
+* comparator_place.sp    comparator threshold in place
 * ============================================================================
 
 * ----------------------------------------------------------------------------
@@ -75,12 +75,6 @@ xload cmp 0 0 vddd vddd cmp_logic sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 tran 1n 950n 0 100p
-
-* hold, 3 clocks with the comparator clocked
-meas tran hold_on_a find v(vint) at=45n
-meas tran hold_on_b find v(vint) at=105n
-echo "hold_on_start_v = $&hold_on_a"
-echo "hold_on_end_v = $&hold_on_b"
 
 * decisions on the slow ramps, vint - vag 0.3 ns before each falling edge
 * and the latch 8 ns after it

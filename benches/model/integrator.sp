@@ -26,16 +26,20 @@ rclk       clk_src    clk     100
 * Controls through the logic's buffers
 * ----------------------------------------------------------------------------
 
-* Phases, in ns from the auto-zero operating point, the hold as in
-* comparator_place.sp but with the comparator off:
+* Phases, in ns from the auto-zero operating point:
 *   15          S_az opens, S_cal holds rin on vag
-*   105 to 300  S_refn through the 6-bit array ramps vint up
-vs_cal   s_cal_drv   0  pwl(0 {vddd} 105n {vddd} 105.1n 0)
+*   45 to 165   hold with the comparator off, two windows of 3 clocks
+*   165         cmp_en rises, and the first decisions are let pass
+*   225 to 285  hold with the comparator clocked, 3 clocks
+*   345 to 545  S_refn through the 6-bit array ramps vint up, comparator off
+* The kick is read from the two holds of one run, so that both start from
+* the same opening of S_az.
+vs_cal   s_cal_drv   0  pwl(0 {vddd} 345n {vddd} 345.1n 0)
 vs_az    s_az_drv    0  pwl(0 {vddd} 15n {vddd} 15.1n 0)
-vs_refn  s_refn_drv  0  pwl(0 0 105n 0 105.1n {vddd})
+vs_refn  s_refn_drv  0  pwl(0 0 345n 0 345.1n {vddd})
 vs_refp  s_refp_drv  0  0
 vfine    fine_drv    0  0
-vcmp_en  cmp_en_drv  0  0
+vcmp_en  cmp_en_drv  0  pwl(0 0 165n 0 165.1n {vddd} 345n {vddd} 345.1n 0)
 vs_in    s_in_drv    0  0
 vsel12   sel12_drv   0  0
 
@@ -72,7 +76,9 @@ xload cmp 0 0 vddd vddd cmp_logic sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-tran 1n 300n 0 500p
+* Steps held to 100 ps while the comparator decides, as in the converter
+* testbenches
+tran 1n 550n 0 100p
 
 * S_az charge, vint - vneg before the opening and 40 ns after it
 let across = v(vint) - v(vneg)
@@ -81,18 +87,29 @@ meas tran az_after find across at=55n
 echo "az_across_before_v = $&az_before"
 echo "az_across_after_v = $&az_after"
 
-* hold, 3 clocks with the comparator off
-meas tran hold_off_a find v(vint) at=45n
-meas tran hold_off_b find v(vint) at=105n
+* holds, 3 clocks each, comparator off twice and then clocked. vint is read
+* against vag, because the clocked comparator loads vag's 100 Ohm source and
+* both move together by about 1.6 mV when it starts.
+let held = v(vint) - v(vag)
+meas tran hold_first_a find held at=45n
+meas tran hold_first_b find held at=105n
+meas tran hold_off_a find held at=105n
+meas tran hold_off_b find held at=165n
+meas tran hold_on_a find held at=225n
+meas tran hold_on_b find held at=285n
+echo "hold_first_start_v = $&hold_first_a"
+echo "hold_first_end_v = $&hold_first_b"
 echo "hold_off_start_v = $&hold_off_a"
 echo "hold_off_end_v = $&hold_off_b"
+echo "hold_on_start_v = $&hold_on_a"
+echo "hold_on_end_v = $&hold_on_b"
 
 * C_int, charge into vrefn over 8 clocks of the coarse ramp
 let q_refn = integ(i(vrefn_src))
-meas tran q_a find q_refn at=125n
-meas tran q_b find q_refn at=285n
-meas tran vint_a find v(vint) at=125n
-meas tran vint_b find v(vint) at=285n
+meas tran q_a find q_refn at=365n
+meas tran q_b find q_refn at=525n
+meas tran vint_a find v(vint) at=365n
+meas tran vint_b find v(vint) at=525n
 let ramp_charge = q_b - q_a
 let ramp_step = vint_b - vint_a
 echo "ramp_charge_c = $&ramp_charge"
