@@ -58,7 +58,8 @@ module tislope_analog_model (
     real comparator_offset_v;
     real comparator_memory_v;
     real comparator_delay_s;
-    real comparator_kick_c;
+    real comparator_kick_high_c;
+    real comparator_kick_low_c;
     real comparator_noise_v;
     real integrator_noise_v2_per_hz;
 
@@ -104,7 +105,8 @@ module tislope_analog_model (
         names.push_back("comparator_offset_v");
         names.push_back("comparator_memory_v");
         names.push_back("comparator_delay_s");
-        names.push_back("comparator_kick_c");
+        names.push_back("comparator_kick_high_c");
+        names.push_back("comparator_kick_low_c");
         names.push_back("comparator_noise_v");
         names.push_back("integrator_noise_v2_per_hz");
     endfunction
@@ -172,7 +174,8 @@ module tislope_analog_model (
         comparator_offset_v        = values["comparator_offset_v"];
         comparator_memory_v        = values["comparator_memory_v"];
         comparator_delay_s         = values["comparator_delay_s"];
-        comparator_kick_c          = values["comparator_kick_c"];
+        comparator_kick_high_c     = values["comparator_kick_high_c"];
+        comparator_kick_low_c      = values["comparator_kick_low_c"];
         comparator_noise_v         = values["comparator_noise_v"];
         integrator_noise_v2_per_hz = values["integrator_noise_v2_per_hz"];
 
@@ -409,10 +412,11 @@ module tislope_analog_model (
 
     // The kick on vint and vag disturbs vneg for a moment, and the array
     // turns that into charge on C_int, so the charge scales with the path's
-    // conductance. comparator_kick_c is simulated on the 6-bit path.
-    function automatic real kick_charge();
-        return comparator_kick_c * (array_r6_ohm + opamp_series_ohm()) /
-               (array_ohm(path, 0.0) + opamp_series_ohm());
+    // conductance. The kicks are simulated on the 6-bit path, one for each
+    // decision.
+    function automatic real kick_charge(input bit high);
+        return (high ? comparator_kick_high_c : comparator_kick_low_c) *
+               (array_r6_ohm + opamp_series_ohm()) / (array_ohm(path, 0.0) + opamp_series_ohm());
     endfunction
 
     task automatic decide();
@@ -421,7 +425,7 @@ module tislope_analog_model (
         threshold = comparator_offset_v + (decision ? -0.5 : 0.5) * comparator_memory_v;
         if (noise_on) threshold += gaussian(comparator_noise_v);
         decision = supply_v >= SUPPLY_WORKS_V && (vint - vag) > threshold;
-        vc      -= kick_charge() / cint_f;
+        vc      -= kick_charge(decision) / cint_f;
         vint     = output_level();
     endtask
 

@@ -12,6 +12,7 @@ from dataclasses import dataclass
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model_measure  # noqa: E402
 import tislope_measure  # noqa: E402
 
 import matplotlib  # noqa: E402
@@ -33,12 +34,12 @@ FINE_LIMIT   = 48
 FINE_WEIGHT  = 1.0 / 16.0
 DONE_CLOCKS  = 2
 
-# 12-bit sweep of the model: -2048.5 to +2047.5 LSB by 1/4 LSB
+# 12-bit sweep of the model, as the model testbench writes it
 FS_12BIT      = 2048
-SWEEP_FIRST   = -2048.5
-SWEEP_LAST    = 2047.5
-SWEEP_STEP    = 0.25
-SWEEP_ROWS    = int(round((SWEEP_LAST - SWEEP_FIRST) / SWEEP_STEP)) + 1
+SWEEP_FIRST   = model_measure.SWEEP_FIRST
+SWEEP_LAST    = model_measure.SWEEP_LAST
+SWEEP_STEP    = model_measure.SWEEP_STEP
+SWEEP_ROWS    = model_measure.SWEEP_ROWS
 SWEEP_COLUMNS = ("x_volts", "code", "result_fine", "ovr")
 INL_FIRST     = -2047
 INL_LAST      = 2047
@@ -214,51 +215,31 @@ def read_table(path, columns):
 
 
 def read_sweep(path):
-    table = read_table(path, SWEEP_COLUMNS)
-    lsb = VR / FS_12BIT
-    x = table["x_volts"] / lsb
-    code = table["code"]
-    ovr = table["ovr"]
-
-    if len(x) != SWEEP_ROWS:
-        raise PlotError(f"{path}: {len(x)} rows, the sweep has {SWEEP_ROWS}")
-    if np.any(np.diff(x) <= 0):
-        raise PlotError(f"{path}: x does not increase")
-    if abs(x[0] - SWEEP_FIRST) > 0.01 or abs(x[-1] - SWEEP_LAST) > 0.01:
-        raise PlotError(f"{path}: x runs from {x[0]:.3f} to {x[-1]:.3f} LSB, "
-                        f"not {SWEEP_FIRST} to {SWEEP_LAST}")
-    if np.any(code != np.round(code)) or np.any(np.abs(code) > FS_12BIT):
-        raise PlotError(f"{path}: a code is not a 12-bit integer")
-    if np.any((ovr != 0) & (ovr != 1)):
-        raise PlotError(f"{path}: ovr is not 0 or 1")
-    inside = np.abs(x) <= INL_LAST
-    if np.any(ovr[inside] == 1):
-        raise PlotError(f"{path}: ovr set inside +/-{INL_LAST} LSB")
-    return x, code.astype(int)
-
-
-def transitions(x, code):
-    """T(k), the first x at which the code is k or more, for k from INL_FIRST
-    to INL_LAST."""
-    reached = np.maximum.accumulate(code)
-    wanted = np.arange(INL_FIRST, INL_LAST + 1)
-    index = np.searchsorted(reached, wanted, side="left")
-    if index[-1] >= len(x):
-        raise PlotError(f"the sweep never reaches code {wanted[index >= len(x)][0]}")
-    return wanted, x[index]
+    """x in LSB and codes of a model sweep, checked as the model testbench
+    checks it."""
+    try:
+        table = model_measure.read_table(path, SWEEP_COLUMNS)
+        model_measure.check_rows(table, SWEEP_ROWS, "sweep")
+        model_measure.check_sweep(table["x_volts"])
+    except model_measure.MeasureError as error:
+        raise PlotError(str(error))
+    x = table["x_volts"] / (VR / FS_12BIT)
+    inside = np.abs(table["code"]) < INL_LAST
+    if np.any(table["ovr"][inside] == 1):
+        raise PlotError(f"{path}: ovr set on a code inside +/-{INL_LAST}")
+    return x, table["code"].astype(int)
 
 
 def linearity(x, code):
-    """INL of every transition and DNL of every code, in LSB, against the
-    end-point line, and the codes inside the range that were never read."""
-    codes, edges = transitions(x, code)
-    step = (edges[-1] - edges[0]) / (len(edges) - 1)
-    if step <= 0:
-        raise PlotError("the end-point transitions do not increase")
-    inl = (edges - edges[0]) / step - (codes - codes[0])
-    dnl = np.diff(edges) / step - 1.0
-    missing = np.setdiff1d(np.arange(INL_FIRST, INL_LAST), code)
-    return codes, inl, dnl, missing
+    """Codes, INL of every transition and DNL of every code in LSB against the
+    end-point line, and the codes inside the range that were never read, as
+    the model testbench measures them."""
+    try:
+        inl, dnl, _, _ = model_measure.linearity(np.asarray(x) * VR / FS_12BIT, code)
+    except model_measure.MeasureError as error:
+        raise PlotError(str(error))
+    codes = np.arange(INL_FIRST, INL_LAST + 1)
+    return codes, inl, dnl, model_measure.missing_codes(code)
 
 
 # ----------------------------------------------------------------------------

@@ -34,7 +34,8 @@ SHOWN = (
     ("az_charge_c",         1e15,  "az_charge_fc"),
     ("comparator_offset_v", 1e3,   "comparator_offset_mv"),
     ("comparator_delay_s",  1e9,   "comparator_delay_ns"),
-    ("comparator_kick_c",   1e15,  "comparator_kick_fc"),
+    ("comparator_kick_high_c", 1e15, "comparator_kick_high_fc"),
+    ("comparator_kick_low_c",  1e15, "comparator_kick_low_fc"),
     ("comparator_noise_v",  1e6,   "comparator_noise_uv"),
 )
 

@@ -32,9 +32,10 @@ NAMES = (
        "switch_on_s", "switch_ron_0p5_ohm", "switch_ron_0p9_ohm", "switch_ron_1p3_ohm",
        "switch_charge_c", "az_charge_c",
        "comparator_offset_v", "comparator_memory_v", "comparator_delay_s",
-       "comparator_kick_c", "comparator_noise_v", "integrator_noise_v2_per_hz"])
+       "comparator_kick_high_c", "comparator_kick_low_c", "comparator_noise_v",
+       "integrator_noise_v2_per_hz"])
 
-DECK_NAMES = ["opamp", "array", "switch", "switch_dc", "integrator",
+DECK_NAMES = ["opamp", "array", "switch", "switch_dc", "integrator", "integrator_low",
               "comparator_place", "comparator", "noise"]
 
 
@@ -164,8 +165,15 @@ def fit_threshold(x, q, supply, rising):
     return 0.5 * (x[k - 1] + x[k]), abs(x[k] - x[k - 1])
 
 
-def fit_kick(on_start, on_end, off_start, off_end, clocks, cint):
-    return cint * ((on_end - on_start) - (off_end - off_start)) / clocks
+def fit_ramp_kick(a_start, a_end, b_end, c_start, c_end, cint):
+    """Kick per clock from three 3-clock windows of one ramp: A and B with the
+    comparator off, back to back, and C with it clocked. Returns the kick
+    (from C against B) and the slopes per clock of A, B and C; A shows how far
+    the ramp had settled."""
+    slope_a = (a_end - a_start) / 3
+    slope_b = (b_end - a_end) / 3
+    slope_c = (c_end - c_start) / 3
+    return cint * (slope_c - slope_b), slope_a, slope_b, slope_c
 
 
 def fit_worst_delay(delays):
@@ -276,15 +284,17 @@ def fit_params(values, temp_c):
     log(f"comparator_offset_v: mean of the falling ({down * 1e3:.3f} mV) and rising ({up * 1e3:.3f} mV) "
         f"thresholds in place, S_refp then S_refn through the FINE path "
         f"({down_step * 1e3:.3f} and {up_step * 1e3:.3f} mV a clock), steps held to 100 ps")
-    params["comparator_kick_c"] = fit_kick(one(integ, "hold_on_start_v"), one(integ, "hold_on_end_v"),
-                                           one(integ, "hold_off_start_v"), one(integ, "hold_off_end_v"),
-                                           3, params["cint_f"])
-    first = (one(integ, "hold_first_end_v") - one(integ, "hold_first_start_v")) / 3
-    later = (one(integ, "hold_off_end_v") - one(integ, "hold_off_start_v")) / 3
-    log(f"comparator_kick_c: cint_f times the difference of vint's change per clock, 3 clocks with "
-        f"cmp_en high (from the third clock after it rises) against the 3 clocks before it rises, "
-        f"one run, S_cal on, 6-bit array; the hold drifted {first * 1e6:.2f} and then "
-        f"{later * 1e6:.2f} uV a clock with the comparator off")
+    low = values["integrator_low"]
+    for side, source, prefix in (("high", integ, ""), ("low", low, "low_")):
+        kick, slope_a, slope_b, slope_c = fit_ramp_kick(
+            one(source, prefix + "window_a_start_v"), one(source, prefix + "window_a_end_v"),
+            one(source, prefix + "window_b_end_v"), one(source, prefix + "window_c_start_v"),
+            one(source, prefix + "window_c_end_v"), params["cint_f"])
+        params[f"comparator_kick_{side}_c"] = kick
+        log(f"comparator_kick_{side}_c: cint_f times the change of vint's slope when the comparator is "
+            f"clocked, {'S_refn' if side == 'high' else 'S_refp'} through the 6-bit array with every "
+            f"decision {side}: {slope_c * 1e6:.2f} uV a clock against {slope_b * 1e6:.2f} uV in the "
+            f"3 clocks before, and {slope_a * 1e6:.2f} uV in the 3 before those")
 
     # comparator alone
     cmp = values["comparator"]
@@ -338,6 +348,56 @@ def write_deck(body_path, out_path, header, netlist, temp_c):
     out_path.write_text(f"{title}\n.include {header}\n.include {netlist}\n.temp {temp_c:g}\n{rest}")
 
 
+# In-place threshold ramps: each is 26 clocks of the FINE path, after a coarse
+# step of whole clocks that moves the start when the threshold lies outside
+PLACE_START_NS = 105.0
+CLOCK_NS       = 20.0
+RAMP_CLOCKS    = 26
+PLACE_TRIES    = 6
+
+
+def place_body(text, step):
+    """comparator_place.sp with its times written for a coarse step of step
+    clocks, up through S_refn when positive and down through S_refp when
+    negative."""
+    start = PLACE_START_NS
+    down = start + CLOCK_NS * abs(step)
+    up = down + CLOCK_NS * RAMP_CLOCKS
+    end = up + CLOCK_NS * RAMP_CLOCKS
+    refp_on = start if step < 0 else down
+    refp = f"0 0 {refp_on:g}n 0 {refp_on + 0.1:g}n {{vddd}} {up:g}n {{vddd}} {up + 0.1:g}n 0"
+    if step > 0:
+        refn = (f"0 0 {start:g}n 0 {start + 0.1:g}n {{vddd}} {down:g}n {{vddd}} {down + 0.1:g}n 0 "
+                f"{up:g}n 0 {up + 0.1:g}n {{vddd}}")
+    else:
+        refn = f"0 0 {up:g}n 0 {up + 0.1:g}n {{vddd}}"
+    tokens = {"@REFP@": refp, "@REFN@": refn, "@DOWN_EDGE@": f"{down + 0.1:g}",
+              "@DOWN_FIRST@": f"{down + 24.7:g}", "@DOWN_READ@": f"{down + 33:g}",
+              "@UP_FIRST@": f"{up + 4.7:g}", "@UP_READ@": f"{up + 13:g}",
+              "@DOWN@": f"{down:g}", "@UP@": f"{up:g}", "@END@": f"{end:g}"}
+    for token, value in tokens.items():
+        text = text.replace(token, value)
+    if "@" in text:
+        raise FitError("comparator_place.sp has a time left unwritten")
+    return text
+
+
+def place_step(values):
+    """Coarse clocks to add to the start after a run whose ramps missed the
+    threshold, or 0 when both ramps found it."""
+    supply = one(values, "supply_v")
+    down_x, down_q = many(values, "ramp_down_x_v"), many(values, "ramp_down_q_v")
+    up_x, up_q = many(values, "ramp_up_x_v"), many(values, "ramp_up_q_v")
+    down_high = down_q > supply / 2
+    if len(down_high) and not down_high[0]:
+        return 1
+    if down_high.all():
+        return -1
+    if not (up_q > supply / 2).any():
+        return -1
+    return 0
+
+
 def run_deck(deck, log_path):
     with open(log_path, "w") as log_file:
         status = subprocess.run(["ngspice", "-b", str(deck)], stdout=log_file, stderr=subprocess.STDOUT,
@@ -371,11 +431,29 @@ def main(argv=None):
     (out / ".spiceinit").write_text("set num_threads=1\n")
     values = {}
     try:
+        place_lines = []
         for name in DECK_NAMES:
             deck = out / f"{name}.cir"
-            write_deck(DECKS / f"{name}.sp", deck, header, netlist, temp_c)
-            values[name] = parse_values(run_deck(deck, out / f"{name}.log"))
+            if name != "comparator_place":
+                write_deck(DECKS / f"{name}.sp", deck, header, netlist, temp_c)
+                values[name] = parse_values(run_deck(deck, out / f"{name}.log"))
+                continue
+            step = 0
+            for attempt in range(PLACE_TRIES):
+                body = out / "comparator_place.sp"
+                body.write_text(place_body((DECKS / "comparator_place.sp").read_text(), step))
+                write_deck(body, deck, header, netlist, temp_c)
+                values[name] = parse_values(run_deck(deck, out / f"{name}.log"))
+                move = place_step(values[name])
+                place_lines.append(f"comparator_place: run {attempt + 1} with a coarse step of {step:+d} clocks"
+                                   + ("" if move == 0 else f", threshold missed, step {move:+d}"))
+                if move == 0:
+                    break
+                step += move
+            else:
+                raise FitError(f"comparator_place: threshold not found in {PLACE_TRIES} runs")
         params, lines = fit_params(values, temp_c)
+        lines = place_lines + lines
     except (FitError, subprocess.TimeoutExpired, OSError) as error:
         sys.exit(f"model_blocks: {error}")
 

@@ -152,7 +152,7 @@ def test_sweep_out_of_order_fails(tmp_path):
     x, code = sweep()
     x[[10, 11]] = x[[11, 10]]
     write_sweep(tmp_path / "sweep.txt", x, code)
-    with pytest.raises(plots.PlotError, match="increase"):
+    with pytest.raises(plots.PlotError, match="does not rise"):
         plots.read_sweep(str(tmp_path / "sweep.txt"))
 
 

@@ -143,10 +143,20 @@ def test_threshold_not_crossed_fails():
 
 
 def test_kick_sign_and_size():
-    # vint falls 0.3 mV more over 3 clocks with the comparator on: -2 fC a clock into 20 pF
-    kick = mb.fit_kick(0.9000, 0.8997, 0.9000, 0.9000, 3, 20e-12)
+    # A steady 9 mV a clock, then 0.3 mV less over the 3 clocks with the
+    # comparator on: -0.1 mV a clock, -2 fC a clock into 20 pF
+    kick, slope_a, slope_b, slope_c = mb.fit_ramp_kick(0.0, 0.027, 0.054, 0.060, 0.0867, 20e-12)
+    assert (slope_a, slope_b, slope_c) == pytest.approx((0.009, 0.009, 0.0089))
     assert kick == pytest.approx(-2e-15)
-    assert mb.fit_kick(0.9, 0.9003, 0.9, 0.9, 3, 20e-12) == pytest.approx(2e-15)
+    kick, _, _, _ = mb.fit_ramp_kick(0.0, 0.027, 0.054, 0.060, 0.0873, 20e-12)
+    assert kick == pytest.approx(2e-15)
+
+
+def test_kick_reads_against_the_second_window():
+    # A still settling ramp in the first window does not enter the kick
+    kick, slope_a, _, _ = mb.fit_ramp_kick(0.0, 0.033, 0.060, 0.070, 0.097, 20e-12)
+    assert slope_a == pytest.approx(0.011)
+    assert kick == pytest.approx(0.0, abs=1e-20)
 
 
 def test_comparator_noise():
@@ -164,4 +174,4 @@ def test_format_has_every_name_once():
     params = {name: float(k) for k, name in enumerate(mb.NAMES)}
     text = mb.format_params(params, 27)
     names = [line.split()[0] for line in text.splitlines() if not line.startswith("#")]
-    assert names == mb.NAMES and len(set(names)) == len(names) == 40
+    assert names == mb.NAMES and len(set(names)) == len(names) == 41

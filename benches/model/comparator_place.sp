@@ -27,16 +27,20 @@ rclk       clk_src    clk     100
 * ----------------------------------------------------------------------------
 
 * Phases, in ns from the auto-zero operating point:
-*   15          S_az opens, S_cal holds rin on vag
-*   25          cmp_en rises, the hold goes on with the comparator clocked
-*   105 to 625  S_refp through the FINE path ramps vint down, 0.5 mV a clock
-*   625 to 950  S_refn through the FINE path ramps it back up
+*   15                S_az opens, S_cal holds rin on vag
+*   25                cmp_en rises
+*   105               a coarse step through the 6-bit array, none at first
+*   @DOWN@ to @UP@   S_refp through the FINE path ramps vint down, 0.5 mV a clock
+*   @UP@ to @END@   S_refn through the FINE path ramps it back up
+* model_blocks.py writes the times and the step. Where the threshold lies
+* outside the ramps it moves the start by a coarse clock, 8 to 10 mV, and runs
+* again, so offsets of the op-amp or the comparator do not stop the fit.
 * Every corner sits 5 ns after a rising clock edge, away from the decisions.
 vs_cal   s_cal_drv   0  pwl(0 {vddd} 105n {vddd} 105.1n 0)
 vs_az    s_az_drv    0  pwl(0 {vddd} 15n {vddd} 15.1n 0)
-vs_refp  s_refp_drv  0  pwl(0 0 105n 0 105.1n {vddd} 625n {vddd} 625.1n 0)
-vs_refn  s_refn_drv  0  pwl(0 0 625n 0 625.1n {vddd})
-vfine    fine_drv    0  pwl(0 0 105n 0 105.1n {vddd})
+vs_refp  s_refp_drv  0  pwl(@REFP@)
+vs_refn  s_refn_drv  0  pwl(@REFN@)
+vfine    fine_drv    0  pwl(0 0 @DOWN@n 0 @DOWN_EDGE@n {vddd})
 vcmp_en  cmp_en_drv  0  pwl(0 0 25n 0 25.1n {vddd})
 vs_in    s_in_drv    0  0
 vsel12   sel12_drv   0  0
@@ -74,7 +78,7 @@ xload cmp 0 0 vddd vddd cmp_logic sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-tran 1n 950n 0 100p
+tran 1n @END@n 0 100p
 
 * decisions on the slow ramps, vint - vag 0.3 ns before each falling edge
 * and the latch 8 ns after it
@@ -82,9 +86,9 @@ let x_in = v(vint) - v(vag)
 let supply = v(vdda)[0]
 echo "supply_v = $&supply"
 let k = 0
-repeat 25
-  let t_edge = 129.7n + k * 20n
-  let t_read = 138n + k * 20n
+repeat 26
+  let t_edge = @DOWN_FIRST@n + k * 20n
+  let t_read = @DOWN_READ@n + k * 20n
   meas tran xk find x_in at=$&t_edge
   meas tran qk find v(cmp) at=$&t_read
   echo "ramp_down_x_v = $&xk"
@@ -92,9 +96,9 @@ repeat 25
   let k = k + 1
 end
 let k = 0
-repeat 16
-  let t_edge = 629.7n + k * 20n
-  let t_read = 638n + k * 20n
+repeat 26
+  let t_edge = @UP_FIRST@n + k * 20n
+  let t_read = @UP_READ@n + k * 20n
   meas tran xk find x_in at=$&t_edge
   meas tran qk find v(cmp) at=$&t_read
   echo "ramp_up_x_v = $&xk"

@@ -1,6 +1,6 @@
-Tislope model block: S_az charge, hold drift and C_int
+Tislope model block: S_az charge, C_int and comparator kick with every decision high
 * ============================================================================
-* integrator.sp    S_az charge, hold drift and C_int
+* integrator.sp    S_az charge, C_int and kick with decisions high
 * ============================================================================
 
 * ----------------------------------------------------------------------------
@@ -28,18 +28,19 @@ rclk       clk_src    clk     100
 
 * Phases, in ns from the auto-zero operating point:
 *   15          S_az opens, S_cal holds rin on vag
-*   45 to 165   hold with the comparator off, two windows of 3 clocks
-*   165         cmp_en rises, and the first decisions are let pass
-*   225 to 285  hold with the comparator clocked, 3 clocks
-*   345 to 545  S_refn through the 6-bit array ramps vint up, comparator off
-* The kick is read from the two holds of one run, so that both start from
-* the same opening of S_az.
-vs_cal   s_cal_drv   0  pwl(0 {vddd} 345n {vddd} 345.1n 0)
+*   105 to 445  S_refn through the 6-bit array ramps vint up by about 8 mV a clock
+*   225 to 345  two windows of 3 clocks with the comparator off
+*   345         cmp_en rises, and its first decisions are let pass
+*   365 to 425  3 clocks with the comparator clocked, every decision high
+* The kick is the change of slope from the second window to the third, so it
+* is read at the overdrive of UP and DOWN, not near the threshold. The first
+* window shows how far the ramp has settled after rin's charge.
+vs_cal   s_cal_drv   0  pwl(0 {vddd} 105n {vddd} 105.1n 0)
 vs_az    s_az_drv    0  pwl(0 {vddd} 15n {vddd} 15.1n 0)
-vs_refn  s_refn_drv  0  pwl(0 0 345n 0 345.1n {vddd})
+vs_refn  s_refn_drv  0  pwl(0 0 105n 0 105.1n {vddd})
 vs_refp  s_refp_drv  0  0
 vfine    fine_drv    0  0
-vcmp_en  cmp_en_drv  0  pwl(0 0 165n 0 165.1n {vddd} 345n {vddd} 345.1n 0)
+vcmp_en  cmp_en_drv  0  pwl(0 0 345n 0 345.1n {vddd})
 vs_in    s_in_drv    0  0
 vsel12   sel12_drv   0  0
 
@@ -78,7 +79,7 @@ xload cmp 0 0 vddd vddd cmp_logic sky130_fd_sc_hd__buf_2
 set num_threads=1
 * Steps held to 100 ps while the comparator decides, as in the converter
 * testbenches
-tran 1n 550n 0 100p
+tran 1n 445n 0 100p
 
 * S_az charge, vint - vneg before the opening and 40 ns after it
 let across = v(vint) - v(vneg)
@@ -87,29 +88,25 @@ meas tran az_after find across at=55n
 echo "az_across_before_v = $&az_before"
 echo "az_across_after_v = $&az_after"
 
-* holds, 3 clocks each, comparator off twice and then clocked. vint is read
-* against vag, because the clocked comparator loads vag's 100 Ohm source and
-* both move together by about 1.6 mV when it starts.
-let held = v(vint) - v(vag)
-meas tran hold_first_a find held at=45n
-meas tran hold_first_b find held at=105n
-meas tran hold_off_a find held at=105n
-meas tran hold_off_b find held at=165n
-meas tran hold_on_a find held at=225n
-meas tran hold_on_b find held at=285n
-echo "hold_first_start_v = $&hold_first_a"
-echo "hold_first_end_v = $&hold_first_b"
-echo "hold_off_start_v = $&hold_off_a"
-echo "hold_off_end_v = $&hold_off_b"
-echo "hold_on_start_v = $&hold_on_a"
-echo "hold_on_end_v = $&hold_on_b"
+* ramp windows against vag, 3 clocks each
+let ramp = v(vint) - v(vag)
+meas tran window_a_start find ramp at=225n
+meas tran window_a_end find ramp at=285n
+meas tran window_b_end find ramp at=345n
+meas tran window_c_start find ramp at=365n
+meas tran window_c_end find ramp at=425n
+echo "window_a_start_v = $&window_a_start"
+echo "window_a_end_v = $&window_a_end"
+echo "window_b_end_v = $&window_b_end"
+echo "window_c_start_v = $&window_c_start"
+echo "window_c_end_v = $&window_c_end"
 
-* C_int, charge into vrefn over 8 clocks of the coarse ramp
+* C_int, charge into vrefn over the 6 clocks with the comparator off
 let q_refn = integ(i(vrefn_src))
-meas tran q_a find q_refn at=365n
-meas tran q_b find q_refn at=525n
-meas tran vint_a find v(vint) at=365n
-meas tran vint_b find v(vint) at=525n
+meas tran q_a find q_refn at=225n
+meas tran q_b find q_refn at=345n
+meas tran vint_a find v(vint) at=225n
+meas tran vint_b find v(vint) at=345n
 let ramp_charge = q_b - q_a
 let ramp_step = vint_b - vint_a
 echo "ramp_charge_c = $&ramp_charge"
