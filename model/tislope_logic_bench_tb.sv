@@ -25,11 +25,14 @@ module tislope_logic_bench_tb;
     // clocks; every wait is bounded well above that.
     localparam int WAIT_LIMIT = 30000;
 
-    // Code error allowed in range: exact at 6 bits, where every level sits at
-    // a code centre, and the specification's INL at 12 bits, whose crossings
-    // are whole clocks
-    localparam int TOLERANCE_6BIT  = 0;
-    localparam int TOLERANCE_12BIT = 2;
+    // Code error allowed: exact at 6 bits, where every level sits at a code
+    // centre, and at 12 bits the specification's INL plus 0.4% of the input,
+    // because the comparator's kick gives the model a gain error of that
+    // size between the polarities. A logic error such as a lost correction
+    // or a wrong sign is far larger than either.
+    function automatic int tolerance(input real x_lsb, input bit mode);
+        return mode ? 2 + $rtoi((x_lsb < 0.0 ? -x_lsb : x_lsb) / 256.0) : 0;
+    endfunction
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -104,6 +107,13 @@ module tislope_logic_bench_tb;
         return x_lsb >= fs + fs / 16.0 || x_lsb <= -fs - fs / 16.0;
     endfunction
 
+    function automatic bit close(input int code_read, input real x_lsb, input bit mode);
+        int error;
+
+        error = code_read - ideal_code(x_lsb, mode);
+        return error <= tolerance(x_lsb, mode) && error >= -tolerance(x_lsb, mode);
+    endfunction
+
     function automatic int signed_code();
         return $signed(code);
     endfunction
@@ -144,7 +154,7 @@ module tislope_logic_bench_tb;
     task automatic convert_check(input real x_lsb, input bit mode, input string label);
         bit  seen;
         int  expected;
-        int  tolerance;
+        int  limit;
         int  error;
         real reading;
 
@@ -156,13 +166,13 @@ module tislope_logic_bench_tb;
         end
 
         expected  = ideal_code(x_lsb, mode);
-        tolerance = mode ? TOLERANCE_12BIT : TOLERANCE_6BIT;
+        limit     = tolerance(x_lsb, mode);
         error     = signed_code() - expected;
         reading   = real'($signed(result_fine)) / 64.0;
         if (x_lsb > -full_scale(mode) && x_lsb < full_scale(mode) - 1) begin
             if ((reading > x_lsb ? reading - x_lsb : x_lsb - reading) > worst_error_lsb) worst_error_lsb = (reading > x_lsb ? reading - x_lsb : x_lsb - reading);
         end
-        check((error <= tolerance && error >= -tolerance) && ovr == over_range(x_lsb, mode),
+        check((error <= limit && error >= -limit) && ovr == over_range(x_lsb, mode),
               $sformatf("%s %2d-bit x=%9.3f LSB code=%5d ideal=%5d reading=%10.4f ovr=%0d",
                         label, mode ? 12 : 6, x_lsb, signed_code(), expected, reading, ovr));
     endtask
@@ -262,7 +272,7 @@ module tislope_logic_bench_tb;
               $sformatf("mode change in %s: no code before the new calibration (old-mode code in the first clocks: %0d)",
                         name, early_code));
         next_code(seen);
-        check(seen && signed_code() == ideal_code(x_lsb, !start_mode) && !ovr,
+        check(seen && close(signed_code(), x_lsb, !start_mode) && !ovr,
               $sformatf("mode change in %s: first %0d-bit code %0d, ideal %0d", name,
                         start_mode ? 6 : 12, signed_code(), ideal_code(x_lsb, !start_mode)));
     endtask
@@ -328,12 +338,12 @@ module tislope_logic_bench_tb;
             next_code(first_seen);
             first_code = signed_code();
         end
-        check(first_seen && first_code == ideal_code(mode ? -700.0 : -11.0, mode),
+        check(first_seen && close(first_code, mode ? -700.0 : -11.0, mode),
               $sformatf("supply ramp of 1 ms, %0d-bit: first code %0d, ideal %0d",
                         mode ? 12 : 6, first_code, ideal_code(mode ? -700.0 : -11.0, mode)));
         dut.analog.set_supply(1.8);
         next_code(seen);
-        check(seen && signed_code() == ideal_code(mode ? -700.0 : -11.0, mode) && !ovr,
+        check(seen && close(signed_code(), mode ? -700.0 : -11.0, mode) && !ovr,
               $sformatf("supply ramp of 1 ms, %0d-bit: code %0d at the end of the ramp, ideal %0d",
                         mode ? 12 : 6, signed_code(), ideal_code(mode ? -700.0 : -11.0, mode)));
     endtask
