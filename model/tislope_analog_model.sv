@@ -410,13 +410,21 @@ module tislope_analog_model (
         return sigma * radius * $cos(angle);
     endfunction
 
-    // The kick on vint and vag disturbs vneg for a moment, and the array
-    // turns that into charge on C_int, so the charge scales with the path's
-    // conductance. The kicks are simulated on the 6-bit path, one for each
-    // decision.
+    // Charge that each decision leaves on C_int. It is simulated on the
+    // 6-bit path for each decision, where it reproduces the gain-like error
+    // of the transistors at ss_cold. The FINE path takes it scaled by the
+    // conductance, an upper bound. The 12-bit path takes none: scaled the
+    // same way it gave 6 to 9 LSB at +1997, against the transistors' record
+    // within 1 LSB at every corner, and read directly on a 12-bit ramp it
+    // could not be told apart from the comparator's start-up transient
+    // (design notes 14).
     function automatic real kick_charge(input bit high);
-        return (high ? comparator_kick_high_c : comparator_kick_low_c) *
-               (array_r6_ohm + opamp_series_ohm()) / (array_ohm(path, 0.0) + opamp_series_ohm());
+        case (path)
+            PATH_12: return 0.0;
+            PATH_6:  return high ? comparator_kick_high_c : comparator_kick_low_c;
+            default: return (high ? comparator_kick_high_c : comparator_kick_low_c) *
+                            (array_r6_ohm + opamp_series_ohm()) / (array_rfine_ohm + opamp_series_ohm());
+        endcase
     endfunction
 
     task automatic decide();
