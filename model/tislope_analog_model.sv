@@ -188,8 +188,26 @@ module tislope_analog_model (
         if (switch_on_s >= HALF_PERIOD_S || array_swap_on_s >= HALF_PERIOD_S ||
             array_swap_off_s >= HALF_PERIOD_S || comparator_delay_s >= HALF_PERIOD_S)
             $fatal(1, "model: %s gives a switch or comparator delay of half a clock or more", path);
+        find_swing();
         loaded = 1;
     endtask
+
+    // The fit repeats the last reached point where the op-amp cannot reach
+    // vint, so equal neighbours outward from vag mark the end of its swing.
+    real swing_low_v;
+    real swing_high_v;
+
+    function automatic void find_swing();
+        int low;
+        int high;
+
+        low  = 4;
+        high = 5;
+        while (low > 0 && opamp_input[low - 1] != opamp_input[low]) low--;
+        while (high < TABLE_POINTS - 1 && opamp_input[high + 1] != opamp_input[high]) high++;
+        swing_low_v  = low == 0 ? 0.0 : TABLE_START + low * TABLE_STEP;
+        swing_high_v = high == TABLE_POINTS - 1 ? 1.0e3 : TABLE_START + high * TABLE_STEP;
+    endfunction
 
     // The op-amp offset of a test case replaces the simulated one: the whole
     // transfer moves so that it passes through the new offset at vag.
@@ -314,8 +332,8 @@ module tislope_analog_model (
         return vag + opamp_static_input(vint);
     endfunction
 
-    // Past its swing the output stops at the rail and C_int carries vneg with
-    // it, so the loop no longer holds a virtual ground.
+    // Past its swing, measured or the rails, the output stops and C_int
+    // carries vneg with it, so the loop no longer holds a virtual ground.
     bit saturated;
 
     function automatic real vneg_level();
@@ -325,10 +343,15 @@ module tislope_analog_model (
     function automatic real output_level();
         real level;
 
+        real lowest;
+        real highest;
+
+        lowest    = swing_low_v > RAIL_MARGIN_V ? swing_low_v : RAIL_MARGIN_V;
+        highest   = swing_high_v < supply_v - RAIL_MARGIN_V ? swing_high_v : supply_v - RAIL_MARGIN_V;
         level     = vneg_static() + i_array * opamp_series_ohm() - vc;
-        saturated = level < RAIL_MARGIN_V || level > supply_v - RAIL_MARGIN_V;
-        if (level < RAIL_MARGIN_V)           level = RAIL_MARGIN_V;
-        if (level > supply_v - RAIL_MARGIN_V) level = supply_v - RAIL_MARGIN_V;
+        saturated = level < lowest || level > highest;
+        if (level < lowest)  level = lowest;
+        if (level > highest) level = highest;
         return level;
     endfunction
 
@@ -484,6 +507,8 @@ module tislope_analog_model (
         loaded            = 0;
         supply_v          = 1.8;
         saturated         = 0;
+        swing_low_v       = 0.0;
+        swing_high_v      = 1.0e3;
     end
 
     // The switch controls change on the rising edge. Every switch opens at

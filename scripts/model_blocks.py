@@ -390,11 +390,14 @@ def place_step(values):
     down_x, down_q = many(values, "ramp_down_x_v"), many(values, "ramp_down_q_v")
     up_x, up_q = many(values, "ramp_up_x_v"), many(values, "ramp_up_q_v")
     down_high = down_q > supply / 2
+    up_high = up_q > supply / 2
     if len(down_high) and not down_high[0]:
         return 1
     if down_high.all():
         return -1
-    if not (up_q > supply / 2).any():
+    # A crossing late in the falling ramp leaves the rising one starting at
+    # the threshold, where a decision can go either way.
+    if int(np.argmin(down_high)) > len(down_high) - 6 or up_high[0] or not up_high.any():
         return -1
     return 0
 
