@@ -616,3 +616,132 @@ on which the comparator decides, with at most 5 ns, its decision limit.
    7 minutes (logic_flow at commit 4d76640): no violations, setup slack
    +0.613 ns slow and +3.847 ns fast, hold slack +0.327 ns slow and +0.119
    ns fast, 26,074 um2 of cells and 3,476 cells without fill.
+
+14. Real-number model
+---------------------
+
+The model (model/tislope_analog_model.sv) runs the real tislope_ctrl in
+Verilator and works out each clock at its falling edge from the blocks'
+equations: the op-amp's simulated DC transfer (gain, offset and swing in one
+table of vneg - vag against vint) and its unity-gain frequency as a series
+resistance, the array's resistance with its voltage coefficients and a
+first-order delay equal to its charge deficit, the switches' turn-on time,
+on-resistance against voltage and charge, rin floating between switches,
+the S_az charge, the fine and coarse paths with the bypass swap time, and
+the comparator's threshold in place, its memory of earlier decisions, its
+kick and its noise. Verilator was chosen because the 12-bit sweep alone is
+about 90 million clocks, which it runs in about 50 s, and because it already
+compiles the logic for d_cosim. The model testbench simulates the blocks at
+27, -40 and 125 C at each corner (scripts/model_blocks.py, benches/model/),
+converts the five function levels on transistors in the same run and
+prints the model's figures (scripts/model_bench.py, scripts/model_measure.py).
+The kit's ngspice model of res_high_po has no voltage coefficient, so the
+array's coefficients come from its switches alone: 0.0 ppm/V at tt, 19 ppm/V
+at ss_cold and 366 ppm/V at ff_hot on the 12-bit path (bypass leakage at
+125 C). The failures met on the way are listed below.
+
+14.1 Transistor deck without the logic
+   The first model testbench wrote its transistor deck with $ROOT replaced
+   in its own lines only. ngspice takes $ROOT from the environment in an
+   .include but not inside the d_cosim model's string, so the logic never
+   loaded, no code came and the log named no error. The testbench now
+   writes the included decks in place, as signoff does, and fails on
+   "cannot open" or "failed" in the ngspice log.
+
+14.2 Kick read from a settling hold
+   The comparator's kick was first read as the difference of vint's drift
+   over a hold with cmp_en high (one deck) and low (another). It gave -0.6
+   fC a clock at tt and a 12-bit INL of 7.4 LSB in the model. Both holds
+   came 30 ns after S_az opened, where vint still drifted by 303 uV a clock,
+   against 0.3 uV a clock 60 ns later. The kick is now the change of vint's
+   slope in one run, with every decision high (S_refn) and every decision
+   low (S_refp), after the ramp has settled: -0.15 and -0.53 fC a clock at
+   tt, -0.11 and -0.70 fC at ss_cold, +0.12 and -0.82 fC at ff_hot (signoff
+   sim of the model testbench at commit 331a367). On the 6-bit path this
+   reproduces the transistors' gain-like error at ss_cold of note 8.5: the
+   model reads -29.688 and 30.422 for -30 and +30, the transistors -29.688
+   and 30.375 (CI run of commit 8939574). The cause of note 8.5 is taken to
+   be this kick, which is larger for low decisions.
+
+14.3 Kick on the 12-bit path
+   Scaled to the 12-bit path by the array's conductance, as charge driven
+   through the array by the kick's disturbance of vneg would be, the kick
+   gave the model +1999 to +2006 for ideal +1997 and an INL of 3.5 to 5.7 LSB.
+   The transistors read 1997 at every corner (section 15), so the scaling is
+   wrong. Read directly on a 12-bit ramp (10-clock windows after a coarse
+   start) the slope changed by about 10 uV a clock when the comparator
+   started, which would move +1997 by some 100 LSB, and could not be told
+   from the comparator's start-up step of about 1.6 mV, which relaxes
+   through the 12-bit array's long time constant. The model takes no kick on
+   the 12-bit path, and the FINE path takes the 6-bit kick scaled by the
+   conductance, an upper bound. With that the model reads -1997, 3, 1997 at
+   tt, -1996, 3, 1997 at ss_cold and -1997, 3, 1996 at ff_hot, within one
+   count of the transistors (section 15). The start-up step itself is not in
+   the model.
+
+14.4 Threshold ramps that missed
+   The in-place threshold was read on fixed FINE ramps of 26 and 16 clocks
+   from the auto-zero level. An op-amp offset of 3 to 5 mV, or a larger
+   kick, put the threshold outside them and stopped the fit. The script now
+   moves the start by a coarse clock (8 to 10 mV) and runs the deck again,
+   at most six times, and both ramps are 26 clocks.
+
+14.5 Sweep that missed the end codes
+   The first sweep ran from -2048.5 to +2047.5 LSB. With a gain error of
+   0.2% (an op-amp gain of 300 in a trial) the codes -2047 and +2047 were
+   never reached and the end-point INL could not be measured. The sweep now
+   runs from -2100 to +2100 LSB, past full scale and below the over-range
+   limit of 2176.
+
+14.6 ENOB below the stretch row
+   With the comparator noise estimated from .noise (132 uV rms a decision
+   at tt, 96 uV at ss_cold, 174 uV at ff_hot) and the integrator's white
+   noise from .noise at 1 kHz, the 12-bit sine gives an ENOB of 9.8 to 10.0
+   against the stretch row's 10.5. The estimate takes the input pair alone
+   with its full tail current and its drains at the supply, over a bandwidth
+   of 1/(2 T) with T the decision time, and is probably pessimistic. It is
+   an estimate, not a transient noise simulation.
+
+14.7 Drift at the converter's own resolution
+   drift_lsb is read from one 12-bit conversion at vag a temperature after a
+   calibration at 27 C. In 12-bit mode the crossings are whole clocks, and
+   at every corner the three conversions read the same result, so the
+   figure is 0 with a resolution of one LSB: the drift is below one LSB, and
+   it was not resolved further.
+
+The model's figures at commit 331a367 (signoff sim of the model testbench,
+one corner each) are given below.
+
+=============================  ==========  ==========  ==========
+Figure                         tt          ss_cold     ff_hot
+=============================  ==========  ==========  ==========
+12-bit INL, end-point          0.26 LSB    0.40 LSB    0.54 LSB
+12-bit DNL                     0.25 LSB    0.25 LSB    0.25 LSB
+6-bit codes against transistors 0          0           0
+vag at +/-15, +/-30 mV         0.61 LSB    0.28 LSB    0.61 LSB
+ENOB, noise estimated          9.87        10.01       9.78
+drift after 27 C calibration   0 (1 LSB)   0 (1 LSB)   0 (1 LSB)
+=============================  ==========  ==========  ==========
+
+The INL and DNL are read on a 1/4 LSB grid, so they resolve 1/4 LSB.
+
+15. 12-bit record on the drawn core
+-----------------------------------
+
+``make -j3 record-12bit`` was run at tt, ss_cold and ff_hot at commit 843ad3c
+(the drawn core with merged fingers, steps held to 50 ps), all nine runs at
+once at low priority beside other work, 113 to 125 minutes each. The model
+columns are the codes at the same inputs in the model testbench's sweep at
+commit 331a367.
+
+==========  ======  ====  ========  ====  =======  ====  ======
+vin         Ideal   tt    model tt  ss    model    ff    model
+                                    cold  ss_cold  hot   ff_hot
+==========  ======  ====  ========  ====  =======  ====  ======
+0.509961 V  -1997   -1997 -1997     -1996 -1996    -1996 -1997
+0.900586 V  3       3     3         3     3        3     3
+1.290039 V  1997    1997  1997      1997  1997     1997  1996
+==========  ======  ====  ========  ====  =======  ====  ======
+
+No run set ovr. The largest error is one count, at -1997 at ss_cold and
+ff_hot.

@@ -51,8 +51,9 @@ fix, and the test or run that covers it. A run named as pending is listed in
      - serious
      - Identical switch sequence for every conversion (C_int 20 pF, K = 32
        clocks past the upward crossing), bypass leakage budget of 20 pA.
-     - 12-bit transistor record at tt (design notes 10); the model's
-       array-delay parameter is pending
+     - 12-bit transistor record at tt, ss_cold and ff_hot on the drawn core
+       (design notes 15); the model's array delay array_tau12_s, simulated
+       in the model testbench at every corner (inl_12bit)
    * - R3
      - Transmission gates barely conduct near 0.9 V at ss, -40 C, 1.62 V.
      - serious
@@ -66,7 +67,8 @@ fix, and the test or run that covers it. A run named as pending is listed in
      - serious
      - Nominal R C of 1.4 FS clocks.
      - crossing runs outside CI (design notes, section 6); the model's
-       swing parameter is pending
+       op-amp transfer over vint 0.4 to 1.4 V, simulated in the model
+       testbench at every corner (inl_12bit)
    * - R5
      - A coarse ZERO overshoot and a one-count c0 corrupt the gain term in
        6-bit mode.
@@ -107,7 +109,8 @@ fix, and the test or run that covers it. A run named as pending is listed in
      - Noise budget gave an ENOB of 10.1 to 10.5.
      - minor
      - Comparator at most 60 uV rms a decision.
-     - pending: the model's ENOB estimate from .noise (stretch row)
+     - model testbench, ENOB from a 12-bit sine with noise estimated from
+       .noise (enob_12bit, a stretch row, not met: design notes 14.6)
    * - R12
      - Conversion-time sums left out the break clocks.
      - minor
@@ -133,8 +136,9 @@ fix, and the test or run that covers it. A run named as pending is listed in
      - serious
      - residual_lsb includes the corrected code, so a lost offset moves it by
        the whole code.
-     - calibrate testbench; the planted logic fault that clears the stored
-       offset is pending
+     - calibrate testbench; the logic testbench around the model at op-amp
+       offsets of +/-15 and +/-30 mV, with the planted fault
+       correction_dropped (logic_bench)
    * - S4
      - A short downward DEINT ends before the array settles, a step of about
        2 LSB below zero in 12-bit mode.
@@ -142,8 +146,8 @@ fix, and the test or run that covers it. A run named as pending is listed in
      - After INT every conversion runs S_refn until vint is above the
        threshold plus K clocks, then S_refp down to the crossing, counted at
        their own rates.
-     - logic testbench over both signs; the 12-bit check is pending with the
-       model (inl_12bit)
+     - logic testbench over both signs; the model's 12-bit sweep
+       (inl_12bit) and the 12-bit transistor record (design notes 15)
    * - S5
      - A mode change during WAIT skips the settling time.
      - moderate
@@ -321,6 +325,7 @@ simulation. Its findings changed the plan before it was built.
 5. Open after review
 --------------------
 
-The swing of C4 stays open, listed with the crossing runs. The array-delay
-parameter of R2, the swing parameter of R4 and the noise estimate of R11 come
-with the model.
+The swing of C4 stays open, listed with the crossing runs. The array delay
+of R2 and the swing of R4 are parameters of the model and enter its 12-bit
+INL at every corner. The noise estimate of R11 gives an ENOB below the
+stretch row's 10.5 (design notes 14.6).

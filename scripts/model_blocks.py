@@ -278,8 +278,11 @@ def fit_params(values, temp_c):
     # comparator in place
     place = values["comparator_place"]
     supply = one(place, "supply_v")
-    down, down_step = fit_threshold(many(place, "ramp_down_x_v"), many(place, "ramp_down_q_v"), supply, rising=False)
-    up, up_step = fit_threshold(many(place, "ramp_up_x_v"), many(place, "ramp_up_q_v"), supply, rising=True)
+    skip = RAMP_SETTLE_CLOCKS
+    down, down_step = fit_threshold(many(place, "ramp_down_x_v")[skip:], many(place, "ramp_down_q_v")[skip:],
+                                    supply, rising=False)
+    up, up_step = fit_threshold(many(place, "ramp_up_x_v")[skip:], many(place, "ramp_up_q_v")[skip:],
+                                supply, rising=True)
     params["comparator_offset_v"] = 0.5 * (down + up)
     log(f"comparator_offset_v: mean of the falling ({down * 1e3:.3f} mV) and rising ({up * 1e3:.3f} mV) "
         f"thresholds in place, S_refp then S_refn through the FINE path "
@@ -356,6 +359,10 @@ CLOCK_NS       = 20.0
 RAMP_CLOCKS    = 26
 PLACE_TRIES    = 6
 
+# After a coarse step the virtual ground still moves for a clock or two, so
+# the first decisions of each ramp are not read.
+RAMP_SETTLE_CLOCKS = 2
+
 
 def place_body(text, step):
     """comparator_place.sp with its times written for a coarse step of step
@@ -387,8 +394,9 @@ def place_step(values):
     """Coarse clocks to add to the start after a run whose ramps missed the
     threshold, or 0 when both ramps found it."""
     supply = one(values, "supply_v")
-    down_x, down_q = many(values, "ramp_down_x_v"), many(values, "ramp_down_q_v")
-    up_x, up_q = many(values, "ramp_up_x_v"), many(values, "ramp_up_q_v")
+    skip = RAMP_SETTLE_CLOCKS
+    down_q = many(values, "ramp_down_q_v")[skip:]
+    up_q = many(values, "ramp_up_q_v")[skip:]
     down_high = down_q > supply / 2
     up_high = up_q > supply / 2
     if len(down_high) and not down_high[0]:
@@ -397,7 +405,7 @@ def place_step(values):
         return -1
     # A crossing late in the falling ramp leaves the rising one starting at
     # the threshold, where a decision can go either way.
-    if int(np.argmin(down_high)) > len(down_high) - 6 or up_high[0] or not up_high.any():
+    if int(np.argmin(down_high)) > len(down_high) - 5 or up_high[0] or not up_high.any():
         return -1
     return 0
 
