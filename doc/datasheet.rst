@@ -491,10 +491,12 @@ ff_hot        ff         1.98 V  1.98 V   125 C     low
 
 The characteristics at each corner are given below. The transistor figures
 come from the CI run of commit 8939574 (``.ci/run`` in a clean clone, SIGNOFF
-OPEN with only pending items open). Extracted means a whole-converter or
+OPEN with only pending items open), and the model rows from the CI run of
+commit 8b822af, whose transistor figures the README gives (they differ from
+those below by at most 0.06 LSB in the residual offset and 0.02 us in the
+start-up time). Extracted means a whole-converter or
 integrator testbench on the extracted integrator core, with the array,
-comparator and bias on their schematics. Model rows are filled from the
-real-number model, which is not yet built.
+comparator and bias on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -566,35 +568,35 @@ real-number model, which is not yet built.
      - 0 us
      - 0 us
      - schematic
-   * - 12-bit INL after calibration
+   * - 12-bit INL after calibration, end-point, 1/4 LSB grid
      - within +/-2 LSB
-     - not yet measured
-     - not yet measured
-     - not yet measured
+     - 0.26 LSB
+     - 0.40 LSB
+     - 0.54 LSB
      - model
    * - Model against transistors, 6-bit codes of five levels
      - within +/-1 LSB
-     - not yet measured
-     - not yet measured
-     - not yet measured
+     - 0
+     - 0
+     - 0
      - model
    * - 12-bit ENOB, noise estimated from .noise (stretch)
      - at least 10.5 bit
-     - not yet measured
-     - not yet measured
-     - not yet measured
+     - 9.87
+     - 10.01
+     - 9.78
      - model, estimate
    * - Offset drift after a 27 C calibration, -40 to 125 C, 12-bit (stretch)
      - within 2 LSB
-     - not yet measured
-     - not yet measured
-     - not yet measured
+     - 0, resolution 1 LSB
+     - 0, resolution 1 LSB
+     - 0, resolution 1 LSB
      - model
    * - Residual offset, 12-bit, op-amp offset of -30, -15, +15 and +30 mV
-     - reported
-     - not yet measured
-     - not yet measured
-     - not yet measured
+     - within +/-1 LSB
+     - 0.61 LSB
+     - 0.28 LSB
+     - 0.61 LSB
      - model
 
 The full-precision readings of the nine levels of the convert testbench are
@@ -617,17 +619,17 @@ Level      tt        ss_cold   ff_hot
 +2.375     2.328     2.313     2.359
 =========  ========  ========  ========
 
-A 12-bit conversion of three levels on transistors at tt gave the codes
-below (``make record-12bit``, schematic integrator core, commit 79a4403,
-before the fine crossing of 6-bit mode).
+A 12-bit conversion of three levels on transistors gave the codes below
+(``make record-12bit`` on the extracted core at commit 843ad3c), beside the
+model's codes at the same inputs (CI run of commit 8b822af). No run set ovr.
 
-==========  ======  ======  ===
-vin         Ideal   Code    ovr
-==========  ======  ======  ===
-0.509961 V  -1997   -1997   0
-0.900586 V  3       3       0
-1.290039 V  1997    1997    0
-==========  ======  ======  ===
+==========  ======  ====  ========  =======  ========  ======  ========
+vin         Ideal   tt    model tt  ss_cold  model     ff_hot  model
+==========  ======  ====  ========  =======  ========  ======  ========
+0.509961 V  -1997   -1997 -1997     -1996    -1996     -1996   -1997
+0.900586 V  3       3     3         3        3         3       3
+1.290039 V  1997    1997  1997      1997     1997      1997    1996
+==========  ======  ====  ========  =======  ========  ======  ========
 
 7. Linearity
 ------------
@@ -636,16 +638,28 @@ The 12-bit transfer and INL are taken from the real-number model, because a
 transistor sweep of 4,096 codes is far too long to simulate. The model runs
 the real tislope_ctrl and models each analog block by equations whose
 parameters come from block simulations at the same corner. Its sweep
-(model_sweep.txt) steps x = vin - vag upwards by 1/4 LSB from -2048.5 to
-+2047.5 LSB after the power-up calibration, with noise off. The transition
+(model_sweep.txt) steps x = vin - vag upwards by 1/4 LSB from -2100 to
++2100 LSB after the power-up calibration, with noise off. The transition
 T(k) is the first x at which the code is k or more, and INL is the deviation
 of T(k) from the end-point line through T(-2047) and T(+2047), in LSB of that
 line, over codes -2047 to +2047. DNL is the step from T(k) to T(k+1) less one
 LSB. On the 1/4 LSB grid of the sweep both are resolved to 1/4 LSB.
 
-The plots (tislope_transfer_12bit.png and tislope_inl_12bit.png, made by
-``make plots`` from the model's sweep) are not yet made, because the model is
-not yet built.
+The plots below are the model's sweep at tt from the CI run of commit
+8b822af. The INL steps are the whole-clock crossings of 12-bit mode, about a
+quarter LSB each.
+
+.. figure:: tislope_transfer_12bit.png
+   :alt: 12-bit transfer of the model at tt
+
+   12-bit transfer and code error, model, tt, made by
+   scripts/datasheet_plots.py from the model testbench's sweep.
+
+.. figure:: tislope_inl_12bit.png
+   :alt: 12-bit INL and DNL of the model at tt
+
+   12-bit INL and DNL, end-point fit, model, tt, made by
+   scripts/datasheet_plots.py from the model testbench's sweep.
 
 8. Integrator waveform
 ----------------------
@@ -689,20 +703,21 @@ loads.
 
 The following was not verified, or only in part.
 
-- The 12-bit record (-1997, 3 and 1997 read exactly) was made on the
-  schematic core at tt, before the fine crossing. Two reruns on the drawn
-  core were stopped unfinished, and the record on the present design is
-  still to be made. No 12-bit conversion has been run on transistors at
-  ss_cold or ff_hot.
-- 12-bit INL, the model's agreement with the transistors, the self-checking
-  bench of the logic around the model, ENOB and offset drift wait for the
-  real-number model. Meanwhile the behavioural logic testbench runs in ``make
-  test``.
+- 12-bit linearity is a model figure. On transistors only three 12-bit
+  levels were converted at each corner, at commit 843ad3c, outside CI.
+- The model takes no comparator kick on the 12-bit path, because it could
+  not be measured apart from the comparator's start-up step there (design
+  notes 14.3); the three 12-bit levels on transistors agree with it within
+  one count. The start-up step itself is not modelled.
 - Noise is only estimated. ngspice has no periodic noise analysis and its
-  devices are silent in transient, so the ENOB row will use estimates from
-  .noise. The comparator's noise (61 uV rms a decision at tt and 81 uV at
-  ff_hot, against a 60 uV budget) is a transient estimate of the input pair
-  alone, not yet a .noise figure.
+  devices are silent in transient, so the ENOB comes from .noise estimates
+  (comparator 96 to 174 uV rms a decision, by a pessimistic method) and reads
+  9.8 to 10.0 against the stretch row's 10.5.
+- The offset drift is read from one 12-bit conversion a temperature, so it
+  resolves one LSB only.
+- The planted op-amp fault meant to move the model's INL was not caught in
+  CI (design notes 14.8), and CI took 2,495 s on 8 cores against its aim of
+  30 minutes.
 - CI runs no crossing of the specification's ranges and no split supply. The
   crossings (ss, -40 C, 1.62 V, passives low, and ff, 125 C, 1.62 V, passives
   high) and the split supplies (vddd and vdda 0.36 V apart either way) were
@@ -713,9 +728,6 @@ The following was not verified, or only in part.
 - The op-amp's lowest gain over the vint range at ff, 125 C, 1.62 V is
   55.1 dB against the 60 dB budget (crossing run outside CI). It misses no row
   and stays open.
-- The planted circuit fault that must move a figure of the model is not
-  built, and the check that the residual offset fails with the correction
-  disabled waits for the model's 12-bit calibration at 15 and 30 mV.
 - Mismatch samples were run only for the residual offset and the offset
   before calibration (ten a corner). The function levels were simulated on
   the nominal sample alone.
@@ -723,7 +735,9 @@ The following was not verified, or only in part.
   LSB inside its boundary at ff_hot), and readings at ff_hot move by up to
   1/8 LSB with the simulator's step sequence.
 - At ss_cold the readings read high by about 0.014 LSB for every LSB of
-  input magnitude, for both signs, and the cause is not found.
+  input magnitude, for both signs. The model reproduces it with the
+  comparator's kick on the 6-bit path (design notes 14.2), which is taken as
+  the cause but was not confirmed by a circuit change.
 - The decoupling of vag was simulated on an earlier design, and that of vrefp
   and vrefn not at all. The source-impedance figures of section 3.4 are a
   calculation.

@@ -709,8 +709,18 @@ at ss_cold and 366 ppm/V at ff_hot on the 12-bit path (bypass leakage at
    figure is 0 with a resolution of one LSB: the drift is below one LSB, and
    it was not resolved further.
 
-The model's figures at commit 331a367 (signoff sim of the model testbench,
-one corner each) are given below.
+14.8 Planted op-amp fault not caught
+   The planted fault opamp_sink_diode joins the gate of MO, the output
+   stage's sink, to the output. With its block parameters the model alone
+   gave an INL of 3.2 LSB at tt, 21 at ss_cold and 9 at ff_hot (scratch runs
+   of the model on a patched copy). In the CI run of commit 8b822af the
+   model testbench under the fault stopped at every corner, because the
+   transistor run of the broken converter read only four of its five codes
+   within its 21.2 us, so no INL was printed and the fault was not seen to
+   fail its row. It stays on the pending list.
+
+The model's figures, the same in the signoff sim runs at commit 331a367 and
+in the CI run of commit 8b822af, are given below.
 
 =============================  ==========  ==========  ==========
 Figure                         tt          ss_cold     ff_hot

@@ -57,6 +57,9 @@ The analog blocks are transistors on the kit's devices. The leaf cells are xsche
 | tislope_analog | SPICE | integrator, array, comparator and bias |
 | tislope_ctrl | SystemVerilog | phases, up/down counts, calibration arithmetic, the result summed as the counts run, output register |
 | tislope_cosim | SystemVerilog | d_cosim wrapper of tislope_ctrl |
+| tislope_model | SystemVerilog, real-number | tislope_ctrl with tislope_analog_model, the analog blocks by their equations, for the chip's simulations (Verilator) |
+
+The real-number model (`model/`, built by `make model` into `build/model/`) runs the real tislope_ctrl in Verilator with each analog block modelled by its equations: the op-amp's simulated DC transfer and unity-gain frequency, the array's resistance, voltage coefficient and delay, the switches' timing, on-resistance and charge, and the comparator's threshold in place, memory, kick and noise. Verilator was chosen because the 12-bit sweep behind the INL row is about 90 million clocks. The model testbench simulates the blocks at each corner at 27, -40 and 125 C, fits the parameters, runs the model and converts the five function levels on transistors in the same run (design notes 14). The kit's ngspice model of res_high_po has no voltage coefficient, so the array's coefficients are those of its switches alone. The comparator's kick is taken on the 6-bit and FINE paths only, because on the 12-bit path it could not be measured apart from the comparator's start-up step and the transistors' 12-bit record shows no sign of it.
 
 The drawn core is shown below (about 830 um x 114 um, 94,566 um2). The picture is made by `make picture` (`layout/tislope_integrator_png.py`).
 
@@ -88,26 +91,31 @@ vag is the chip's analog ground, and the converter draws a charge from it each t
 
 ## 3. Results
 
-The transistor figures below come from a run of `.ci/run` in a clean clone of commit 8939574 on 2026-12-24 (SIGNOFF OPEN with only pending items open, 1,724 s on 8 cores), with every whole-converter testbench on the extracted integrator core and the other blocks on their schematics, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low). The logic flow figures come from the logic_flow testbench of the same run.
+The figures below come from a run of `.ci/run` in a clean clone of commit 8b822af on 2026-12-24, with an empty HOME, which took 2,495 s on 8 cores. Every row of the specification was met (spec 17 of 17 items, 1,652 s) and the tislope_integrator configuration ended SIGNOFF PASS, but tislope ended SIGNOFF FAIL: of the four planted faults, opamp_sink_diode was not caught, because under it the model testbench's transistor run read only four of its five codes within its length and the testbench stopped without printing its figures (the fault phase took 761 s). That fault is now on the pending list, and the commit after the run changes only the pending list, the documents and the plots, so the same run at the present commit is expected to end SIGNOFF OPEN; that was not run. Whole-converter testbenches simulate the extracted integrator core and the other blocks on their schematics, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low). Model figures come from the model testbench of the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Nine 6-bit levels, worst code error (function_typical, function_corners) | 0 LSB | 0 | 0 | 0 | CI run, extracted core | met |
-| Residual offset after calibration, 10 samples a corner | within +/-1 LSB | -0.08 to 0.00 | -0.09 to 0.00 | -0.14 to 0.03 | CI run, extracted core | met |
-| Offset before calibration, 10 samples a corner (reported) | none | -0.63 to 0.20 | -0.58 to 0.35 | -0.57 to 0.18 | CI run, extracted core | stretch |
-| Analog power during conversion | at most 0.8 mW | 0.352 mW | | | CI run, extracted core | met |
-| Op-amp DC gain of the core alone (tislope_integrator configuration) | at least 66 dB | 76.8 dB | 76.4 dB | 72.9 dB | CI run, extracted core | met |
-| Op-amp DC gain in place, integrating loops | at least 66 dB | 76.8 dB | 76.2 dB | 73.4 dB | CI run, extracted core | met |
-| Loop phase margin, worst of four loops | at least 55 deg | 80.8 deg | 89.4 deg | 74.3 deg | CI run, extracted core | met |
-| First calibrated code after a 1 us supply ramp (code +31, result rounding to +32) | at most 10 us | 8.66 us | 8.82 us | 8.12 us | CI run, extracted core | met |
-| Comparator decision on 150 uV, worst direction | at most 5 ns | 1.29 ns | 1.88 ns | 0.99 ns | CI run | met |
-| Bias within 2% after the supply ramp ends | at most 1 us | 0 us | 0 us | 0 us | CI run | met |
-| Logic flow, routing and DRC violations | 0 | 0 | | | CI run | met |
-| Logic flow, worst setup slack, 5% derate (slow and fast cell corners) | at least 0 ns | +0.613 ns slow, +3.847 ns fast | | | CI run | met |
-| Logic flow, worst hold slack, 5% derate | at least 0 ns | +0.327 ns slow, +0.119 ns fast | | | CI run | met |
-| 12-bit INL, model agreement, logic bench, ENOB, drift | | | | | | not built yet, pending |
+| Nine 6-bit levels, worst code error (function_typical, function_corners) | 0 LSB | 0 | 0 | 0 | extracted core | met |
+| Residual offset after calibration, 10 samples a corner | within +/-1 LSB | -0.11 to 0.06 | -0.08 to -0.02 | -0.14 to 0.03 | extracted core | met |
+| Offset before calibration, 10 samples a corner (reported) | none | -0.60 to 0.20 | -0.58 to 0.35 | -0.57 to 0.19 | extracted core | stretch |
+| Analog power during conversion | at most 0.8 mW | 0.352 mW | | | extracted core | met |
+| Op-amp DC gain in place, integrating loops | at least 66 dB | 76.8 dB | 76.2 dB | 73.4 dB | extracted core | met |
+| Loop phase margin, worst of four loops | at least 55 deg | 80.8 deg | 89.4 deg | 74.3 deg | extracted core | met |
+| First calibrated code after a 1 us supply ramp (code +31, result rounding to +32) | at most 10 us | 8.66 us | 8.82 us | 8.14 us | extracted core | met |
+| Comparator decision on 150 uV, worst direction | at most 5 ns | 1.29 ns | 1.88 ns | 0.99 ns | schematic | met |
+| Bias within 2% after the supply ramp ends | at most 1 us | 0 us | 0 us | 0 us | schematic | met |
+| 12-bit INL after calibration, end-point, 1/4 LSB grid | within +/-2 LSB | 0.26 LSB | 0.40 LSB | 0.54 LSB | model | met |
+| Model against transistors, 6-bit codes of the five levels | within +/-1 LSB | 0 | 0 | 0 | model | met |
+| Model, vag at 12 bits with op-amp offsets of -30, -15, +15, +30 mV (model_large_offset) | within +/-1 LSB | 0.61 LSB | 0.28 LSB | 0.61 LSB | model | met |
+| 12-bit ENOB, noise estimated from .noise | at least 10.5 bit | 9.87 | 10.01 | 9.78 | model, estimate | stretch, not met |
+| Offset drift after a 27 C calibration, -40 to 125 C | within 2 LSB | 0 | 0 | 0 | model, 1 LSB resolution | stretch |
+| Logic testbench around the model, failures (192 checks) | 0 | 0 | | | model | met |
+| Logic reset test, unknown outputs | 0 | 0 | | | Icarus | met |
+| Logic flow, routing and DRC violations | 0 | 0 | | | flow | met |
+| Logic flow, worst setup slack, 5% derate (slow and fast cell corners) | at least 0 ns | +0.613 ns slow, +3.847 ns fast | | | flow | met |
+| Logic flow, worst hold slack, 5% derate | at least 0 ns | +0.327 ns slow, +0.119 ns fast | | | flow | met |
 
-The full-precision readings of the nine levels (-30, -13, -1, +2, +30, then -13.375, -12.625, +1.625, +2.375) are given below in LSB. Each rounds to its ideal code. The closest to a rounding boundary are +1.625, which read 1.5469 at ff_hot and 1.5625 elsewhere, and -12.625, which read -12.5625 at ss_cold, 3/64 and 1/16 LSB inside.
+The full-precision readings of the nine levels (-30, -13, -1, +2, +30, then -13.375, -12.625, +1.625, +2.375) are given below in LSB, from the CI run of commit 8939574 (the run above was not read for them). Each rounds to its ideal code. The closest to a rounding boundary are +1.625, which read 1.5469 at ff_hot and 1.5625 elsewhere, and -12.625, which read -12.5625 at ss_cold, 3/64 and 1/16 LSB inside.
 
 | Level | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -121,33 +129,33 @@ The full-precision readings of the nine levels (-30, -13, -1, +2, +30, then -13.
 | +1.625 | 1.563 | 1.563 | 1.547 |
 | +2.375 | 2.328 | 2.313 | 2.359 |
 
-The 12-bit record at tt read -1997, 3 and 1997 exactly (commit 79a4403, schematic core, design notes section 10). It has not yet been repeated on the drawn core. Other figures, which no row judges, are given below.
+The 12-bit record on the drawn core (`make record-12bit` at commit 843ad3c, design notes 15) read -1997, 3 and 1997 at tt, and -1996, 3 and 1997 at ss_cold and at ff_hot. The model read -1997, 3, 1997 at tt, -1996, 3, 1997 at ss_cold and -1997, 3, 1996 at ff_hot. Other figures, which no row judges, are given below.
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| Analog power during conversion | 0.352 mW | 0.262 mW | 0.510 mW | CI run |
-| vag kick when S_cal closes, 100 Ohm, no decoupling | 110 to 113 mV | | | CI run, 10 samples |
-| Core area (drawn) | 94,566 um2 | | | CI run |
-| Extracted wiring capacitance of the core | 2,927 fF | | | CI run |
-| Logic area, standard cells without fill | 26,074 um2 | | | CI run |
-| Logic cell count, with tap cells, without fill | 3,476 | | | CI run |
+| Analog power during conversion | 0.352 mW | 0.262 mW | 0.510 mW | CI run of 8b822af |
+| vag kick when S_cal closes, 100 Ohm, no decoupling | 110 to 113 mV | | | CI run of 8b822af, 10 samples |
+| Core area (drawn) | 94,566 um2 | | | CI run of 8b822af |
+| Extracted wiring capacitance of the core | 2,927 fF | | | extraction, design notes 9.6 |
+| Logic area, standard cells without fill | 26,074 um2 | | | CI run of 8b822af |
+| Logic cell count, with tap cells, without fill | 3,476 | | | CI run of 8b822af |
 
 ## 4. Use
 
 Two commands do all the set-up and the work on a fresh machine, from the project's root. Both need `PDK_ROOT` set to the folder that holds `sky130A` (on the project's machines, `export PDK_ROOT=/opt/pdk`), and stop with a message naming it when it is unset or wrong.
 
-    make all     # Python packages, leaf netlists from xschem, the core layout and its extraction, the d_cosim library
+    make all     # Python packages, leaf netlists from xschem, the core layout and its extraction, the d_cosim library, the model
     make test    # measurement-script, build and logic tests, then signoff run on each configuration
 
 `make test` ends with the verdicts of `signoff run signoff/tislope_integrator.toml` (the drawn core: DRC, LVS, extraction and its own gain row) and `signoff run signoff/tislope.toml` (the converter). CI runs `.ci/run`, which checks the tools, runs both commands and prints `signoff/pending`.
 
-Two targets run outside CI. `make -j3 record-12bit RECORD_CORNER=tt` converts three 12-bit levels on transistors (about 70 minutes of one core a level on the schematic core, an estimated 1.5 to 2 hours on the drawn core) and writes `build/record_12bit/results.txt`. `make picture` draws `doc/tislope_integrator.png` from the layout with the KLayout Python module under `$PYTHON_EXE`. `bash flow/run.sh` takes the logic through the kit's stock OpenROAD flow into `build/flow` (about 7 minutes of 2 cores); CI runs it inside the logic_flow testbench.
+Three targets run outside CI. `make -j3 record-12bit RECORD_CORNER=tt` converts three 12-bit levels on transistors (about two hours of one core a level on the drawn core) and writes `build/record_12bit/results.txt`. `make plots PLOT_WAVES=... PLOT_SWEEP=...` draws the datasheet's plots into `doc/` from the convert testbench's waveforms and the model's 12-bit sweep. `make picture` draws `doc/tislope_integrator.png` from the layout with the KLayout Python module under `$PYTHON_EXE`. `bash flow/run.sh` takes the logic through the kit's stock OpenROAD flow into `build/flow` (about 7 minutes of 2 cores); CI runs it inside the logic_flow testbench.
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with XSPICE and d_cosim, xschem, Magic, netgen, Verilator, Icarus Verilog, g++, OpenROAD, Yosys and KLayout with OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3 with pip, and the sky130A PDK under `$PDK_ROOT`.
 
 ## 5. Sign-off
 
-`signoff` judges every figure against the locked rows of `signoff/tislope.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which gives the reason for each open row, cell and fault. The run also plants the faults listed as `[[fault]]` in both configurations (patches under `tests/faults/`: the stored offset left out of the reset, the bias start-up device left unconnected, and one finger of the op-amp's input pair joined to the wrong side) in a copy of the project, and each must make its row fail. The converter is not signed off while that list holds an item.
+`signoff` judges every figure against the locked rows of `signoff/tislope.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which gives the reason for each open row, cell and fault. The run also plants the faults listed as `[[fault]]` in both configurations (patches under `tests/faults/`: the stored offset left out of the reset, the stored offset left out of the summed result, the bias start-up device left unconnected, the gate of the op-amp's output-stage sink joined to the output, and one finger of the op-amp's input pair joined to the wrong side) in a copy of the project, and each must make its row fail. The converter is not signed off while that list holds an item. CI aims at 30 minutes on 8 cores and does not meet it: the CI run of commit 8b822af took 2,495 s, of which 1,652 s were the converter's testbenches and 761 s the planted faults, the longest being the model testbench rerun at three corners under opamp_sink_diode. Both are set by the transistor runs of the whole converter at steps of 100 ps (about 25 s of one core a microsecond).
 
 ## 6. Files
 
@@ -156,10 +164,11 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | xschem/ | leaf schematics and symbols |
 | spice/ | SPICE levels above the leaf cells, and the logic's d_cosim hookup |
 | logic/ | SystemVerilog of the logic |
+| model/ | real-number model of the converter, its testbenches and the tt parameters of the logic testbench |
 | flow/ | OpenROAD flow configuration, constraints, run and timing scripts of the logic |
-| benches/ | ngspice testbenches |
-| scripts/ | measurement scripts, the array generator and the finger merge of the extracted core |
+| benches/ | ngspice testbenches, and the block decks of the model (benches/model/) |
+| scripts/ | measurement scripts, the model testbench and its block fit, the datasheet plots, the array generator and the finger merge of the extracted core |
 | layout/ | Magic scripts that draw and extract the integrator core, and its picture script |
 | tests/ | tests of the measurement scripts and the build, logic testbenches, planted faults, hand-written cases |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| doc/ | design review and design notes |
+| doc/ | datasheet, design review and design notes |
