@@ -236,25 +236,18 @@ module tislope_analog_model (
     // vneg - vag that holds vint, from the simulated transfer. Between the
     // table's points it is linear; beyond them the end segment's gain goes
     // on, and the supply rails clip vint itself.
-    function automatic real opamp_static_input(input real v_out);
+    function automatic real opamp_table(input real v_out);
         real  position;
         int   k;
-        real  shift;
 
         position = (v_out - TABLE_START) / TABLE_STEP;
         k = $rtoi(position < 0.0 ? 0.0 : position);
         if (k > TABLE_POINTS - 2) k = TABLE_POINTS - 2;
-        shift = offset_override ? offset_override_v - opamp_offset() : 0.0;
-        return shift + opamp_input[k] + (position - k) * (opamp_input[k + 1] - opamp_input[k]);
+        return opamp_input[k] + (position - k) * (opamp_input[k + 1] - opamp_input[k]);
     endfunction
 
-    function automatic real opamp_offset();
-        real position;
-        int  k;
-
-        position = (0.9 - TABLE_START) / TABLE_STEP;
-        k = $rtoi(position);
-        return opamp_input[k] + (position - k) * (opamp_input[k + 1] - opamp_input[k]);
+    function automatic real opamp_static_input(input real v_out);
+        return opamp_table(v_out) + (offset_override ? offset_override_v - opamp_table(0.9) : 0.0);
     endfunction
 
     // The integrating loop's virtual-ground error is the slope over the

@@ -40,9 +40,6 @@ SWEEP_FIRST   = model_measure.SWEEP_FIRST
 SWEEP_LAST    = model_measure.SWEEP_LAST
 SWEEP_STEP    = model_measure.SWEEP_STEP
 SWEEP_ROWS    = model_measure.SWEEP_ROWS
-SWEEP_COLUMNS = ("x_volts", "code", "result_fine", "ovr")
-INL_FIRST     = -2047
-INL_LAST      = 2047
 
 WIDTH_IN  = 6.4
 HEIGHT_IN = 4.0
@@ -185,49 +182,15 @@ def first_code_clocks(x, mode12, conditions=NOMINAL):
 # 12-bit sweep of the model
 # ----------------------------------------------------------------------------
 
-def read_table(path, columns):
-    """Columns of a model table: a '# ' header of names, then numbers only."""
-    if not os.path.isfile(path):
-        raise PlotError(f"no table {path}")
-    with open(path) as handle:
-        header = handle.readline()
-        if not header.startswith("# "):
-            raise PlotError(f"{path}:1: header does not start with '# '")
-        names = header[2:].split()
-        for name in columns:
-            if name not in names:
-                raise PlotError(f"{path}: no column {name}")
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if len(fields) != len(names):
-                raise PlotError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise PlotError(f"{path}:{number}: not a number in {line.strip()!r}")
-    if not rows:
-        raise PlotError(f"{path}: no rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise PlotError(f"{path}: a value is not finite")
-    return {name: data[:, names.index(name)] for name in columns}
-
-
 def read_sweep(path):
     """x in LSB and codes of a model sweep, checked as the model testbench
     checks it."""
     try:
-        table = model_measure.read_table(path, SWEEP_COLUMNS)
-        model_measure.check_rows(table, SWEEP_ROWS, "sweep")
-        model_measure.check_sweep(table["x_volts"])
+        table = model_measure.read_table(path, model_measure.FILES["sweep"][1])
+        model_measure.check_sweep_table(table)
     except model_measure.MeasureError as error:
         raise PlotError(str(error))
-    x = table["x_volts"] / (VR / FS_12BIT)
-    inside = np.abs(table["code"]) < INL_LAST
-    if np.any(table["ovr"][inside] == 1):
-        raise PlotError(f"{path}: ovr set on a code inside +/-{INL_LAST}")
-    return x, table["code"].astype(int)
+    return table["x_volts"] / (VR / FS_12BIT), table["code"].astype(int)
 
 
 def linearity(x, code):
@@ -238,7 +201,7 @@ def linearity(x, code):
         inl, dnl, _, _ = model_measure.linearity(np.asarray(x) * VR / FS_12BIT, code)
     except model_measure.MeasureError as error:
         raise PlotError(str(error))
-    codes = np.arange(INL_FIRST, INL_LAST + 1)
+    codes = np.arange(-model_measure.TOP_CODE, model_measure.TOP_CODE + 1)
     return codes, inl, dnl, model_measure.missing_codes(code)
 
 

@@ -166,7 +166,7 @@ def fit_threshold(x, q, supply, rising):
 
 
 def fit_ramp_kick(a_start, a_end, b_end, c_start, c_end, cint, clocks=3):
-    """Kick per clock from three windows of one ramp, each of the given clocks:
+    """Kick per clock from three windows of one ramp, each of clocks clocks:
     A and B with the comparator off, back to back, and C with it clocked.
     Returns the kick (from C against B) and the slopes per clock of A, B and
     C; A shows how far the ramp had settled."""
@@ -287,18 +287,16 @@ def fit_params(values, temp_c):
     log(f"comparator_offset_v: mean of the falling ({down * 1e3:.3f} mV) and rising ({up * 1e3:.3f} mV) "
         f"thresholds in place, S_refp then S_refn through the FINE path "
         f"({down_step * 1e3:.3f} and {up_step * 1e3:.3f} mV a clock), steps held to 100 ps")
-    runs = (("kick", "6-bit", "high", integ, "", 3),
-            ("kick", "6-bit", "low", values["integrator_low"], "low_", 3))
-    for name, array, side, source, prefix, clocks in runs:
+    for side, source, prefix in (("high", integ, ""), ("low", values["integrator_low"], "low_")):
         kick, slope_a, slope_b, slope_c = fit_ramp_kick(
             one(source, prefix + "window_a_start_v"), one(source, prefix + "window_a_end_v"),
             one(source, prefix + "window_b_end_v"), one(source, prefix + "window_c_start_v"),
-            one(source, prefix + "window_c_end_v"), params["cint_f"], clocks)
-        params[f"comparator_{name}_{side}_c"] = kick
-        log(f"comparator_{name}_{side}_c: cint_f times the change of vint's slope when the comparator "
-            f"is clocked, {'S_refn' if side == 'high' else 'S_refp'} through the {array} array with every "
+            one(source, prefix + "window_c_end_v"), params["cint_f"])
+        params[f"comparator_kick_{side}_c"] = kick
+        log(f"comparator_kick_{side}_c: cint_f times the change of vint's slope when the comparator "
+            f"is clocked, {'S_refn' if side == 'high' else 'S_refp'} through the 6-bit array with every "
             f"decision {side}: {slope_c * 1e6:.3f} uV a clock against {slope_b * 1e6:.3f} uV in the "
-            f"{clocks} clocks before, and {slope_a * 1e6:.3f} uV in the {clocks} before those")
+            f"3 clocks before, and {slope_a * 1e6:.3f} uV in the 3 before those")
 
     # comparator alone
     cmp = values["comparator"]

@@ -132,6 +132,13 @@ def check_sweep(x):
     check_values(ends, (SWEEP_FIRST, SWEEP_LAST), X_TOLERANCE_LSB, "sweep ends in LSB")
 
 
+def check_sweep_table(sweep):
+    """A sweep table's x over the whole span, and ovr only on the end codes,
+    where the result is clamped."""
+    check_sweep(sweep["x_volts"])
+    check_no_ovr(sweep["ovr"], "sweep", np.abs(sweep["code"]) < TOP_CODE)
+
+
 # ----------------------------------------------------------------------------
 # Static linearity
 # ----------------------------------------------------------------------------
@@ -269,10 +276,7 @@ def measure(folder, vddd):
 
     # 12-bit sweep
     sweep = tables["sweep"]
-    check_sweep(sweep["x_volts"])
-
-    # ovr is legitimate only on the end codes, where the result is clamped
-    check_no_ovr(sweep["ovr"], "sweep", np.abs(sweep["code"]) < TOP_CODE)
+    check_sweep_table(sweep)
     inl, dnl, lsb, start = linearity(sweep["x_volts"], sweep["code"])
     missing = missing_codes(sweep["code"])
 
