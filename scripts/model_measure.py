@@ -234,13 +234,13 @@ def drift(temp, result_fine):
 # Transistor run
 # ----------------------------------------------------------------------------
 
-def transistor_levels(path, vddd):
+def transistor_levels(waves, vddd):
     """Codes and full-precision readings (None when not written) of the
     five function levels in the transistor run's waveforms."""
-    found = first_results(read_waves(path), vddd, len(LEVELS))
+    found = first_results(waves, vddd, len(LEVELS))
     for index, (_, code, ovr, _) in enumerate(found):
         if ovr:
-            raise MeasureError(f"{path}: ovr set on level {index + 1} (code {code})")
+            raise MeasureError(f"ovr set on level {index + 1} (code {code})")
     return [code for _, code, _, _ in found], [reading for _, _, _, reading in found]
 
 
@@ -262,17 +262,18 @@ def level_table(levels, transistor_codes, transistor_readings):
 
 
 def measure(folder, vddd):
-    """Figure lines for stdout and report lines for stderr."""
+    """Figure lines for stdout and report lines for stderr. The model's
+    figures come first. The agreement figure follows only when the
+    transistor run read all five levels, because a broken converter must
+    still be judged on the model's figures."""
     tables = {key: read_table(os.path.join(folder, name), columns)
               for key, (name, columns) in FILES.items()}
 
-    # 6-bit levels against the transistors
+    # 6-bit levels of the model
     levels = tables["levels"]
     check_rows(levels, len(LEVELS), "levels")
     check_values(levels["x_volts"] / LSB_6_V, LEVELS, X_TOLERANCE_LSB, "levels in LSB")
     check_no_ovr(levels["ovr"], "levels")
-    transistor_codes, transistor_readings = transistor_levels(os.path.join(folder, TRANSISTOR_WAVES), vddd)
-    difference = code_difference(levels["code"], transistor_codes)
 
     # 12-bit sweep
     sweep = tables["sweep"]
@@ -300,21 +301,29 @@ def measure(folder, vddd):
     figures = [f"inl_lsb = {np.max(np.abs(inl)):.4f}",
                f"dnl_lsb = {np.max(np.abs(dnl)):.4f}",
                f"missing_codes = {len(missing)}",
-               f"code_diff_lsb = {difference}",
                f"enob = {effective_bits:.3f}",
                f"offset_residual_lsb = {residual:.6f}",
                f"drift_lsb = {shift:.6f}"]
 
     worst_inl = int(np.argmax(np.abs(inl))) - TOP_CODE
     worst_dnl = int(np.argmax(np.abs(dnl))) - TOP_CODE
-    report = level_table(levels, transistor_codes, transistor_readings)
-    report += ["",
-               f"12-bit end-point line: LSB {lsb * 1e6:.3f} uV ({lsb / LSB_12_V:.5f} of ideal), "
-               f"transition into {-TOP_CODE} at {start / LSB_12_V:+.2f} LSB",
-               f"worst INL at code {worst_inl:+d}, worst DNL at code {worst_dnl:+d}"]
+    report = [f"12-bit end-point line: LSB {lsb * 1e6:.3f} uV ({lsb / LSB_12_V:.5f} of ideal), "
+              f"transition into {-TOP_CODE} at {start / LSB_12_V:+.2f} LSB",
+              f"worst INL at code {worst_inl:+d}, worst DNL at code {worst_dnl:+d}"]
     if len(missing):
         report.append("missing codes: " + " ".join(str(code) for code in missing[:20])
                       + (" ..." if len(missing) > 20 else ""))
+
+    # Against the transistors. A waveform file that is missing or garbled
+    # is an error, a converter that reads too few levels is not.
+    waves = read_waves(os.path.join(folder, TRANSISTOR_WAVES))
+    try:
+        transistor_codes, transistor_readings = transistor_levels(waves, vddd)
+    except MeasureError as error:
+        report += ["", f"error: transistor run: {error}, so code_diff_lsb is not printed"]
+        return figures, report
+    figures.append(f"code_diff_lsb = {code_difference(levels['code'], transistor_codes)}")
+    report += [""] + level_table(levels, transistor_codes, transistor_readings)
     return figures, report
 
 

@@ -274,8 +274,8 @@ def test_figures_of_a_folder(tmp_path, capsys):
     assert model.main([str(make_folder(tmp_path)), "--vddd", str(VDDD)]) == 0
     output = capsys.readouterr()
     found = figures_of(output.out)
-    assert list(found) == ["inl_lsb", "dnl_lsb", "missing_codes", "code_diff_lsb", "enob",
-                           "offset_residual_lsb", "drift_lsb"]
+    assert list(found) == ["inl_lsb", "dnl_lsb", "missing_codes", "enob",
+                           "offset_residual_lsb", "drift_lsb", "code_diff_lsb"]
     assert found["inl_lsb"] == 0 and found["dnl_lsb"] == 0 and found["missing_codes"] == 0
     assert found["code_diff_lsb"] == 1
     assert found["enob"] == pytest.approx(12 - 0.5 * np.log2(13), abs=0.05)
@@ -427,9 +427,32 @@ def test_sweep_in_the_wrong_unit_fails(tmp_path, capsys):
     assert fails(tmp_path, capsys)
 
 
-def test_transistor_run_with_too_few_codes_fails(tmp_path, capsys):
-    assert fails(make_folder(tmp_path, transistor_codes=TRANSISTOR_CODES[:4]), capsys)
+def model_figures_alone(folder, capsys):
+    """The model's figures, without the agreement, and the reason on stderr."""
+    assert model.main([str(folder), "--vddd", str(VDDD)]) == 0
+    output = capsys.readouterr()
+    found = figures_of(output.out)
+    assert list(found) == ["inl_lsb", "dnl_lsb", "missing_codes", "enob",
+                           "offset_residual_lsb", "drift_lsb"]
+    assert found["inl_lsb"] == 0 and found["offset_residual_lsb"] == 25 / 64
+    assert "code_diff_lsb is not printed" in output.err
+    return output.err
 
 
-def test_transistor_run_with_ovr_fails(tmp_path, capsys):
-    assert fails(make_folder(tmp_path, transistor_ovr=[0, 0, 0, 0, 1]), capsys)
+def test_transistor_run_with_too_few_codes_keeps_the_model_figures(tmp_path, capsys):
+    error = model_figures_alone(make_folder(tmp_path, transistor_codes=TRANSISTOR_CODES[:4]), capsys)
+    assert "4 calibrated codes for 5 levels" in error
+
+
+def test_transistor_run_with_ovr_keeps_the_model_figures(tmp_path, capsys):
+    error = model_figures_alone(make_folder(tmp_path, transistor_ovr=[0, 0, 0, 0, 1]), capsys)
+    assert "ovr set on level 5" in error
+
+
+def test_garbled_transistor_waves_fail(tmp_path, capsys):
+    make_folder(tmp_path)
+    path = tmp_path / "convert" / "waves.txt"
+    lines = path.read_text().splitlines()
+    lines[2] = lines[2].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert fails(tmp_path, capsys)
