@@ -14,18 +14,10 @@ Tislope testbench convert.sp: nine 6-bit levels after the power-up calibration
 * Input levels, one for each conversion
 * ----------------------------------------------------------------------------
 
-* A ripple counter advances on every valid pulse, so each conversion gets the
-* next level whatever its length. The level changes at the end of DONE, with
-* S_in open until the next INT.
-avalid [valid] [valid_logic] level_adc
-.model level_adc adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=100p fall_delay=100p)
-acount0 count0_n valid_logic   null null count0 count0_n level_dff
-acount1 count1_n count0_n      null null count1 count1_n level_dff
-acount2 count2_n count1_n      null null count2 count2_n level_dff
-acount3 count3_n count2_n      null null count3 count3_n level_dff
-.model level_dff d_dff(clk_delay=100p set_delay=100p reset_delay=100p ic=0 rise_delay=100p fall_delay=100p)
-acount_dac [count0 count1 count2 count3] [level0 level1 level2 level3] level_dac
-.model level_dac dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
+* The level changes at the end of DONE, with S_in open until the next INT, so
+* each conversion gets the next level whatever its length.
+.param codes_needed = 9
+.include $ROOT/benches/valid_count.sp
 
 * Codes -30, -13, -1, +2, +30, then levels 3/8 LSB either side of the
 * centres of -13 and +2, at 12.5 mV an LSB around vag
@@ -38,7 +30,6 @@ bvin vin_source 0 v = 0.9 + 0.0125 * (
 +   v(level) < 5.5 ? -13.375 :
 +   v(level) < 6.5 ? -12.625 :
 +   v(level) < 7.5 ? 1.625   : 2.375)
-blevel level 0 v = v(level0) + 2 * v(level1) + 4 * v(level2) + 8 * v(level3)
 rvin vin_source vin 100
 
 * ----------------------------------------------------------------------------
@@ -47,7 +38,7 @@ rvin vin_source vin 100
 
 * Only the vectors that the figures use are kept, because at steps of 100 ps
 * or less a run that stores every node of the extracted core needs gigabytes.
-.save v(valid) v(ovr) v(cal_done) v(xconv.xana.vint)
+.save v(valid) v(ovr) v(cal_done) v(xconv.xana.vint) v(level) v(level_last) v(valid_late)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
 + v(state0) v(state1) v(state2) v(state3)
 + v(vdda) i(vsup_a)
@@ -61,8 +52,15 @@ rvin vin_source vin 100
 .control
 set wr_singlescale
 set wr_vecnames
-* The ninth level's code came by 32.6 us at every corner, so the run ends
-* at 33.5 us.
+set keep = ( valid ovr cal_done
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
++ state0 state1 state2 state3
++ result0 result1 result2 result3 result4 result5 result6 result7 result8 result9
++ result10 result11 result12 result13 result14 result15 result16 result17 result18 result19 vint )
+
+* The ninth level's code came by 32.6 us at every corner, so a run that has
+* not stopped on it by 33.5 us ends there.
+stop when v(level) > v(level_last) when v(valid) < 0.9 when v(valid_late) < 0.3
 tran 2n 33.5u 0 100p uic
 
 * analog supply power over four whole conversions
@@ -73,13 +71,21 @@ meas tran power_w avg analog_power from=t_second to=t_fifth
 let power = power_w * 1000
 echo "power_mw = $&power"
 
-linearize
+* Waveforms on a 2 ns grid up to the stop, since linearize fills the rest
+* of the tran span with zeros.
 let vint = v(xconv.xana.vint)
-wrdata waves.txt valid ovr cal_done
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
-+ state0 state1 state2 state3
-+ result0 result1 result2 result3 result4 result5 result6 result7 result8 result9
-+ result10 result11 result12 result13 result14 result15 result16 result17 result18 result19 vint
+let rows = floor(time[length(time) - 1] / 2n)
+set last_row = "$&rows"
+linearize
+set whole = $curplot
+setplot new
+let time = {$whole}.time[0,$last_row]
+setscale time
+foreach name $keep
+  let whole_vector = {$whole}.$name
+  let $name = whole_vector[0,$last_row]
+end
+wrdata waves.txt $keep
 .endc
 
 .end

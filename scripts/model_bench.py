@@ -4,8 +4,12 @@
 # ============================================================================
 
 import os
+import re
 import subprocess
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from model_measure import TRANSISTOR_DECKS  # noqa: E402
 
 ROOT      = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SIMULATOR = os.path.join(ROOT, "build", "model", "tislope_model_sim")
@@ -72,10 +76,32 @@ def expanded(path, depth=0):
     return lines
 
 
-def start_transistors(folder, header, netlist):
-    """Writes the deck behind the corner's header and cells and starts ngspice."""
-    os.makedirs(folder, exist_ok=True)
+DECK_PARAMETERS = ("first_level", "codes_needed", "run_end")
+
+
+def deck_lines(values):
+    """The transistor deck with its includes in place and the .param lines
+    of DECK_PARAMETERS set to values."""
     lines = expanded(DECK)
+    found = set()
+    for index, line in enumerate(lines):
+        match = re.match(r"^\.param\s+(\w+)\s*=", line)
+        if match and match.group(1) in values:
+            name = match.group(1)
+            if name in found:
+                raise BenchError(f"{DECK}: .param {name} set twice")
+            lines[index] = f".param {name} = {values[name]}"
+            found.add(name)
+    missing = set(values) - found
+    if missing:
+        raise BenchError(f"{DECK}: no .param line for {', '.join(sorted(missing))}")
+    return lines
+
+
+def start_transistors(folder, header, netlist, values):
+    """Writes one deck behind the corner's header and cells and starts ngspice."""
+    os.makedirs(folder, exist_ok=True)
+    lines = deck_lines(values)
     title, body = lines[0], lines[1:]
     with open(os.path.join(folder, "run.sp"), "w") as deck:
         deck.write(title + "\n")
@@ -89,18 +115,40 @@ def start_transistors(folder, header, netlist):
                             stderr=subprocess.STDOUT), log
 
 
+def check_transistors(folder, process, log):
+    """Waits for one transistor deck; a failed simulation is an error."""
+    name = os.path.basename(folder)
+    status = process.wait()
+    log.close()
+    if status != 0:
+        raise BenchError(f"transistor run failed, see {name}/run.log")
+    with open(os.path.join(folder, "run.log")) as text:
+        for line in text:
+            lowered = line.strip().lower()
+            if lowered.startswith("error") or "aborted" in lowered or "failed" in lowered \
+                    or "cannot open" in lowered:
+                raise BenchError(f"transistor run {name}: {line.strip()}")
+    if not os.path.isfile(os.path.join(folder, "waves.txt")):
+        raise BenchError(f"transistor run {name} wrote no waves.txt")
+
+
 # ----------------------------------------------------------------------------
 # Blocks and model
 # ----------------------------------------------------------------------------
 
-def characterise(folder, temperature):
-    """Block runs and fit at one temperature; returns the parameter file."""
+def start_characterise(folder, temperature):
+    """Starts the block runs and fit at one temperature."""
     command = [sys.executable, os.path.join(ROOT, "scripts", "model_blocks.py"),
                "--out", folder, "--temp", str(temperature)]
-    finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    with open(folder + ".log", "w") as log:
-        log.write(finished.stdout + finished.stderr)
-    if finished.returncode != 0:
+    log = open(folder + ".log", "w")
+    return subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT), log
+
+
+def check_characterise(folder, temperature, process, log):
+    """Waits for the block runs at one temperature; returns the parameter file."""
+    status = process.wait()
+    log.close()
+    if status != 0:
         raise BenchError(f"block runs at {temperature} C failed, see {folder}.log")
     path = os.path.join(folder, "params.txt")
     if not os.path.isfile(path):
@@ -108,16 +156,21 @@ def characterise(folder, temperature):
     return path
 
 
-def run_model(folder, task, parameters, supply, extra=()):
+def start_model(folder, task, parameters, supply, extra=()):
     table = os.path.join(folder, f"model_{task}.txt")
     command = [SIMULATOR, f"+params={parameters}", f"+task={task}", f"+out={table}",
                f"+supply={supply}", "+seed=1", *extra]
-    finished = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, f"model_{task}.log"), "w") as log:
-        log.write(finished.stdout + finished.stderr)
-    if finished.returncode != 0 or "$finish" not in finished.stdout + finished.stderr:
+    log = open(os.path.join(folder, f"model_{task}.log"), "w")
+    return subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
+
+
+def check_model(folder, task, process, log):
+    status = process.wait()
+    log.close()
+    with open(os.path.join(folder, f"model_{task}.log")) as text:
+        finished = "$finish" in text.read()
+    if status != 0 or not finished:
         raise BenchError(f"model task {task} failed, see model_{task}.log")
-    return table
 
 
 def read_parameters(path):
@@ -157,35 +210,41 @@ def main():
     if not os.access(SIMULATOR, os.X_OK):
         raise BenchError(f"no model simulator {SIMULATOR}: run make model")
 
-    # The transistor run is the longest step, so it goes first and runs
-    # beside the block runs and the model.
-    transistors, transistor_log = start_transistors(os.path.join(folder, "convert"), header, netlist)
+    # The transistor decks are the longest steps, so they start first and
+    # run beside the block runs and the model. Each one process, one thread.
+    running = []
     try:
-        parameters = {}
+        transistors = []
+        for first, count, end in TRANSISTOR_DECKS:
+            deck_folder = os.path.join(folder, f"convert_{first + 1}")
+            values = {"first_level": first, "codes_needed": count, "run_end": end}
+            transistors.append((deck_folder, *start_transistors(deck_folder, header, netlist, values)))
+        running += [(process, log) for _, process, log in transistors]
+
+        blocks = {}
         for temperature in TEMPERATURES:
-            parameters[temperature] = characterise(os.path.join(folder, f"blocks_{temperature}"),
-                                                   temperature)
+            block_folder = os.path.join(folder, f"blocks_{temperature}")
+            blocks[temperature] = (block_folder, *start_characterise(block_folder, temperature))
+        running += [(process, log) for _, process, log in blocks.values()]
+        parameters = {temperature: check_characterise(block_folder, temperature, process, log)
+                      for temperature, (block_folder, process, log) in blocks.items()}
 
         own = parameters[corner_temperature]
-        for task in MODEL_TASKS:
-            run_model(folder, task, own, supply)
-        run_model(folder, "drift", parameters[CALIBRATION_TEMPERATURE], supply,
-                  (f"+cold={parameters[-40]}", f"+hot={parameters[125]}"))
-    except BaseException:
-        transistors.kill()
-        raise
+        tasks = [(task, *start_model(folder, task, own, supply)) for task in MODEL_TASKS]
+        tasks.append(("drift", *start_model(folder, "drift", parameters[CALIBRATION_TEMPERATURE], supply,
+                                            (f"+cold={parameters[-40]}", f"+hot={parameters[125]}"))))
+        running += [(process, log) for _, process, log in tasks]
+        for task, process, log in tasks:
+            check_model(folder, task, process, log)
 
-    if transistors.wait() != 0:
-        raise BenchError("transistor run failed, see convert/run.log")
-    transistor_log.close()
-    with open(os.path.join(folder, "convert", "run.log")) as log:
-        for line in log:
-            lowered = line.strip().lower()
-            if lowered.startswith("error") or "aborted" in lowered or "failed" in lowered \
-                    or "cannot open" in lowered:
-                raise BenchError(f"transistor run: {line.strip()}")
-    if not os.path.isfile(os.path.join(folder, "convert", "waves.txt")):
-        raise BenchError("transistor run wrote no waves.txt")
+        for deck_folder, process, log in transistors:
+            check_transistors(deck_folder, process, log)
+    except BaseException:
+        for process, log in running:
+            process.kill()
+            process.wait()
+            log.close()
+        raise
 
     measured = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "model_measure.py"), folder],
                               cwd=ROOT, capture_output=True, text=True)

@@ -53,7 +53,15 @@ FILES = {
     "drift":  ("model_drift.txt",  ("temp_c", "code", "result_fine", "ovr")),
 }
 
-TRANSISTOR_WAVES = os.path.join("convert", "waves.txt")
+# Transistor decks of the five levels: first level, number of levels and
+# the latest end of the run. Each deck calibrates at power-up before its
+# first level, so its end allows the calibration, its conversions and 0.9
+# us beside the latest code seen at any corner.
+TRANSISTOR_DECKS = ((0, 2, "12.1u"), (2, 2, "11.2u"), (4, 1, "9u"))
+
+
+def transistor_waves(folder, first):
+    return os.path.join(folder, f"convert_{first + 1}", "waves.txt")
 
 
 # ----------------------------------------------------------------------------
@@ -234,10 +242,18 @@ def drift(temp, result_fine):
 # Transistor run
 # ----------------------------------------------------------------------------
 
-def transistor_levels(waves, vddd):
+def transistor_levels(decks, vddd):
     """Codes and full-precision readings (None when not written) of the
-    five function levels in the transistor run's waveforms."""
-    found = first_results(waves, vddd, len(LEVELS))
+    five function levels, from the waveforms of each deck in turn, with the
+    first level of each."""
+    found = []
+    for first, waves, count in decks:
+        try:
+            found += first_results(waves, vddd, count)
+        except MeasureError as error:
+            raise MeasureError(f"deck from level {first + 1}: {error}")
+    if len(found) != len(LEVELS):
+        raise MeasureError(f"{len(found)} transistor levels for {len(LEVELS)}")
     for index, (_, code, ovr, _) in enumerate(found):
         if ovr:
             raise MeasureError(f"ovr set on level {index + 1} (code {code})")
@@ -273,7 +289,6 @@ def measure(folder, vddd):
     levels = tables["levels"]
     check_rows(levels, len(LEVELS), "levels")
     check_values(levels["x_volts"] / LSB_6_V, LEVELS, X_TOLERANCE_LSB, "levels in LSB")
-    check_no_ovr(levels["ovr"], "levels")
 
     # 12-bit sweep
     sweep = tables["sweep"]
@@ -315,12 +330,16 @@ def measure(folder, vddd):
                       + (" ..." if len(missing) > 20 else ""))
 
     # Against the transistors. A waveform file that is missing or garbled
-    # is an error, a converter that reads too few levels is not.
-    waves = read_waves(os.path.join(folder, TRANSISTOR_WAVES))
+    # is an error. A converter that reads too few levels, or flags one, has
+    # not made the run fail, and the other figures must still be judged, so
+    # only the agreement figure is left out and its row fails for want of it.
+    decks = [(first, read_waves(transistor_waves(folder, first)), count)
+             for first, count, _ in TRANSISTOR_DECKS]
     try:
-        transistor_codes, transistor_readings = transistor_levels(waves, vddd)
-    except MeasureError as error:
-        report += ["", f"error: transistor run: {error}, so code_diff_lsb is not printed"]
+        check_no_ovr(levels["ovr"], "model levels")
+        transistor_codes, transistor_readings = transistor_levels(decks, vddd)
+    except MeasureError as shortfall:
+        report += ["", f"no agreement figure: {shortfall}, so code_diff_lsb is not printed"]
         return figures, report
     figures.append(f"code_diff_lsb = {code_difference(levels['code'], transistor_codes)}")
     report += [""] + level_table(levels, transistor_codes, transistor_readings)
@@ -329,7 +348,7 @@ def measure(folder, vddd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of the converter model's tables")
-    parser.add_argument("folder", help="folder of the model tables and of convert/waves.txt")
+    parser.add_argument("folder", help="folder of the model tables and of the transistor decks' waves.txt")
     parser.add_argument("--vddd", type=float, help="logic supply of the transistor run (default: $SIGNOFF_VDDD)")
     arguments = parser.parse_args(argv)
 

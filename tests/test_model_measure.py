@@ -81,6 +81,7 @@ def write_convert_waves(path, codes, readings, ovr=None):
         start = 1e-6 * (index + 1)
         rows.append([start, VDDD, flag, VDDD] + bits)
         rows.append([start + 20e-9, 0.0, flag, VDDD] + bits)
+    rows.append([1e-6 * (len(codes) + 1)] + rows[-1][1:])
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
         for row in rows:
@@ -96,9 +97,13 @@ def make_folder(root, skip=(), transistor_codes=TRANSISTOR_CODES, transistor_ovr
     x, code, ovr = sine_rows(4096, noise_lsb=1.0)
     write_table(root / "model_sine.txt", ["x_volts", "code", "result_fine", "ovr"],
                 [[float(value) for value in x], list(code), list(code * 64), list(ovr)])
-    (root / "convert").mkdir()
-    write_convert_waves(root / "convert" / "waves.txt", transistor_codes, TRANSISTOR_READINGS,
-                        transistor_ovr)
+    # the levels split over the decks as the model bench runs them
+    ovr = transistor_ovr or [0] * len(TRANSISTOR_READINGS)
+    for first, count, _ in model.TRANSISTOR_DECKS:
+        (root / f"convert_{first + 1}").mkdir()
+        write_convert_waves(root / f"convert_{first + 1}" / "waves.txt",
+                            transistor_codes[first:first + count],
+                            TRANSISTOR_READINGS[first:first + count], ovr[first:first + count])
     for name in skip:
         os.remove(root / name)
     return root
@@ -318,7 +323,8 @@ def fails(folder, capsys):
 
 
 @pytest.mark.parametrize("name", ["model_levels.txt", "model_sweep.txt", "model_sine.txt",
-                                  "model_offset.txt", "model_drift.txt", "convert/waves.txt"])
+                                  "model_offset.txt", "model_drift.txt", "convert_1/waves.txt",
+                                  "convert_5/waves.txt"])
 def test_missing_file_fails(tmp_path, capsys, name):
     assert fails(make_folder(tmp_path, skip=[name]), capsys)
 
@@ -389,8 +395,8 @@ def test_extra_row_fails(tmp_path, capsys):
     assert fails(tmp_path, capsys)
 
 
-@pytest.mark.parametrize("name, row", [("model_levels.txt", 3), ("model_offset.txt", 1),
-                                       ("model_drift.txt", 2), ("model_sweep.txt", 8000)])
+@pytest.mark.parametrize("name, row", [("model_offset.txt", 1), ("model_drift.txt", 2),
+                                       ("model_sweep.txt", 8000)])
 def test_ovr_where_none_is_allowed_fails(tmp_path, capsys, name, row):
     make_folder(tmp_path)
     lines = (tmp_path / name).read_text().splitlines()
@@ -435,13 +441,31 @@ def model_figures_alone(folder, capsys):
     assert list(found) == ["inl_lsb", "dnl_lsb", "missing_codes", "enob",
                            "offset_residual_lsb", "drift_lsb"]
     assert found["inl_lsb"] == 0 and found["offset_residual_lsb"] == 25 / 64
-    assert "code_diff_lsb is not printed" in output.err
+    assert "no agreement figure:" in output.err and "code_diff_lsb is not printed" in output.err
+    assert "error" not in output.err
     return output.err
 
 
 def test_transistor_run_with_too_few_codes_keeps_the_model_figures(tmp_path, capsys):
+    # the last deck read no code, or the first deck one of its two
     error = model_figures_alone(make_folder(tmp_path, transistor_codes=TRANSISTOR_CODES[:4]), capsys)
-    assert "4 calibrated codes for 5 levels" in error
+    assert "deck from level 5: 0 calibrated codes for 1 levels" in error
+    (tmp_path / "short").mkdir()
+    make_folder(tmp_path / "short")
+    write_convert_waves(tmp_path / "short" / "convert_1" / "waves.txt", TRANSISTOR_CODES[:1],
+                        TRANSISTOR_READINGS[:1])
+    error = model_figures_alone(tmp_path / "short", capsys)
+    assert "deck from level 1: 1 calibrated codes for 2 levels" in error
+
+
+def test_levels_are_taken_from_each_deck_in_turn(tmp_path, capsys):
+    make_folder(tmp_path, transistor_codes=[-30, -13, -1, 2, 27])
+    assert model.main([str(tmp_path), "--vddd", str(VDDD)]) == 0
+    assert figures_of(capsys.readouterr().out)["code_diff_lsb"] == 3
+    (tmp_path / "first").mkdir()
+    make_folder(tmp_path / "first", transistor_codes=[-26, -13, -1, 2, 30])
+    assert model.main([str(tmp_path / "first"), "--vddd", str(VDDD)]) == 0
+    assert figures_of(capsys.readouterr().out)["code_diff_lsb"] == 4
 
 
 def test_transistor_run_with_ovr_keeps_the_model_figures(tmp_path, capsys):
@@ -449,9 +473,19 @@ def test_transistor_run_with_ovr_keeps_the_model_figures(tmp_path, capsys):
     assert "ovr set on level 5" in error
 
 
+def test_model_level_with_ovr_keeps_the_model_figures(tmp_path, capsys):
+    make_folder(tmp_path)
+    lines = (tmp_path / "model_levels.txt").read_text().splitlines()
+    fields = lines[3].split()
+    lines[3] = " ".join(fields[:-1] + ["1"])
+    (tmp_path / "model_levels.txt").write_text("\n".join(lines) + "\n")
+    error = model_figures_alone(tmp_path, capsys)
+    assert "model levels: ovr set on conversion 3" in error
+
+
 def test_garbled_transistor_waves_fail(tmp_path, capsys):
     make_folder(tmp_path)
-    path = tmp_path / "convert" / "waves.txt"
+    path = tmp_path / "convert_3" / "waves.txt"
     lines = path.read_text().splitlines()
     lines[2] = lines[2].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
