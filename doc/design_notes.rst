@@ -716,8 +716,18 @@ at ss_cold and 366 ppm/V at ff_hot on the 12-bit path (bypass leakage at
    of the model on a patched copy). In the CI run of commit 8b822af the
    model testbench under the fault stopped at every corner, because the
    transistor run of the broken converter read only four of its five codes
-   within its 21.2 us, so no INL was printed and the fault was not seen to
-   fail its row. It stays on the pending list.
+   within its 21.2 us and the measurement failed before any model figure.
+   The model's figures now come first, and code_diff_lsb follows only when
+   every level was read and no model or transistor level was flagged, so a
+   broken converter fails model_agreement for want of that figure and is
+   still judged on the rest. The note that the measurement prints then is
+   not an error line, because signoff takes an error line as a failed run
+   and judges none of its figures. At the same time the model's 6-bit levels
+   under the fault set ovr at ss_cold, which also stopped the measurement.
+   That check moved to the agreement figure. On a patched copy at commit
+   db0c6a9 (signoff sim of the model testbench at all three corners, outside
+   signoff's fault run) inl_12bit read 3.22, 21.4 and 8.97 LSB, and
+   model_agreement had no value at ss_cold.
 
 The model's figures, the same in the signoff sim runs at commit 331a367 and
 in the CI run of commit 8b822af, are given below.

@@ -18,7 +18,9 @@ changed plan was reviewed again in the same way (C1 to C4). The first
 converter was then reviewed from its netlists, waveforms and cases that its
 own testbenches did not run (F1 to F7), and the fine final crossing that one
 of those findings called for was reviewed as a plan before it was built (V1
-to V5). No limit of the specification was eased by any fix.
+to V5). The converter with its model was reviewed at its third release (D1
+to U1), and the plan for a chopped integrator before it was built (P1 to P5).
+No limit of the specification was eased by any fix.
 
 2. Findings
 -----------
@@ -322,7 +324,159 @@ simulation. Its findings changed the plan before it was built.
        on the edge that restarts AZ.
      - logic testbench, a mode change in each FINE phase
 
-5. Open after review
+5. Review of the converter with its model
+-----------------------------------------
+
+The converter at its third release was read from its netlists, a scratch deck
+of the 6-bit switch sequence was run at eight corners with the comparator
+off, one whole-converter run was made at a crossing, the model was run one
+parameter at a time, and the project was read as a chip team would integrate
+it. The table below gives each finding in the same form as section 2. A fix
+marked open is a repair of the next release and is listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At ss, -40 C, 1.62 V the 6-bit coarse bypass conducts 3414 Ohm with
+       the UP current and 2891 Ohm with the DOWN current, so DOWN runs 1.3
+       to 2.1% faster, and with passives low +30 read 31 and -30 read -29.
+       At ss_cold itself the readings bow by about +0.375 LSB near both ends.
+     - serious
+     - Open. A 6-bit path whose resistance is small and the same both ways
+       there, and the fine path set again.
+     - none yet; a rate-ratio testbench and the crossing runs are planned
+   * - D2
+     - The fine path closes up to 1.67 ns before S_refn and the FINE-to-INT
+       swap moves a charge of its own, so every 6-bit conversion carries
+       -0.08 to -0.16 clock.
+     - moderate
+     - Open. Each bypass edge taken from the turn-on of the switch that
+       closes on the same edge, and the swap's charge balanced.
+     - none yet; a reading-error row on the convert testbench is planned
+   * - O1
+     - Inputs one and two LSB beyond either end read the clamped end code
+       with ovr low.
+     - moderate
+     - Open. ovr for any result more than half an LSB beyond the range.
+     - none yet; logic testbench cases are planned
+   * - D3
+     - The finger merge writes m without mult, so a merged device draws the
+       mismatch of one finger and the offset before calibration is
+       overstated about 2.4 times.
+     - minor
+     - Open. mult beside m, the three forms compared in the merge's tests.
+     - none yet
+   * - M1
+     - The ENOB estimate leaves out the op-amp's own noise at vint (315 uV
+       rms in the comparator's window at tt against the 132 uV added).
+     - serious
+     - Open. v(vint) from .noise of the integrator as built, weighted by the
+       comparator's window, worst of several seeds.
+     - none yet; enob_12bit stays a stretch row
+   * - M2
+     - model_agreement sees only whole codes, and none of sixteen
+       one-parameter changes moved one.
+     - moderate
+     - Open. A row on the full-precision readings of the five levels.
+     - none yet
+   * - M3
+     - Under opamp_sink_diode the transistor run read four codes, the
+       measurement stopped before any model figure, and the fault counted as
+       a crash.
+     - moderate
+     - The model testbench prints the model's figures first and the
+       agreement figure only when every level was read and none was
+       flagged. A model level with ovr, or too few transistor codes, leaves
+       out only code_diff_lsb, so model_agreement fails for want of it.
+     - the planted fault opamp_sink_diode against inl_12bit (CI); tests of
+       ``scripts/model_measure.py`` with four codes, ovr on a transistor
+       level and ovr on a model level
+   * - M4
+     - With whole-clock crossings the polarity correction scales each count
+       by about 1 + w/FS, so at -7.5 mV of op-amp offset 37 12-bit codes are
+       missing and at -30 mV 132.
+     - serious
+     - Open. No missing code after calibration for offsets up to +/-30 mV,
+       judged over sweeps at those offsets.
+     - none yet
+   * - M5
+     - The drift is read from one whole-count conversion, so it resolves one
+       LSB, while a 1/16 LSB sweep moves by -0.625 LSB at -40 C.
+     - minor
+     - Open. The drift read from the transitions around vag in 1/16 LSB
+       steps.
+     - none yet
+   * - U1
+     - The IP cannot be placed or driven as a hard macro: only the core is
+       drawn, with no top symbol or abstract, the converter runs freely from
+       reset, and the clock range, ground pins, reset sequence, reference
+       range and the model's use are not documented.
+     - moderate
+     - Open.
+     - none yet
+
+6. Review of the plan for the chopped integrator
+------------------------------------------------
+
+The plan for a chopped integrator was reviewed with the specification and
+the landed design, by offsets in both chop states over 30 mismatch samples, a
+charge-balance model of the 12-bit arithmetic and .noise of the integrator at
+tt. The plan was fixed as below and has not been built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - An output chopper on the pair's drains leaves the mirror's offset, so
+       the chopped residual keeps 0.74 of the unchopped spread.
+     - serious
+     - Each pair drain on its own PMOS, the chopper swapping which is the
+       diode.
+     - not built
+   * - P2
+     - Chopping inside INT breaks the calibration's algebra, with a 12-bit
+       INL of 4.5 to 37 LSB for offsets of 1 to 7.5 mV.
+     - serious
+     - Global chop between conversions, one w for each state.
+     - not built
+   * - P3
+     - A wider pair alone gives 38 uV a crossing of op-amp noise, because
+       its 1/f noise and the bias noise mirrored into MO and MT remain.
+     - moderate
+     - The bias of MO and MT filtered, the pair given area, the op-amp term
+       budgeted as its spectrum through the pole.
+     - not built
+   * - P4
+     - The comparator testbench would read a preamplifier that has not
+       settled behind a 2 MHz pole (-8.8 mV at the measured edge).
+     - moderate
+     - Each level held for 8 time constants, the threshold ramp read both
+       ways, and a preamplifier row.
+     - not built
+   * - P5
+     - Two calibrations before the first code take about 11.0 us at
+       ss_cold against 10 us.
+     - moderate
+     - The first code after one state's calibration, the other state
+       calibrated before its first conversion.
+     - not built
+
+7. Open after review
+
 --------------------
 
 The swing of C4 stays open, listed with the crossing runs. The array delay
