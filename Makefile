@@ -10,7 +10,8 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS    := tislope_tgate tislope_azswitch tislope_rarray tislope_opamp tislope_comparator tislope_bias
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 CORE     := tislope_opamp tislope_tgate tislope_azswitch
-CONFIGS  := signoff/tislope_integrator.toml signoff/tislope.toml
+CORE_CONFIG      := signoff/tislope_integrator.toml
+CONVERTER_CONFIG := signoff/tislope.toml
 
 # Every target but clean needs the kit, so say so before any tool fails on a
 # path that starts with /sky130A.
@@ -100,9 +101,15 @@ unit: setup
 	$(MAKE) logic-test
 
 # Only SIGNOFF PASS is a sign-off; OPEN means that every failure is on the
-# pending list, which is printed after the run.
+# pending list, which is printed after the run. The drawn core's
+# configuration takes a minute of one or two cores, so it runs beside the
+# converter's, and its log is printed once both have ended.
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p $(BUILD); \
+	signoff run $(CORE_CONFIG) > $(BUILD)/signoff_core.log 2>&1 & core=$$!; \
+	status=0; signoff run $(CONVERTER_CONFIG) || status=1; \
+	wait $$core || status=1; \
+	echo; cat $(BUILD)/signoff_core.log; exit $$status
 
 clean:
 	rm -rf $(BUILD)

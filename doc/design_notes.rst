@@ -765,3 +765,58 @@ vin         Ideal   tt    model tt  ss    model    ff    model
 
 No run set ovr. The largest error is one count, at -1997 at ss_cold and
 ff_hot.
+
+16. CI time
+-----------
+
+CI aims at 30 minutes on 8 cores and has not met it. Nearly all of its time
+is whole-converter transient at steps held to 100 ps (note 10.1). One such
+run costs about 18 s of one core a simulated microsecond alone and 22 s with
+eight side by side (calibrate testbench at tt, signoff sim at commit
+8783751: 8.6 us in 191 s with eight samples at once). ngspice's rusage over
+1.5 us of the calibrate deck counted 17,495 time points (86 ps on average,
+set by the step limit), 2.7 iterations a point and 71% of the time in device
+evaluation, so the cost is set by the 195 transistors at every step. The CI
+run of commit 8b822af took 2,495 s, of which 1,652 s were testbenches and
+761 s planted faults. The attempts to bring it down are listed below.
+
+16.1 Cheaper steps
+   KLU, device bypass and steps held to 200 ps were timed at the third
+   release. Only the longer steps helped (1.26 times faster), and they risk
+   the comparator's decisions (note 10.1). On 1.5 us
+   of the calibrate deck at tt, leaving out 56 of the 59 bridge outputs of
+   the logic saved 4% and the array as plain resistors 5% (scratch runs at
+   commit 8783751). Neither was kept, because both outputs and the kit's
+   resistors are needed.
+
+16.2 Runs that end on their last code
+   Each whole-converter testbench ran to a fixed end 0.9 us after the latest
+   code seen in earlier CI runs. The testbenches now count valid pulses
+   (benches/valid_count.sp) and stop 17 ns after the last code that their
+   figures read, and the fixed end stays as the latest stop. A calibrate
+   sample at tt now ends at 7.36 us instead of 8.6 us, and the convert
+   testbench at tt at 32.2 us instead of 33.5 us (signoff sim at commit
+   db0c6a9, codes and readings the same as in the CI run of commit 8939574).
+   linearize fills the tran span past a stop with zeros, so the waveforms
+   are cut at the last time point before they are written.
+
+16.3 Model testbench side by side
+   The model testbench ran its block runs and model tasks one after the
+   other beside one transistor run of 21.2 us, and a planted fault reruns
+   it two corners at a time. The five levels now run in three decks (levels
+   1 and 2, 3 and 4, and 5), each after its own power-up calibration and
+   each with its own latest end, and the block runs at the three
+   temperatures and the five model tasks run at once. The three decks cost
+   about 9 us more simulation a corner. In the CI run of commit 8bc5fde the
+   testbenches took 1,669 s and the planted faults 483 s, of which the
+   op-amp fault took 482 s (270 s for tt and ss_cold together, 206 s for
+   ff_hot). CI took 2,243 s.
+
+16.4 The flow at the end
+   In that run signoff started the testbenches in the order of the locked
+   rows that use them, so the logic flow started last, at 1,164 s into the
+   testbenches, and ran alone on two cores for its last six minutes. The
+   flow now takes every core. A run of flow/run.sh alone on 8 cores took
+   289 s against 501 s in CI on 2 cores, with the same violations, slacks,
+   area and cell count. The drawn core's configuration, about a minute of
+   one or two cores, now runs beside the converter's.

@@ -12,10 +12,11 @@ cd "$(dirname "$0")/.."
 : "${FLOW_HOME:=/opt/orfs/flow}"
 work=$(mkdir -p "${1:-build/flow}" && cd "${1:-build/flow}" && pwd)
 
-# Two cores, so that the flow leaves the machine to the converter's benches
+# Every core, because signoff starts this testbench after the converter's
+# and it runs mostly alone at the end
 flow_make() {
     make -C "$FLOW_HOME" DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME="$work" \
-        FLOW_HOME="$FLOW_HOME" NUM_CORES=2 "$@"
+        FLOW_HOME="$FLOW_HOME" NUM_CORES="$(nproc)" "$@"
 }
 
 # Every run starts from nothing, so no stage is taken from an older one
