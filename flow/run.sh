@@ -13,10 +13,12 @@ cd "$(dirname "$0")/.."
 work=$(mkdir -p "${1:-build/flow}" && cd "${1:-build/flow}" && pwd)
 
 # Every core, because signoff starts this testbench after the converter's
-# and it runs mostly alone at the end
+# and it runs mostly alone at the end. signoff sets OMP_NUM_THREADS=1 for
+# its testbenches, which nproc obeys, so the cores are counted without it.
+cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 flow_make() {
     make -C "$FLOW_HOME" DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME="$work" \
-        FLOW_HOME="$FLOW_HOME" NUM_CORES="$(nproc)" "$@"
+        FLOW_HOME="$FLOW_HOME" NUM_CORES="$cores" "$@"
 }
 
 # Every run starts from nothing, so no stage is taken from an older one

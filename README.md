@@ -147,9 +147,9 @@ Two commands do all the set-up and the work on a fresh machine, from the project
     make all     # Python packages, leaf netlists from xschem, the core layout and its extraction, the d_cosim library, the model
     make test    # measurement-script, build and logic tests, then signoff run on each configuration
 
-`make test` ends with the verdicts of `signoff run signoff/tislope_integrator.toml` (the drawn core: DRC, LVS, extraction and its own gain row) and `signoff run signoff/tislope.toml` (the converter). CI runs `.ci/run`, which checks the tools, runs both commands and prints `signoff/pending`.
+`make test` ends with the verdicts of `signoff run signoff/tislope.toml` (the converter) and of `signoff run signoff/tislope_integrator.toml` (the drawn core: DRC, LVS, extraction and its own gain row), which runs beside it and whose log is printed after the converter's. CI runs `.ci/run`, which checks the tools, runs both commands and prints `signoff/pending`.
 
-Three targets run outside CI. `make -j3 record-12bit RECORD_CORNER=tt` converts three 12-bit levels on transistors (about two hours of one core a level on the drawn core) and writes `build/record_12bit/results.txt`. `make plots PLOT_WAVES=... PLOT_SWEEP=...` draws the datasheet's plots into `doc/` from the convert testbench's waveforms and the model's 12-bit sweep. `make picture` draws `doc/tislope_integrator.png` from the layout with the KLayout Python module under `$PYTHON_EXE`. `bash flow/run.sh` takes the logic through the kit's stock OpenROAD flow into `build/flow` (about 7 minutes of 2 cores); CI runs it inside the logic_flow testbench.
+Three targets run outside CI. `make -j3 record-12bit RECORD_CORNER=tt` converts three 12-bit levels on transistors (about two hours of one core a level on the drawn core) and writes `build/record_12bit/results.txt`. `make plots PLOT_WAVES=... PLOT_SWEEP=...` draws the datasheet's plots into `doc/` from the convert testbench's waveforms and the model's 12-bit sweep. `make picture` draws `doc/tislope_integrator.png` from the layout with the KLayout Python module under `$PYTHON_EXE`. `bash flow/run.sh` takes the logic through the kit's stock OpenROAD flow into `build/flow` (about 5 minutes on 8 cores, on every core of the machine); CI runs it inside the logic_flow testbench.
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with XSPICE and d_cosim, xschem, Magic, netgen, Verilator, Icarus Verilog, g++, OpenROAD, Yosys and KLayout with OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3 with pip, and the sky130A PDK under `$PDK_ROOT`.
 
