@@ -489,14 +489,11 @@ ss_cold       ss         1.62 V  1.62 V   -40 C     high
 ff_hot        ff         1.98 V  1.98 V   125 C     low
 ============  =========  ======  =======  ========  ==========
 
-The characteristics at each corner are given below. The transistor figures
-come from the CI run of commit 8939574 (``.ci/run`` in a clean clone, SIGNOFF
-OPEN with only pending items open), and the model rows from the CI run of
-commit 8b822af, whose transistor figures the README gives (they differ from
-those below by at most 0.06 LSB in the residual offset and 0.02 us in the
-start-up time). Extracted means a whole-converter or
-integrator testbench on the extracted integrator core, with the array,
-comparator and bias on their schematics.
+The characteristics at each corner are given below, all from the CI run of
+commit 224a966 (``.ci/run`` in a clean clone, 2,203 s, SIGNOFF PASS for both
+configurations). Extracted means a whole-converter or integrator testbench on
+the extracted integrator core, with the array, comparator and bias on their
+schematics.
 
 .. list-table::
    :header-rows: 1
@@ -516,15 +513,15 @@ comparator and bias on their schematics.
      - extracted
    * - Residual offset after calibration, 6-bit, 10 mismatch samples
      - within +/-1 LSB
-     - -0.08 to 0.00 LSB
-     - -0.09 to 0.00 LSB
+     - -0.08 to 0.05 LSB
+     - -0.08 to 0.02 LSB
      - -0.14 to 0.03 LSB
      - extracted
    * - Offset before calibration, 6-bit, 10 mismatch samples
      - reported
-     - -0.63 to 0.20 LSB
+     - -0.61 to 0.20 LSB
      - -0.58 to 0.35 LSB
-     - -0.57 to 0.18 LSB
+     - -0.58 to 0.19 LSB
      - extracted
    * - Analog power during conversion, logic excluded
      - at most 0.8 mW at tt
@@ -536,7 +533,7 @@ comparator and bias on their schematics.
      - at most 10 us
      - 8.66 us
      - 8.82 us
-     - 8.12 us
+     - 8.14 us
      - extracted
    * - Op-amp DC gain, core alone
      - at least 66 dB
@@ -601,22 +598,21 @@ comparator and bias on their schematics.
 
 The full-precision readings of the nine levels of the convert testbench are
 given below in LSB (extracted, same CI run). Each rounds to its ideal code.
-The closest to a rounding boundary are +1.625, which read 1.547 at ff_hot
-(3/64 LSB inside), and -12.625, which read -12.563 at ss_cold (1/16 LSB
-inside).
+The closest to a rounding boundary are +1.625, which read 1.563 at tt and
+ss_cold, and -12.625, which read -12.563 at ss_cold, both 1/16 LSB inside.
 
 =========  ========  ========  ========
 Level      tt        ss_cold   ff_hot
 =========  ========  ========  ========
--30        -30.016   -29.688   -30.047
--13        -13.031   -12.938   -13.000
--1         -1.047    -1.063    -1.016
-+2         1.953     1.938     1.984
-+30        29.984    30.375    29.953
--13.375    -13.422   -13.313   -13.375
--12.625    -12.656   -12.563   -12.625
-+1.625     1.563     1.563     1.547
-+2.375     2.328     2.313     2.359
+-30        -30.016   -29.688   -29.953
+-13        -13.031   -12.938   -12.969
+-1         -1.047    -1.063    -1.000
++2         1.953     1.938     2.078
++30        29.984    30.375    29.984
+-13.375    -13.422   -13.313   -13.422
+-12.625    -12.656   -12.563   -12.609
++1.625     1.563     1.563     1.625
++2.375     2.328     2.313     2.328
 =========  ========  ========  ========
 
 A 12-bit conversion of three levels on transistors gave the codes below
@@ -715,9 +711,8 @@ The following was not verified, or only in part.
   9.8 to 10.0 against the stretch row's 10.5.
 - The offset drift is read from one 12-bit conversion a temperature, so it
   resolves one LSB only.
-- The planted op-amp fault meant to move the model's INL was not caught in
-  CI (design notes 14.8), and CI took 2,495 s on 8 cores against its aim of
-  30 minutes.
+- CI took 2,203 s on 8 cores against its aim of 30 minutes (design notes
+  16).
 - CI runs no crossing of the specification's ranges and no split supply. The
   crossings (ss, -40 C, 1.62 V, passives low, and ff, 125 C, 1.62 V, passives
   high) and the split supplies (vddd and vdda 0.36 V apart either way) were
@@ -731,9 +726,10 @@ The following was not verified, or only in part.
 - Mismatch samples were run only for the residual offset and the offset
   before calibration (ten a corner). The function levels were simulated on
   the nominal sample alone.
-- The margin of the function rows is one or less FINE step (+1.625 read 3/64
-  LSB inside its boundary at ff_hot), and readings at ff_hot move by up to
-  1/8 LSB with the simulator's step sequence.
+- The margin of the function rows is one FINE step or less (+1.625 read 1/16
+  LSB inside its boundary at tt and ss_cold, and 3/64 LSB inside at ff_hot in
+  the CI run of commit 8939574), and readings at ff_hot move by up to 1/8 LSB
+  with the simulator's step sequence.
 - At ss_cold the readings read high by about 0.014 LSB for every LSB of
   input magnitude, for both signs. The model reproduces it with the
   comparator's kick on the 6-bit path (design notes 14.2), which is taken as

@@ -819,4 +819,11 @@ run of commit 8b822af took 2,495 s, of which 1,652 s were testbenches and
    flow now takes every core. A run of flow/run.sh alone on 8 cores took
    289 s against 501 s in CI on 2 cores, with the same violations, slacks,
    area and cell count. The drawn core's configuration, about a minute of
-   one or two cores, now runs beside the converter's.
+   one or two cores, now runs beside the converter's. The first CI run with
+   this change (commit 5a5f6c6) took 2,559 s, because signoff sets
+   OMP_NUM_THREADS=1 for its testbenches and nproc obeys it, so the flow ran
+   on one core (769 s). The cores are now counted without that variable. In
+   the CI run of commit 224a966 the flow started at 1,176 s into the
+   testbenches, while the three model testbenches still ran, and took 453
+   s. The testbenches took 1,633 s, the planted faults 492 s and CI 2,203 s,
+   the best so far and 403 s over the aim.

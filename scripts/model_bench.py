@@ -9,7 +9,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from model_measure import TRANSISTOR_DECKS  # noqa: E402
+from model_measure import TRANSISTOR_DECKS, transistor_folder  # noqa: E402
 
 ROOT      = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SIMULATOR = os.path.join(ROOT, "build", "model", "tislope_model_sim")
@@ -76,12 +76,9 @@ def expanded(path, depth=0):
     return lines
 
 
-DECK_PARAMETERS = ("first_level", "codes_needed", "run_end")
-
-
 def deck_lines(values):
     """The transistor deck with its includes in place and the .param lines
-    of DECK_PARAMETERS set to values."""
+    named in values set to them."""
     lines = expanded(DECK)
     found = set()
     for index, line in enumerate(lines):
@@ -216,7 +213,7 @@ def main():
     try:
         transistors = []
         for first, count, end in TRANSISTOR_DECKS:
-            deck_folder = os.path.join(folder, f"convert_{first + 1}")
+            deck_folder = transistor_folder(folder, first)
             values = {"first_level": first, "codes_needed": count, "run_end": end}
             transistors.append((deck_folder, *start_transistors(deck_folder, header, netlist, values)))
         running += [(process, log) for _, process, log in transistors]

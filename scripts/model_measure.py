@@ -55,13 +55,17 @@ FILES = {
 
 # Transistor decks of the five levels: first level, number of levels and
 # the latest end of the run. Each deck calibrates at power-up before its
-# first level, so its end allows the calibration, its conversions and 0.9
-# us beside the latest code seen at any corner.
+# first level. Its end is 0.9 us past its last code at the slowest corner
+# (11.15, 10.27 and 8.09 us at ss_cold, signoff sim at commit db0c6a9).
 TRANSISTOR_DECKS = ((0, 2, "12.1u"), (2, 2, "11.2u"), (4, 1, "9u"))
 
 
+def transistor_folder(folder, first):
+    return os.path.join(folder, f"convert_{first + 1}")
+
+
 def transistor_waves(folder, first):
-    return os.path.join(folder, f"convert_{first + 1}", "waves.txt")
+    return os.path.join(transistor_folder(folder, first), "waves.txt")
 
 
 # ----------------------------------------------------------------------------

@@ -59,7 +59,7 @@ The analog blocks are transistors on the kit's devices. The leaf cells are xsche
 | tislope_cosim | SystemVerilog | d_cosim wrapper of tislope_ctrl |
 | tislope_model | SystemVerilog, real-number | tislope_ctrl with tislope_analog_model, the analog blocks by their equations, for the chip's simulations (Verilator) |
 
-The real-number model (`model/`, built by `make model` into `build/model/`) runs the real tislope_ctrl in Verilator with each analog block modelled by its equations: the op-amp's simulated DC transfer and unity-gain frequency, the array's resistance, voltage coefficient and delay, the switches' timing, on-resistance and charge, and the comparator's threshold in place, memory, kick and noise. Verilator was chosen because the 12-bit sweep behind the INL row is about 90 million clocks. The model testbench simulates the blocks at each corner at 27, -40 and 125 C, fits the parameters, runs the model and converts the five function levels on transistors in the same run (design notes 14). The kit's ngspice model of res_high_po has no voltage coefficient, so the array's coefficients are those of its switches alone. The comparator's kick is taken on the 6-bit and FINE paths only, because on the 12-bit path it could not be measured apart from the comparator's start-up step and the transistors' 12-bit record shows no sign of it.
+The real-number model (`model/`, built by `make model` into `build/model/`) runs the real tislope_ctrl in Verilator with each analog block modelled by its equations: the op-amp's simulated DC transfer and unity-gain frequency, the array's resistance, voltage coefficient and delay, the switches' timing, on-resistance and charge, and the comparator's threshold in place, memory, kick and noise. Verilator was chosen because the 12-bit sweep behind the INL row is about 90 million clocks. The model testbench simulates the blocks at each corner at 27, -40 and 125 C, fits the parameters, runs the model and converts the five function levels on transistors in the same run, in three decks that each start with the power-up calibration and run side by side (design notes 14 and 16.3). The kit's ngspice model of res_high_po has no voltage coefficient, so the array's coefficients are those of its switches alone. The comparator's kick is taken on the 6-bit and FINE paths only, because on the 12-bit path it could not be measured apart from the comparator's start-up step and the transistors' 12-bit record shows no sign of it.
 
 The drawn core is shown below (about 830 um x 114 um, 94,566 um2). The picture is made by `make picture` (`layout/tislope_integrator_png.py`).
 
@@ -91,13 +91,13 @@ vag is the chip's analog ground, and the converter draws a charge from it each t
 
 ## 3. Results
 
-The figures below come from a run of `.ci/run` in a clean clone of commit 8b822af on 2026-12-24, with an empty HOME, which took 2,495 s on 8 cores. Every row of the specification was met (spec 17 of 17 items, 1,652 s) and the tislope_integrator configuration ended SIGNOFF PASS, but tislope ended SIGNOFF FAIL: of the four planted faults, opamp_sink_diode was not caught, because under it the model testbench's transistor run read only four of its five codes within its length and the testbench stopped without printing its figures (the fault phase took 761 s). That fault is now on the pending list, and the commit after the run changes only the pending list, the documents and the plots, so the same run at the present commit is expected to end SIGNOFF OPEN; that was not run. Whole-converter testbenches simulate the extracted integrator core and the other blocks on their schematics, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low). Model figures come from the model testbench of the same run.
+The figures below come from a run of `.ci/run` in a clean clone of commit 224a966 on 2026-12-25, with an empty HOME and the shared lock beside it, which took 2,203 s on 8 cores and exited 0. Both configurations ended SIGNOFF PASS: every row of the specification was met (spec 17 of 17 items, 1,633 s) and each of the four planted faults of the converter failed its row (492 s). The commits after it change only the documents, the pending list and one function name in the model testbench's driver. Whole-converter testbenches simulate the extracted integrator core and the other blocks on their schematics, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low). Model figures come from the model testbench of the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | Nine 6-bit levels, worst code error (function_typical, function_corners) | 0 LSB | 0 | 0 | 0 | extracted core | met |
-| Residual offset after calibration, 10 samples a corner | within +/-1 LSB | -0.11 to 0.06 | -0.08 to -0.02 | -0.14 to 0.03 | extracted core | met |
-| Offset before calibration, 10 samples a corner (reported) | none | -0.60 to 0.20 | -0.58 to 0.35 | -0.57 to 0.19 | extracted core | stretch |
+| Residual offset after calibration, 10 samples a corner | within +/-1 LSB | -0.08 to 0.05 | -0.08 to 0.02 | -0.14 to 0.03 | extracted core | met |
+| Offset before calibration, 10 samples a corner (reported) | none | -0.61 to 0.20 | -0.58 to 0.35 | -0.58 to 0.19 | extracted core | stretch |
 | Analog power during conversion | at most 0.8 mW | 0.352 mW | | | extracted core | met |
 | Op-amp DC gain in place, integrating loops | at least 66 dB | 76.8 dB | 76.2 dB | 73.4 dB | extracted core | met |
 | Loop phase margin, worst of four loops | at least 55 deg | 80.8 deg | 89.4 deg | 74.3 deg | extracted core | met |
@@ -115,30 +115,30 @@ The figures below come from a run of `.ci/run` in a clean clone of commit 8b822a
 | Logic flow, worst setup slack, 5% derate (slow and fast cell corners) | at least 0 ns | +0.613 ns slow, +3.847 ns fast | | | flow | met |
 | Logic flow, worst hold slack, 5% derate | at least 0 ns | +0.327 ns slow, +0.119 ns fast | | | flow | met |
 
-The full-precision readings of the nine levels (-30, -13, -1, +2, +30, then -13.375, -12.625, +1.625, +2.375) are given below in LSB, from the CI run of commit 8939574 (the run above was not read for them). Each rounds to its ideal code. The closest to a rounding boundary are +1.625, which read 1.5469 at ff_hot and 1.5625 elsewhere, and -12.625, which read -12.5625 at ss_cold, 3/64 and 1/16 LSB inside.
+The full-precision readings of the nine levels (-30, -13, -1, +2, +30, then -13.375, -12.625, +1.625, +2.375) are given below in LSB, from the same run. Each rounds to its ideal code. The closest to a rounding boundary are +1.625, which read 1.5625 at tt and ss_cold, and -12.625, which read -12.5625 at ss_cold, both 1/16 LSB inside. At ff_hot the readings moved by up to 0.094 LSB against the CI run of commit 8939574 (+2 read 2.078 against 1.984), within the step-sequence spread of design notes 12.6.
 
 | Level | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| -30 | -30.016 | -29.688 | -30.047 |
-| -13 | -13.031 | -12.938 | -13.000 |
-| -1 | -1.047 | -1.063 | -1.016 |
-| +2 | 1.953 | 1.938 | 1.984 |
-| +30 | 29.984 | 30.375 | 29.953 |
-| -13.375 | -13.422 | -13.313 | -13.375 |
-| -12.625 | -12.656 | -12.563 | -12.625 |
-| +1.625 | 1.563 | 1.563 | 1.547 |
-| +2.375 | 2.328 | 2.313 | 2.359 |
+| -30 | -30.016 | -29.688 | -29.953 |
+| -13 | -13.031 | -12.938 | -12.969 |
+| -1 | -1.047 | -1.063 | -1.000 |
+| +2 | 1.953 | 1.938 | 2.078 |
+| +30 | 29.984 | 30.375 | 29.984 |
+| -13.375 | -13.422 | -13.313 | -13.422 |
+| -12.625 | -12.656 | -12.563 | -12.609 |
+| +1.625 | 1.563 | 1.563 | 1.625 |
+| +2.375 | 2.328 | 2.313 | 2.328 |
 
 The 12-bit record on the drawn core (`make record-12bit` at commit 843ad3c, design notes 15) read -1997, 3 and 1997 at tt, and -1996, 3 and 1997 at ss_cold and at ff_hot. The model read -1997, 3, 1997 at tt, -1996, 3, 1997 at ss_cold and -1997, 3, 1996 at ff_hot. Other figures, which no row judges, are given below.
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| Analog power during conversion | 0.352 mW | 0.262 mW | 0.510 mW | CI run of 8b822af |
-| vag kick when S_cal closes, 100 Ohm, no decoupling | 110 to 113 mV | | | CI run of 8b822af, 10 samples |
-| Core area (drawn) | 94,566 um2 | | | CI run of 8b822af |
+| Analog power during conversion | 0.352 mW | 0.262 mW | 0.510 mW | CI run of 224a966 |
+| vag kick when S_cal closes, 100 Ohm, no decoupling | 110 to 113 mV | | | CI run of 224a966, 10 samples |
+| Core area (drawn) | 94,566 um2 | | | CI run of 224a966 |
 | Extracted wiring capacitance of the core | 2,927 fF | | | extraction, design notes 9.6 |
-| Logic area, standard cells without fill | 26,074 um2 | | | CI run of 8b822af |
-| Logic cell count, with tap cells, without fill | 3,476 | | | CI run of 8b822af |
+| Logic area, standard cells without fill | 26,074 um2 | | | CI run of 224a966 |
+| Logic cell count, with tap cells, without fill | 3,476 | | | CI run of 224a966 |
 
 ## 4. Use
 
@@ -155,7 +155,7 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 
 ## 5. Sign-off
 
-`signoff` judges every figure against the locked rows of `signoff/tislope.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which gives the reason for each open row, cell and fault. The run also plants the faults listed as `[[fault]]` in both configurations (patches under `tests/faults/`: the stored offset left out of the reset, the stored offset left out of the summed result, the bias start-up device left unconnected, the gate of the op-amp's output-stage sink joined to the output, and one finger of the op-amp's input pair joined to the wrong side) in a copy of the project, and each must make its row fail. The converter is not signed off while that list holds an item. CI aims at 30 minutes on 8 cores and does not meet it: the CI run of commit 8b822af took 2,495 s, of which 1,652 s were the converter's testbenches and 761 s the planted faults, the longest being the model testbench rerun at three corners under opamp_sink_diode. Both are set by the transistor runs of the whole converter at steps of 100 ps (about 25 s of one core a microsecond).
+`signoff` judges every figure against the locked rows of `signoff/tislope.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which gives the reason for each open row, cell and fault. The run also plants the faults listed as `[[fault]]` in both configurations (patches under `tests/faults/`: the stored offset left out of the reset, the stored offset left out of the summed result, the bias start-up device left unconnected, the gate of the op-amp's output-stage sink joined to the output, and one finger of the op-amp's input pair joined to the wrong side) in a copy of the project, and each must make its row fail. The converter is not signed off while that list holds an item. CI aims at 30 minutes on 8 cores and does not meet it: the CI run of commit 224a966 took 2,203 s, of which 1,633 s were the converter's testbenches and 492 s the planted faults, the longest being the model testbench rerun under opamp_sink_diode (491 s). Both are set by the transistor runs of the whole converter at steps of 100 ps, about 20 s of one core a simulated microsecond. The attempts to shorten it are in design notes 16, and the item stays on the pending list.
 
 ## 6. Files
 
