@@ -57,21 +57,9 @@ if vag_mean - vag_low > vag_high - vag_mean
 end
 echo "vag_kick_mv = $&vag_kick"
 
-* Waveforms on a 2 ns grid up to the stop, since linearize fills the rest
-* of the tran span with zeros.
 let vint = v(xconv.xana.vint)
-let rows = floor(time[length(time) - 1] / 2n)
-set last_row = "$&rows"
-linearize
-set whole = $curplot
-setplot new
-let time = {$whole}.time[0,$last_row]
-setscale time
-foreach name $keep
-  let whole_vector = {$whole}.$name
-  let $name = whole_vector[0,$last_row]
-end
-wrdata waves.txt $keep
 .endc
+
+.include $ROOT/benches/waves_at_stop.sp
 
 .end

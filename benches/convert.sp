@@ -71,21 +71,9 @@ meas tran power_w avg analog_power from=t_second to=t_fifth
 let power = power_w * 1000
 echo "power_mw = $&power"
 
-* Waveforms on a 2 ns grid up to the stop, since linearize fills the rest
-* of the tran span with zeros.
 let vint = v(xconv.xana.vint)
-let rows = floor(time[length(time) - 1] / 2n)
-set last_row = "$&rows"
-linearize
-set whole = $curplot
-setplot new
-let time = {$whole}.time[0,$last_row]
-setscale time
-foreach name $keep
-  let whole_vector = {$whole}.$name
-  let $name = whole_vector[0,$last_row]
-end
-wrdata waves.txt $keep
 .endc
+
+.include $ROOT/benches/waves_at_stop.sp
 
 .end

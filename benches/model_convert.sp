@@ -59,21 +59,9 @@ stop when v(level) > v(level_last) when v(valid) < 0.9 when v(valid_late) < 0.3
 stop when time > v(run_end)
 tran 2n 21.2u 0 100p uic
 
-* Waveforms on a 2 ns grid up to the stop, since linearize fills the rest
-* of the tran span with zeros.
 let vint = v(xconv.xana.vint)
-let rows = floor(time[length(time) - 1] / 2n)
-set last_row = "$&rows"
-linearize
-set whole = $curplot
-setplot new
-let time = {$whole}.time[0,$last_row]
-setscale time
-foreach name $keep
-  let whole_vector = {$whole}.$name
-  let $name = whole_vector[0,$last_row]
-end
-wrdata waves.txt $keep
 .endc
+
+.include $ROOT/benches/waves_at_stop.sp
 
 .end
