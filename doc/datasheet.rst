@@ -711,8 +711,8 @@ The following was not verified, or only in part.
   9.8 to 10.0 against the stretch row's 10.5.
 - The offset drift is read from one 12-bit conversion a temperature, so it
   resolves one LSB only.
-- CI took 2,203 s on 8 cores against its aim of 30 minutes (design notes
-  16).
+- CI took 2,151 s on 8 cores (commit 4c244b9) against its aim of 30
+  minutes (design notes 16).
 - CI runs no crossing of the specification's ranges and no split supply. The
   crossings (ss, -40 C, 1.62 V, passives low, and ff, 125 C, 1.62 V, passives
   high) and the split supplies (vddd and vdda 0.36 V apart either way) were
@@ -729,7 +729,9 @@ The following was not verified, or only in part.
 - The margin of the function rows is one FINE step or less (+1.625 read 1/16
   LSB inside its boundary at tt and ss_cold, and 3/64 LSB inside at ff_hot in
   the CI run of commit 8939574), and readings at ff_hot move by up to 1/8 LSB
-  with the simulator's step sequence.
+  with the simulator's step sequence and with the order of the extracted
+  capacitors. In the CI run of commit 4c244b9 -13.375 read -13.500 at
+  ff_hot, on its rounding boundary (design notes 16.5).
 - At ss_cold the readings read high by about 0.014 LSB for every LSB of
   input magnitude, for both signs. The model reproduces it with the
   comparator's kick on the 6-bit path (design notes 14.2), which is taken as

@@ -825,5 +825,16 @@ run of commit 8b822af took 2,495 s, of which 1,652 s were testbenches and
    on one core (769 s). The cores are now counted without that variable. In
    the CI run of commit 224a966 the flow started at 1,176 s into the
    testbenches, while the three model testbenches still ran, and took 453
-   s. The testbenches took 1,633 s, the planted faults 492 s and CI 2,203 s,
-   the best so far and 403 s over the aim.
+   s. The testbenches took 1,633 s, the planted faults 492 s and CI 2,203 s.
+   The CI run of commit 4c244b9, with the same testbenches, took 2,151 s
+   (1,588 s and 492 s), the best so far and 351 s over the aim.
+
+16.5 Readings that move with the extraction
+   Magic writes the extracted capacitors in a different order from one build
+   to the next, with the same values. Between the CI runs of commits 224a966
+   and 4c244b9, whose testbenches simulate the same circuit, the readings at
+   ff_hot moved by up to 1/8 LSB (-13.375 read -13.422 and then -13.500,
+   exactly on its rounding boundary, and still code -13), and the residual
+   offsets by up to 1/16 LSB. This is the step-sequence spread of note 12.6,
+   now seen between builds, so the margin of the function rows at ff_hot can
+   be zero.

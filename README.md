@@ -91,7 +91,7 @@ vag is the chip's analog ground, and the converter draws a charge from it each t
 
 ## 3. Results
 
-The figures below come from a run of `.ci/run` in a clean clone of commit 224a966 on 2026-12-25, with an empty HOME and the shared lock beside it, which took 2,203 s on 8 cores and exited 0. Both configurations ended SIGNOFF PASS: every row of the specification was met (spec 17 of 17 items, 1,633 s) and each of the four planted faults of the converter failed its row (492 s). The commits after it change only the documents, the pending list and one function name in the model testbench's driver. Whole-converter testbenches simulate the extracted integrator core and the other blocks on their schematics, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low). Model figures come from the model testbench of the same run.
+The figures below come from a run of `.ci/run` in a clean clone of commit 224a966 on 2026-12-25, with an empty HOME and the shared lock beside it, which took 2,203 s on 8 cores and exited 0. Both configurations ended SIGNOFF PASS: every row of the specification was met (spec 17 of 17 items, 1,633 s) and each of the four planted faults of the converter failed its row (492 s). The commits after it change the documents, the pending list, one function name in the model testbench's driver and the place of the block that writes the waveforms. A run of `.ci/run` at commit 4c244b9 also exited 0 with SIGNOFF PASS for both configurations in 2,151 s; its readings at ff_hot differ from those below by up to 1/8 LSB (design notes 16.5). Whole-converter testbenches simulate the extracted integrator core and the other blocks on their schematics, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low). Model figures come from the model testbench of the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -155,7 +155,7 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 
 ## 5. Sign-off
 
-`signoff` judges every figure against the locked rows of `signoff/tislope.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which gives the reason for each open row, cell and fault. The run also plants the faults listed as `[[fault]]` in both configurations (patches under `tests/faults/`: the stored offset left out of the reset, the stored offset left out of the summed result, the bias start-up device left unconnected, the gate of the op-amp's output-stage sink joined to the output, and one finger of the op-amp's input pair joined to the wrong side) in a copy of the project, and each must make its row fail. The converter is not signed off while that list holds an item. CI aims at 30 minutes on 8 cores and does not meet it: the CI run of commit 224a966 took 2,203 s, of which 1,633 s were the converter's testbenches and 492 s the planted faults, the longest being the model testbench rerun under opamp_sink_diode (491 s). Both are set by the transistor runs of the whole converter at steps of 100 ps, about 20 s of one core a simulated microsecond. The attempts to shorten it are in design notes 16, and the item stays on the pending list.
+`signoff` judges every figure against the locked rows of `signoff/tislope.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which gives the reason for each open row, cell and fault. The run also plants the faults listed as `[[fault]]` in both configurations (patches under `tests/faults/`: the stored offset left out of the reset, the stored offset left out of the summed result, the bias start-up device left unconnected, the gate of the op-amp's output-stage sink joined to the output, and one finger of the op-amp's input pair joined to the wrong side) in a copy of the project, and each must make its row fail. The converter is not signed off while that list holds an item. CI aims at 30 minutes on 8 cores and does not meet it: the CI run of commit 224a966 took 2,203 s, of which 1,633 s were the converter's testbenches and 492 s the planted faults, the longest being the model testbench rerun under opamp_sink_diode (491 s), and that of commit 4c244b9 took 2,151 s and also ended SIGNOFF PASS for both configurations. Both are set by the transistor runs of the whole converter at steps of 100 ps, about 20 s of one core a simulated microsecond. The attempts to shorten it are in design notes 16, and the item stays on the pending list.
 
 ## 6. Files
 
