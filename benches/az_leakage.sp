@@ -53,7 +53,7 @@ rint_node  nint_src   vint_node 100
 
 xint_node  vin vag vrefp vrefn rin_node vneg_node vint_node off on off off off
 + nobias vdda 0 tislope_integrator
-xarr_node  rin_node vneg_node on vdda 0 tislope_rarray
+xarr_node  rin_node vneg_node on off vdda 0 tislope_rarray
 
 * ----------------------------------------------------------------------------
 * Settling, 6-bit array
@@ -71,7 +71,7 @@ rrefp_on   refp_src   s_refp   100
 
 xint_az    vin vag vrefp vrefn rin_az vneg_az vint_az off s_cal s_refp off s_az
 + ibias_az vdda 0 tislope_integrator
-xarr_az    rin_az vneg_az off vdda 0 tislope_rarray
+xarr_az    rin_az vneg_az off off vdda 0 tislope_rarray
 xcmp_az    vint_az vag clk en q_az qb_az vdda 0 tislope_comparator
 xbias_az   ibias_az vdda 0 tislope_bias
 
@@ -96,17 +96,26 @@ echo "az_settle_ns = $&settle"
 echo "az_step_mv = $&step"
 echo "az_charge_fc = $&charge"
 
-* leakage at 125 C whatever the corner's temperature
+* leakage at 125 C whatever the corner's temperature, worst over vint. Each
+* op makes a new plot, so the worst is carried in variables.
 set temp = 125
+set switch_worst = 0
+set node_worst = 0
 foreach level 0.5 0.9 1.3
   alter vint_src dc = $level
   alter vnint_src dc = $level
   op
   let switch = -i(vneg_src) * 1e12
   let node = -i(vnode_src) * 1e12
-  echo "az_leak_pa = $&switch"
-  echo "node_leak_pa = $&node"
+  if abs(switch) > abs($switch_worst)
+    set switch_worst = "$&switch"
+  end
+  if abs(node) > abs($node_worst)
+    set node_worst = "$&node"
+  end
 end
+echo "az_leak_pa = $switch_worst"
+echo "vneg_leak_pa = $node_worst"
 .endc
 
 .end

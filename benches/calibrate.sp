@@ -28,10 +28,7 @@ rvin vin_source vin 100
 + v(result0) v(result1) v(result2) v(result3) v(result4) v(result5) v(result6) v(result7) v(result8) v(result9)
 + v(result10) v(result11) v(result12) v(result13) v(result14) v(result15) v(result16) v(result17) v(result18) v(result19)
 
-* Steps are held to 100 ps, because with longer ones the trapezoidal rule can
-* flip the sign of the comparator latch's growing difference. At 100 ps the
-* comparator alone decides within 65 uV of its threshold, a ninth of one FINE
-* step (design notes 10.1); the 12-bit record holds steps to 50 ps.
+* Steps held to 100 ps for the comparator latch (design notes 10.1)
 .control
 set wr_singlescale
 set wr_vecnames

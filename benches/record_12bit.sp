@@ -28,8 +28,7 @@ rvin vin_source vin 100
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
 + v(state0) v(state1) v(state2) v(state3)
 .options interp
-* Steps are held to 50 ps, because with longer ones the trapezoidal rule can
-* flip the sign of the comparator latch's growing difference.
+* Steps held to 50 ps for the comparator latch (design notes 10.1)
 .control
 set wr_singlescale
 set wr_vecnames

@@ -17,11 +17,12 @@ acount0 count0_n valid_logic   null null count0 count0_n count_dff
 acount1 count1_n count0_n      null null count1 count1_n count_dff
 acount2 count2_n count1_n      null null count2 count2_n count_dff
 acount3 count3_n count2_n      null null count3 count3_n count_dff
+acount4 count4_n count3_n      null null count4 count4_n count_dff
 .model count_dff d_dff(clk_delay=100p set_delay=100p reset_delay=100p ic=0 rise_delay=100p fall_delay=100p)
 
-acount_dac [count0 count1 count2 count3] [level0 level1 level2 level3] count_dac
+acount_dac [count0 count1 count2 count3 count4] [level0 level1 level2 level3 level4] count_dac
 .model count_dac dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
-blevel      level      0 v = v(level0) + 2 * v(level1) + 4 * v(level2) + 8 * v(level3)
+blevel      level      0 v = v(level0) + 2 * v(level1) + 4 * v(level2) + 8 * v(level3) + 16 * v(level4)
 blevel_last level_last 0 v = {codes_needed - 0.5}
 
 * observation only, on the ideal bridge output

@@ -372,8 +372,10 @@ module tislope_ctrl (
     logic signed [39:0] result;
     logic signed [39:0] result_sixtyfourths;
     logic signed [39:0] top;
+    logic signed [39:0] over_limit;
 
     assign top                 = $signed({27'd0, full_scale});
+    assign over_limit          = (top <<< 6) + 40'sd32;
     assign result              = sel12 ? (product + 40'sd1048576) >>> 21 :
                                          (product + 40'sd16384) >>> 15;
     assign result_sixtyfourths = sel12 ? (product + 40'sd16384) >>> 15 :
@@ -421,13 +423,13 @@ module tislope_ctrl (
         end else begin
             valid <= 1'b0;
 
-            // Quantisation and gain errors can put an in-range full-scale
-            // input more than one count past FS, so below a time-out ovr
-            // waits for FS + FS/16.
+            // ovr marks a result more than half an LSB beyond either end of
+            // the input range, so a clamped code always carries it. +FS
+            // itself reads FS - 1 with ovr low.
             if (state == DONE && count == 12'd1 && !calibrating && !mode_change) begin
                 valid <= 1'b1;
                 ovr   <= up_overrange || down_overrange || fine_overrange ||
-                         result >= top + (top >>> 4) || result <= -top - (top >>> 4);
+                         result_sixtyfourths > over_limit || result_sixtyfourths < -over_limit;
                 if (up_overrange || result >= top)
                     code <= 12'(full_scale - 13'd1);
                 else if (down_overrange || result < -top)

@@ -99,12 +99,14 @@ module tislope_logic_bench_tb;
         return rounded;
     endfunction
 
-    // ovr must be set beyond FS + FS/16 and never inside the input range
+    // ovr must be set for a result more than half an LSB beyond either end
+    // of the input range. No level lies within its reading tolerance of
+    // that edge.
     function automatic bit over_range(input real x_lsb, input bit mode);
-        real fs;
+        real bound;
 
-        fs = full_scale(mode);
-        return x_lsb >= fs + fs / 16.0 || x_lsb <= -fs - fs / 16.0;
+        bound = full_scale(mode) + 0.5;
+        return x_lsb > bound || x_lsb < -bound;
     endfunction
 
     function automatic bit close(input int code_read, input real x_lsb, input bit mode);
@@ -189,9 +191,13 @@ module tislope_logic_bench_tb;
     // Levels at both signs, full scale and over-range
     // ------------------------------------------------------------------------
 
-    // Over-range, full scale, inside, zero, inside, full scale, over-range
-    real levels_6bit  [9] = '{-36.0, -32.0, -20.0, -1.0, 0.0, 3.0, 17.0, 32.0, 36.0};
-    real levels_12bit [9] = '{-2300.0, -2048.0, -1333.0, -5.0, 0.0, 7.0, 1024.0, 2048.0, 2300.0};
+    // Over-range, just outside, full scale, inside, zero, inside, full
+    // scale, just outside, over-range. At 12 bits the readings at full
+    // scale lie within about 1 LSB, so the levels just outside sit 2.5 LSB
+    // past the edge.
+    real levels_6bit  [11] = '{-36.0, -32.75, -32.0, -20.0, -1.0, 0.0, 3.0, 17.0, 32.0, 32.75, 36.0};
+    real levels_12bit [11] = '{-2300.0, -2051.0, -2048.0, -1333.0, -5.0, 0.0, 7.0, 1024.0, 2048.0,
+                               2051.0, 2300.0};
 
     task automatic run_levels(input bit mode, input real offset_v, input bit override);
         string label;
@@ -202,7 +208,7 @@ module tislope_logic_bench_tb;
         vin = VAG;
         power_up(mode);
         wait_calibration($sformatf("%s %0d-bit", label, mode ? 12 : 6));
-        for (int k = 0; k < 9; k++)
+        foreach (levels_6bit[k])
             convert_check(mode ? levels_12bit[k] : levels_6bit[k], mode, label);
     endtask
 

@@ -7,8 +7,10 @@
 # junction area of a net on one of them. The testbenches then evaluate about
 # three times as many transistors as the schematic has. Fingers that share
 # gate, bulk, model, w and l and join the same two nets (in either
-# orientation) are written here as one instance with M = n, whose junction
-# area and perimeter on each net are the fingers' sums divided by n. Every
+# orientation) are written here as one instance with m = n and mult = n,
+# whose junction area and perimeter on each net are the fingers' sums
+# divided by n. The kit scales its mismatch with mult alone, so m without it
+# would draw the mismatch of one finger for the whole device. Every
 # net therefore keeps its total junction, and every capacitor line is kept
 # as Magic wrote it. The one subcircuit takes the name given, since Magic
 # names it after the flattened copy that it extracted.
@@ -55,7 +57,7 @@ def parse_device(line):
     for key in ("w", "l"):
         if key not in params:
             raise MergeError(f"no {key} in: {line}")
-    if params.get("m", 1.0) != 1.0:
+    if params.get("m", 1.0) != 1.0 or params.get("mult", 1.0) != 1.0:
         raise MergeError(f"already multiplied: {line}")
     return name, drain, gate, source, bulk, model, params
 
@@ -118,7 +120,7 @@ def merge(text, name):
             perim_d, perim_s = group["perimeter"][first] / n, group["perimeter"][second] / n
         lines.append(f"{group['name']} {first} {gate} {second} {bulk} {model} "
                      f"ad={area_d:.6g} pd={perim_d:.6g} as={area_s:.6g} ps={perim_s:.6g} "
-                     f"w={width:.6g} l={length:.6g} m={n}")
+                     f"w={width:.6g} l={length:.6g} m={n} mult={n}")
     return "\n".join(lines) + "\n", count, len(order)
 
 

@@ -21,9 +21,14 @@ CLOCK_S     = 20e-9
 RESULT_STEPS = 64
 
 # Levels of the convert testbench in LSB, in the order the testbench applies
-# them, and the codes they must read
+# them, with the code and ovr each must read. The first nine are the function
+# levels and those 3/8 LSB either side of -13 and +2; the rest sit near both
+# ends of the range, at both full scales and one LSB beyond them.
 FUNCTION_LEVELS = (-30, -13, -1, 2, 30, -13.375, -12.625, 1.625, 2.375)
 FUNCTION_CODES  = (-30, -13, -1, 2, 30, -13, -13, 2, 2)
+END_LEVELS      = (-30.375, -29.625, 29.625, 30.375, 32, -32, 33, -33)
+END_CODES       = (-30, -30, 30, 30, 31, -32, 31, -32)
+END_OVR         = (False, False, False, False, False, False, True, True)
 
 # First code of the startup testbench, at full scale: the result rounds to
 # +FS and the code is clamped to FS - 1
@@ -241,16 +246,38 @@ def residual(waves, vddd, fs=FS_6BIT):
 # Testbenches
 # ----------------------------------------------------------------------------
 
+def reading_error(readings, levels):
+    """Largest error of the full-precision readings against the levels, in
+    LSB, with its sign."""
+    if len(readings) < len(levels):
+        raise MeasureError(f"{len(readings)} readings for {len(levels)} levels")
+    errors = [reading - level for reading, level in zip(readings, levels)]
+    return max(errors, key=abs)
+
+
 def convert(waves, vddd):
-    found = first_results(waves, vddd, len(FUNCTION_CODES))
-    codes = [code for _, code, _, _ in found]
-    worst = code_error(codes, FUNCTION_CODES)
-    lines = [f"code_{index + 1} = {code}" for index, code in enumerate(codes)]
-    for index, (_, _, _, reading) in enumerate(found):
+    levels = FUNCTION_LEVELS + END_LEVELS
+    found  = first_results(waves, vddd, len(levels))
+    codes  = [code for _, code, _, _ in found]
+    flags  = [ovr for _, _, ovr, _ in found]
+    readings = []
+    for _, _, _, reading in found:
         if reading is None:
             raise MeasureError("no full-precision result in the waveforms")
-        lines.append(f"reading_{index + 1}_lsb = {reading:.4f}")
-    lines.append(f"code_error_lsb = {abs(worst)}")
+        readings.append(reading)
+
+    lines = [f"code_{index + 1} = {code}" for index, code in enumerate(codes)]
+    lines += [f"reading_{index + 1}_lsb = {reading:.4f}" for index, reading in enumerate(readings)]
+    lines += [f"ovr_{index + 1} = {int(flag)}" for index, flag in enumerate(flags)]
+
+    function = codes[:len(FUNCTION_CODES)]
+    ends     = codes[len(FUNCTION_CODES):]
+    wrong_flags = sum(flag != (index >= len(FUNCTION_CODES) and END_OVR[index - len(FUNCTION_CODES)])
+                      for index, flag in enumerate(flags))
+    lines.append(f"code_error_lsb = {abs(code_error(function, FUNCTION_CODES))}")
+    lines.append(f"end_code_error_lsb = {abs(code_error(ends, END_CODES))}")
+    lines.append(f"reading_error_lsb = {reading_error(readings, levels):.4f}")
+    lines.append(f"ovr_errors = {wrong_flags}")
     return lines
 
 

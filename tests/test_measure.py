@@ -124,38 +124,85 @@ def test_first_results_needs_the_count(tmp_path):
         measure.first_results(waves, VDDD, 4)
 
 
-def convert_waves(path, codes, readings):
-    write_waves(path, [(1e-6 * (index + 1), code, False, True) for index, code in enumerate(codes)],
+def convert_waves(path, codes, readings, flags=None):
+    flags = flags or [False] * len(codes)
+    write_waves(path, [(1e-6 * (index + 1), code, flag, True)
+                       for index, (code, flag) in enumerate(zip(codes, flags))],
                 readings=readings)
 
 
-def test_convert_figures(tmp_path):
+IDEAL_CODES    = list(measure.FUNCTION_CODES + measure.END_CODES)
+IDEAL_LEVELS   = list(measure.FUNCTION_LEVELS + measure.END_LEVELS)
+IDEAL_FLAGS    = [False] * len(measure.FUNCTION_CODES) + list(measure.END_OVR)
+FUNCTION_COUNT = len(measure.FUNCTION_CODES)
+
+
+def convert_lines(tmp_path, codes=None, readings=None, flags=None):
     path = tmp_path / "waves.txt"
-    codes = [-30, -12, -1, 2, 30, -13, -13, 2, 2]
-    readings = [-30.0, -12.4, -1.0, 2.0, 30.0, -13.375, -12.625, 1.625, 2.375]
-    convert_waves(path, codes, readings)
-    lines = measure.convert(measure.read_waves(str(path)), VDDD)
+    convert_waves(path, codes or IDEAL_CODES, readings or IDEAL_LEVELS, flags or IDEAL_FLAGS)
+    return measure.convert(measure.read_waves(str(path)), VDDD)
+
+
+def test_convert_ideal_levels(tmp_path):
+    lines = convert_lines(tmp_path)
+    for figure in ("code_error_lsb = 0", "end_code_error_lsb = 0", "reading_error_lsb = 0.0000",
+                   "ovr_errors = 0"):
+        assert figure in lines
+
+
+def test_convert_figures(tmp_path):
+    codes = list(IDEAL_CODES)
+    codes[1] = -12
+    codes[FUNCTION_COUNT + 3] = 31
+    readings = list(IDEAL_LEVELS)
+    readings[1] = -12.4
+    readings[FUNCTION_COUNT + 3] = 30.5625
+    lines = convert_lines(tmp_path, codes, readings)
     assert "code_error_lsb = 1" in lines
+    assert "end_code_error_lsb = 1" in lines
     assert "code_2 = -12" in lines
     assert "reading_6_lsb = -13.3750" in lines
+    assert "reading_error_lsb = 0.5938" in lines
 
 
 def test_convert_judges_the_levels_near_a_code_edge(tmp_path):
     # -12.625 must read -13 and 2.375 must read 2; rounding the other way fails
-    path = tmp_path / "waves.txt"
-    convert_waves(path, [-30, -13, -1, 2, 30, -13, -12, 2, 2],
-                  [-30.0, -13.0, -1.0, 2.0, 30.0, -13.3, -12.4, 1.6, 2.3])
-    assert "code_error_lsb = 1" in measure.convert(measure.read_waves(str(path)), VDDD)
-    convert_waves(path, [-30, -13, -1, 2, 30, -13, -13, 2, 3],
-                  [-30.0, -13.0, -1.0, 2.0, 30.0, -13.3, -12.7, 1.6, 2.6])
-    assert "code_error_lsb = 1" in measure.convert(measure.read_waves(str(path)), VDDD)
-    convert_waves(path, list(measure.FUNCTION_CODES), list(measure.FUNCTION_LEVELS))
-    assert "code_error_lsb = 0" in measure.convert(measure.read_waves(str(path)), VDDD)
+    codes = list(IDEAL_CODES)
+    codes[6] = -12
+    assert "code_error_lsb = 1" in convert_lines(tmp_path, codes)
+    codes = list(IDEAL_CODES)
+    codes[8] = 3
+    assert "code_error_lsb = 1" in convert_lines(tmp_path, codes)
+    codes = list(IDEAL_CODES)
+    codes[FUNCTION_COUNT] = -31
+    lines = convert_lines(tmp_path, codes)
+    assert "end_code_error_lsb = 1" in lines and "code_error_lsb = 0" in lines
+
+
+def test_reading_error_worst_in_both_orders():
+    levels = (-30, 2, 30)
+    assert measure.reading_error([-30.125, 2.0, 30.25], levels) == pytest.approx(0.25)
+    assert measure.reading_error([-30.25, 2.0, 30.125], levels) == pytest.approx(-0.25)
+    assert measure.reading_error([-30.0, 1.5, 30.25], levels) == pytest.approx(-0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.reading_error([-30.0, 2.0], levels)
+
+
+def test_convert_counts_wrong_ovr(tmp_path):
+    # +33 without ovr, and +32 with it, are two errors; ovr on an in-range
+    # function level is a third
+    flags = list(IDEAL_FLAGS)
+    flags[FUNCTION_COUNT + 6] = False
+    assert "ovr_errors = 1" in convert_lines(tmp_path, flags=flags)
+    flags[FUNCTION_COUNT + 4] = True
+    assert "ovr_errors = 2" in convert_lines(tmp_path, flags=flags)
+    flags[0] = True
+    assert "ovr_errors = 3" in convert_lines(tmp_path, flags=flags)
 
 
 def test_convert_needs_every_level(tmp_path):
     path = tmp_path / "waves.txt"
-    convert_waves(path, [-30, -13, -1, 2, 30], [-30.0, -13.0, -1.0, 2.0, 30.0])
+    convert_waves(path, IDEAL_CODES[:-1], IDEAL_LEVELS[:-1])
     with pytest.raises(measure.MeasureError):
         measure.convert(measure.read_waves(str(path)), VDDD)
 

@@ -197,10 +197,15 @@ module tislope_ctrl_tb;
         return ideal;
     endfunction
 
-    // ovr is set from FS + FS/16. Levels between VR and 1.1 VR are left out,
-    // because there the count errors decide.
-    function automatic bit overrange(input real x);
-        return x > 1.1 * VR || x < -1.1 * VR;
+    // ovr is set for a result more than half an LSB beyond either end. A
+    // level within the reading error that the checks allow of that edge
+    // (1/8 LSB at 6 bits, one count at 12 bits) is judged by its own
+    // reading instead, in convert_and_check.
+    function automatic bit overrange(input real x, input bit mode);
+        real exact, bound;
+        exact = full_scale_of(mode) * x / VR;
+        bound  = full_scale_of(mode) + 0.5;
+        return exact > bound || exact < -bound;
     endfunction
 
     function automatic string conditions();
@@ -276,6 +281,13 @@ module tislope_ctrl_tb;
     // that code. 12-bit codes keep whole-clock crossings and may be one off.
     localparam real FINE_BOUND = 0.125;
 
+    function automatic bit near_range_edge(input real exact, input bit mode);
+        real band, magnitude;
+        band      = mode ? 1.0 : FINE_BOUND;
+        magnitude = exact < 0.0 ? -exact : exact;
+        return magnitude > full_scale_of(mode) + 0.5 - band && magnitude < full_scale_of(mode) + 0.5 + band;
+    endfunction
+
     task automatic convert_and_check(input real x, input real next_x, input bit expect_ovr);
         bit  seen, ok;
         int  got, ideal;
@@ -286,6 +298,8 @@ module tislope_ctrl_tb;
         ideal   = ideal_code(x, sel12);
         exact   = full_scale_of(sel12) * x / VR;
         reading = fine_reading();
+        if (near_range_edge(exact, sel12))
+            expect_ovr = reading > full_scale_of(sel12) + 0.5 || reading < -full_scale_of(sel12) - 0.5;
         if (sel12)
             ok = (got - ideal <= 1) && (ideal - got <= 1);
         else
@@ -305,7 +319,7 @@ module tislope_ctrl_tb;
         power_up(mode, levels[0], opamp, comp, rc);
         for (int i = 0; i < level_count; i++)
             convert_and_check(levels[i], i + 1 < level_count ? levels[i + 1] : 0.0,
-                              overrange(levels[i]));
+                              overrange(levels[i], mode));
     endtask
 
     // Counts and INT length of the last calibration, for the fractional
@@ -526,6 +540,21 @@ module tislope_ctrl_tb;
         levels[1] = -0.47;
         levels[2] = 0.2;
         run_levels(1'b1, -0.010, 0.005, 1.0);
+
+        // Just inside and just outside both ends of the range
+        level_count = 4;
+        levels[0] = 32.375 * VR / 32;
+        levels[1] = -32.375 * VR / 32;
+        levels[2] = 32.625 * VR / 32;
+        levels[3] = -32.625 * VR / 32;
+        run_levels(1'b0, 0.030, -0.020, 1.0);
+        run_levels(1'b0, -0.030, 0.020, 1.0);
+        levels[0] = 2047.0 * VR / 2048;
+        levels[1] = -2047.0 * VR / 2048;
+        levels[2] = 2050.0 * VR / 2048;
+        levels[3] = -2050.0 * VR / 2048;
+        run_levels(1'b1, 0.030, -0.020, 1.0);
+        run_levels(1'b1, -0.030, 0.020, 1.0);
 
         // 12-bit calibration with summed offsets at both extremes of R C
         foreach (comp_offsets[j]) begin
