@@ -114,7 +114,8 @@ The pins of the converter (macro and logic together) are listed below.
    * - ovr
      - output
      - logic
-     - over-range of the last code
+     - the last result lies more than 1/2 LSB beyond -FS or FS, or a phase
+       timed out
    * - cal_done
      - output
      - logic
@@ -130,11 +131,11 @@ The pins of the converter (macro and logic together) are listed below.
    * - vdda, vssa
      - supply
      - 1.62 to 1.98 V
-     - analog supply of the macro
-   * - vddd
+     - analog supply and ground of the macro
+   * - vddd, vssd
      - supply
      - 1.62 to 1.98 V
-     - logic supply of tislope_ctrl and the control buffers
+     - logic supply and ground of tislope_ctrl and the control buffers
 
 FS is 2048 in 12-bit mode and 32 in 6-bit mode, and one LSB is 0.4 V / FS
 (195 uV and 12.5 mV).
@@ -250,6 +251,21 @@ see the kick. vrefp and vrefn take the same kind of charge when their
 switches close, and the same decoupling is advised for them, though that
 case was not simulated separately.
 
+Only vrefp 1.3 V, vrefn 0.5 V and vag 0.9 V were simulated on transistors.
+One LSB is (vrefp - vrefn) / (2 FS), and the integrator's swing scales with
+the span vrefp - vrefn as it does with the clock period (section 3.6). UP
+runs on vag - vrefn and DOWN on vrefp - vag. The calibration integrates vag
+and so sees no difference between the two spans. A difference
+d = vrefp + vrefn - 2 vag bows the transfer, because a positive input is
+counted in UP and a negative one in DOWN: the end-point INL at mid-scale is
+about FS d / (vrefp - vrefn), one 12-bit LSB for each 0.39 mV of d. The model
+with vrefp at 1.3008 V and the tt parameters read an INL of 2.12 LSB over the
+12-bit sweep, against 0.26 LSB with the references as above (scratch run of
+the model's sweep task, commit 6fbe55c). vag must therefore sit at the
+midpoint of vrefp and vrefn, for example taken from a divider between them,
+within about 0.2 mV for a 12-bit INL within half an LSB of this term. In
+6-bit mode the same d costs 1/64 of that.
+
 3.4 Input resistance and source impedance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -289,6 +305,45 @@ transmission gate at tt, up to 272 Ohm at ss_cold, and the bypass, about
 references see the same rule, because their own source resistance changes
 the de-integration current in the same ratio. res_high_po varies with the
 process corner, so R_in is given at tt.
+
+3.5 Supplies, grounds and reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+vssa and vssd must be at the same potential at the macro. Every testbench
+ties both to one ground, and the control buffers, the comparator's output
+and the references are all taken against it, so no offset between the two
+grounds was simulated. vdda and vddd may differ within 1.62 to 1.98 V: the
+shortest testbenches were run with them 0.36 V apart either way (design
+notes 11.2).
+
+rst_n clears every flop of tislope_ctrl at once and is released through a
+two-flop synchroniser, so its rising edge needs no timing against clk. It
+must be held low until vdda and vddd are within range and clk runs, because
+the calibration that follows the release converts vag and must see settled
+references and bias. The bias settles by the end of a 1 us supply ramp
+(bias_start testbench). The testbenches release rst_n 200 ns after a 100 ns
+ramp (convert, calibrate) and at the end of a 1 us ramp (startup). Reset
+pulses of about three clocks, asserted between clock edges while a phase
+runs, were simulated in the logic testbench (in PRESET, INT, UP and FINE)
+and in the reset test in Icarus, both on the RTL. The shortest pulse that the kit's reset flops accept was not
+characterised, so a pulse of at least three clocks is required.
+
+3.6 Clock
+~~~~~~~~~
+
+Every testbench runs the clock at 50 MHz, and no other frequency was
+simulated. The clock period T sets the integrator's swing, because a
+full-scale INT moves vint by 0.4 V FS T / (R C_int), about 0.29 V at 50 MHz
+(R of 2.87 MOhm in 12-bit and about 47 kOhm in 6-bit mode, C_int 20 pF,
+both at tt). The swing grows as 1/f and with the low corner of R and C, and
+it must stay within the op-amp's linear range (vint 0.475 to 1.325 V around
+a threshold near 0.9 V), so a clock below about 35 MHz leaves that range.
+Towards higher frequencies the comparator's decision must reach the logic
+within half a clock, the switches' turn-on of 3 to 5 ns on the drawn core
+must stay a small part of a clock, and the K clocks past every crossing must
+cover the array's delay of about 100 ns in 12-bit mode. The logic was timed
+at 50 MHz with 0.6 ns of setup slack at its slow corner. Both bounds are
+estimates, not simulations.
 
 4. Operation
 ------------
@@ -366,10 +421,11 @@ DOWN and the stored w, the code is
    D = \mathrm{round}\left(T_a - n_r + w \, \frac{FS + T_a + n_r}{FS}\right)
 
 which equals FS (vin - vag) / 0.4 V for any op-amp offset. The code saturates
-at -FS and FS-1, and ovr is set on an UP, DOWN or FINE time-out or when the
-result reaches FS + FS/16 in magnitude (34 in 6-bit, 2176 in 12-bit mode).
-valid pulses for one clock at the end of DONE, and the outputs hold until the
-next code.
+at -FS and FS-1. ovr is set on an UP, DOWN or FINE time-out and whenever the
+unrounded result lies more than half an LSB beyond the input range (above
+FS + 1/2 or below -FS - 1/2), so every code clamped by more than that carries
+it. An input at +FS itself reads FS-1 with ovr low. valid pulses for one
+clock at the end of DONE, and the outputs hold until the next code.
 
 4.2 Conversion time
 ~~~~~~~~~~~~~~~~~~~

@@ -56,6 +56,23 @@ cause and the fix. Figures name the run that gave them.
    The offset pin rounded ties upwards, so w = -1.75 LSB read -3 half-LSBs
    instead of -4. Ties now round away from zero.
 
+1.7 Clamped codes without ovr
+   With ovr set only from FS + FS/16 or on a time-out (note 1.2), inputs
+   one and two LSB beyond either end read the clamped end code with ovr
+   low, so a user who reads ovr was not told that the code was clamped.
+   ovr is now also set whenever the unrounded result (result_fine, 1/64
+   LSB) lies more than half an LSB beyond the range, above FS + 1/2 or below
+   -FS - 1/2. +FS itself still reads FS - 1 with ovr low. In 12-bit mode an
+   input at exactly -FS can read up to about 0.6 LSB beyond it with whole
+   clock crossings at an op-amp offset of -30 mV (behavioural testbench,
+   -2048.56), so there ovr follows the reading, and the behavioural
+   testbench judges a level within its reading error of the edge by its own
+   reading. The logic testbench around the model now converts 32.75 and
+   2051 LSB of both signs (ovr high) beside both full scales (ovr low), and
+   the convert testbench converts +/-32 and +/-33 LSB on transistors. At tt
+   they read 31.984, -32.016, 33.000 and -33.016 with ovr low, low, high
+   and high (signoff sim at commit 6fbe55c).
+
 2. Transmission gate
 --------------------
 
@@ -268,6 +285,15 @@ vneg node, with the array  2.5 to 3.1 pA     -6.3 to 4.7 pA    1.5 pA
 AZ settling to 0.1 mV      69 ns             196 ns            53 ns
 =========================  ================  ================  ================
 
+7.5 Leakage testbench behind the array
+   The az_leakage testbench had no row, so signoff never ran it, and it
+   still drove the array with five nodes after the FINE port was added, so
+   ngspice refused it. It now drives the FINE port low and prints the worst
+   leakage over vint 0.5, 0.9 and 1.3 V at 125 C once for S_az alone
+   (az_leak_pa) and once for vneg with the open 12-bit bypasses
+   (vneg_leak_pa), which the project holds within 20 pA at every corner. At
+   tt they read 0.77 and 10.4 pA (signoff sim at commit 6fbe55c).
+
 8. Fine final crossing
 ----------------------
 
@@ -365,6 +391,19 @@ wiring. Failures met on the way are listed below.
    junction (408 um2 of PMOS in all). With the merge a 2 us stretch of the
    calibrate testbench at tt took 77 s against 143 s, and 49 s with steps
    held to 100 ps (note 10.1).
+
+9.7 Merged devices with the mismatch of one finger
+   The kit scales its mismatch with the mult parameter and not with SPICE's
+   m, so the merged core (note 9.6), written with m = n alone, drew the
+   mismatch of one finger for each whole device. The merge now writes mult =
+   n beside m = n. Its tests run one operating point of 40 copies of a
+   four-finger NMOS (W 1 um a finger, L 0.5 um, Vgs 0.7 V) in each form in
+   the kit's tt_mm corner: the merge's output carries the current of four
+   separate fingers within 3% and their spread within 40%, and m alone
+   spreads 1.4 to 2.9 times as much. In that run the schematic's form
+   (nf = 4, W 4 um) drew about 21% less current than four separate fingers
+   of the same total width, and the same spread; this difference between
+   the kit's finger forms was not studied further.
 
 10. Comparator threshold and simulator step
 -------------------------------------------
