@@ -238,18 +238,30 @@ cells with tap cells, no fill    3,476
 
 vag is the chip's analog ground. The converter draws a charge from it each
 time S_cal closes onto rin while rin still sits at a reference, at the start
-of the calibration's INT and at every DONE. rin carries a few hundred fF of
-switch junctions and wiring, so behind the testbenches' 100 Ohm with no
-decoupling vag is kicked by 110 to 113 mV for about a nanosecond (calibrate
-testbench, ten samples at tt, CI run of commit 8939574). The comparator also
-kicks vag on every clock in which it runs. With 1 nF from vag to vssa the kick
-fell to 0.38 mV, and the ten samples' offsets before calibration moved by at
-most 0.075 LSB (scratch run of the calibrate testbench at tt, on an earlier
-design without the fine crossing). vag must be decoupled to vssa with at
-least 1 nF close to the macro, because other users of vag on the chip will
-see the kick. vrefp and vrefn take the same kind of charge when their
-switches close, and the same decoupling is advised for them, though that
-case was not simulated separately.
+of the calibration's INT and at every DONE, and vrefp and vrefn take the
+same kind of charge when their switches close. rin carries a few hundred fF
+of switch junctions and wiring, and the comparator also kicks vag on every
+clock in which it runs. The table below gives the disturbance of each pin
+behind the testbenches' 100 Ohm, with and without 1 nF to vssa on each of
+the three, from two scratch runs of the calibrate testbench at tt on the
+nominal sample (commit 7573254). The peak-to-peak figures of the references
+include their steady shift of about 0.8 mV under the conversion's current.
+
+====================================  ==============  ===========
+Figure                                no decoupling   1 nF each
+====================================  ==============  ===========
+vag, largest excursion                111 mV          0.47 mV
+vrefp, peak to peak after 1 us        212 mV          1.07 mV
+vrefn, peak to peak after 1 us        204 mV          1.19 mV
+offset before calibration             -0.083 LSB      -0.068 LSB
+residual offset after calibration     -0.063 LSB      -0.063 LSB
+====================================  ==============  ===========
+
+The converter's own result is not disturbed beyond a few hundredths of an
+LSB either way, because each kick is over within a few nanoseconds and
+lands alike in every conversion. Other users of vag and of the references
+on the chip will see the kicks, so each of the three pins must be decoupled
+to vssa with at least 1 nF close to the macro.
 
 Only vrefp 1.3 V, vrefn 0.5 V and vag 0.9 V were simulated on transistors.
 One LSB is (vrefp - vrefn) / (2 FS), and the integrator's swing scales with
@@ -792,9 +804,10 @@ The following was not verified, or only in part.
   input magnitude, for both signs. The model reproduces it with the
   comparator's kick on the 6-bit path (design notes 14.2), which is taken as
   the cause but was not confirmed by a circuit change.
-- The decoupling of vag was simulated on an earlier design, and that of vrefp
-  and vrefn not at all. The source-impedance figures of section 3.4 are a
-  calculation.
+- The decoupling was simulated at tt on the nominal sample only. The
+  source-impedance figures of section 3.4 and the clock range of section
+  3.6 are calculations, and the reference asymmetry of section 3.3 was run
+  on the model only.
 - The conversion times of section 4.2 come from the phase rules on a
   behavioural integrator, checked against the logic testbench and against
   two 6-bit conversions on transistors at tt.

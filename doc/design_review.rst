@@ -475,8 +475,74 @@ tt. The plan was fixed as below and has not been built.
        calibrated before its first conversion.
      - not built
 
-7. Open after review
+7. Review of the plan for half-LSB counts in 12-bit mode
+--------------------------------------------------------
 
+The fix of M4 was reviewed as a plan before it was built, by one reviewer
+who had no part in it and got the specification and the plan. The plan
+doubles the 12-bit array to 128 units and every 12-bit phase length, so that
+the counts are in half-LSB units while the swing stays the same. The
+reviewer worked the cases through the charge balance by hand, through a
+numpy script of the logic's phase order and through the real-number model
+with a scratch copy of the logic widened and rescaled. Other options were
+weighed: half-clock crossings from a second comparator, a FINE phase from a
+reduced reference, a 12-bit FINE path by resistance, an analog offset trim,
+the arithmetic alone, the phase order chosen by the sign of w, and three
+counts for two LSB. The verdict was the plan with the fixes below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The plan put the missing codes on the positive half for w > 0. Both
+       ends of a conversion are downward vrefp crossings, so the gap between
+       reachable results is the last phase's step, (1 - w/FS) s for s LSB a
+       count, and codes go missing only for w < 0 and below x = w. The
+       model read 0 missing codes at +30 mV and 132 at -30 mV, matching
+       (2047 - 154) 0.075 / 1.075.
+     - moderate
+     - The cause corrected in the design notes. A count factor of at least
+       1.075 is needed; the plan's 2 holds.
+     - design notes 1.8
+   * - F2
+     - With the widths unchanged the doubled lengths wrap: the calibration's
+       8192 clocks read 0, UP times out after 1032 clocks and DOWN after
+       1160, so +600 LSB read -1 with ovr.
+     - moderate
+     - count of 14 bits and phase lengths of 15, the clamp and ovr against
+       a separate 2048, the divider and product rescaled.
+     - PENDING_F2
+   * - F3
+     - Unequal reference steps with whole-clock crossings still let the
+       code fall by one as the input rises (331 falls of 0.06 to 0.08 LSB at
+       -30 mV, 4 of 0.39 LSB at +30 mV on a 1/16 LSB grid).
+     - minor
+     - No cheap fix in this scheme. The falls are counted and the
+       datasheet claims no monotonic transfer.
+     - PENDING_F3
+   * - F4
+     - The bypass leakage acts as a voltage coefficient of the 12-bit path;
+       with the current halved it doubles to about 732 ppm/V at ff_hot and
+       adds about 1 LSB of INL.
+     - minor
+     - The 12-bit INL rerun at ff_hot with the new array's coefficient, and
+       the 20 pA leakage held as a hard INL budget.
+     - PENDING_F4
+   * - F5
+     - Testbench and model constants are tied to 2048: the model
+       testbench's conversion bound, the model's noise window, the logic
+       testbench's lag model and the 12-bit record's end.
+     - minor
+     - Each derived from the full scale.
+     - PENDING_F5
+
+8. Open after review
 --------------------
 
 The swing of C4 stays open, listed with the crossing runs. The array delay

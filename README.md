@@ -87,7 +87,7 @@ The pins of the converter are listed below.
 
 ### 2.1 Analog ground and references
 
-vag is the chip's analog ground, and the converter draws a charge from it each time S_cal closes onto rin while rin still sits at a reference (at the start of the calibration's INT and at every DONE). rin carries a few hundred fF of switch junctions and wiring, so behind the testbenches' 100 Ohm with no decoupling vag is kicked by 110 to 113 mV for about a nanosecond (calibrate testbench, vag_kick_mv, ten samples at tt, CI run of commit a11408e, the same in that of 8939574). The comparator also kicks vag on every clock in which it runs. Neither disturbs the calibration beyond the residual-offset row: with 1 nF from vag to vssa the kick fell to 0.38 mV, and the ten samples' offsets before calibration moved by at most 0.075 LSB (scratch run of the calibrate testbench at tt, commit 0e8c537, before the fine crossing). Other users of vag on the chip will see the kick, so vag must be decoupled to vssa with at least 1 nF close to the macro. vrefp and vrefn take the same kind of charge when their switches close, and the same decoupling is advised for them. That case was not simulated separately.
+vag is the chip's analog ground. The converter draws a charge from it, and from vrefp and vrefn, each time a switch closes onto rin while rin still sits at another level, and the comparator kicks vag on every clock in which it runs. Behind the testbenches' 100 Ohm with no decoupling vag moved by 111 mV and the references by about 210 mV peak to peak; with 1 nF to vssa on each pin the figures fell to 0.47 mV and about 1.1 mV (scratch runs of the calibrate testbench at tt on the nominal sample, commit 7573254, datasheet section 3.3). The converter's own offset moved by 0.015 LSB between the two. Other users of these pins on the chip will see the kicks, so each must be decoupled to vssa with at least 1 nF close to the macro. vag must also sit at the midpoint of vrefp and vrefn within about 0.2 mV, because a difference between the two reference spans bows the 12-bit transfer by about one LSB for each 0.39 mV (datasheet section 3.3).
 
 ## 3. Results
 
