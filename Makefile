@@ -182,7 +182,7 @@ $(RECORD_RUNS): record-12bit-%: all
 # ----------------------------------------------------------------------------
 
 PLOT_WAVES  ?= $(BUILD)/signoff/tislope/spec/convert/tt/waves.txt
-PLOT_SWEEP  ?= $(BUILD)/signoff/tislope/spec/model/tt/model_sweep.txt
+PLOT_SWEEP  ?= $(BUILD)/signoff/tislope/spec/model/tt/model_sweep_0mv.txt
 PLOT_VDDD   ?= 1.8
 PLOT_TITLE  ?= vint, one 6-bit conversion, extracted core, tt
 PLOT_CORNER ?= tt

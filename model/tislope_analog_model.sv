@@ -62,6 +62,7 @@ module tislope_analog_model (
     real comparator_kick_low_c;
     real comparator_noise_v;
     real integrator_noise_v2_per_hz;
+    real integrator_decision_noise_v;
 
     // Test settings, not block figures
     real    supply_v;
@@ -109,6 +110,7 @@ module tislope_analog_model (
         names.push_back("comparator_kick_low_c");
         names.push_back("comparator_noise_v");
         names.push_back("integrator_noise_v2_per_hz");
+        names.push_back("integrator_decision_noise_v");
     endfunction
 
     // Every name must appear exactly once, and nothing else may.
@@ -148,36 +150,37 @@ module tislope_analog_model (
         end
 
         for (int k = 0; k < TABLE_POINTS; k++) opamp_input[k] = values[$sformatf("opamp_input_%0d", k)];
-        opamp_unity_hz             = values["opamp_unity_hz"];
-        cint_f                     = values["cint_f"];
-        rin_cap_f                  = values["rin_cap_f"];
-        array_r12_ohm              = values["array_r12_ohm"];
-        array_r6_ohm               = values["array_r6_ohm"];
-        array_rfine_ohm            = values["array_rfine_ohm"];
-        array_vc1_12_per_v         = values["array_vc1_12_per_v"];
-        array_vc2_12_per_v2        = values["array_vc2_12_per_v2"];
-        array_vc1_6_per_v          = values["array_vc1_6_per_v"];
-        array_vc2_6_per_v2         = values["array_vc2_6_per_v2"];
-        array_vc1_fine_per_v       = values["array_vc1_fine_per_v"];
-        array_vc2_fine_per_v2      = values["array_vc2_fine_per_v2"];
-        array_tau12_s              = values["array_tau12_s"];
-        array_tau6_s               = values["array_tau6_s"];
-        array_taufine_s            = values["array_taufine_s"];
-        array_swap_on_s            = values["array_swap_on_s"];
-        array_swap_off_s           = values["array_swap_off_s"];
-        switch_on_s                = values["switch_on_s"];
-        switch_ron_0p5_ohm         = values["switch_ron_0p5_ohm"];
-        switch_ron_0p9_ohm         = values["switch_ron_0p9_ohm"];
-        switch_ron_1p3_ohm         = values["switch_ron_1p3_ohm"];
-        switch_charge_c            = values["switch_charge_c"];
-        az_charge_c                = values["az_charge_c"];
-        comparator_offset_v        = values["comparator_offset_v"];
-        comparator_memory_v        = values["comparator_memory_v"];
-        comparator_delay_s         = values["comparator_delay_s"];
-        comparator_kick_high_c     = values["comparator_kick_high_c"];
-        comparator_kick_low_c      = values["comparator_kick_low_c"];
-        comparator_noise_v         = values["comparator_noise_v"];
-        integrator_noise_v2_per_hz = values["integrator_noise_v2_per_hz"];
+        opamp_unity_hz              = values["opamp_unity_hz"];
+        cint_f                      = values["cint_f"];
+        rin_cap_f                   = values["rin_cap_f"];
+        array_r12_ohm               = values["array_r12_ohm"];
+        array_r6_ohm                = values["array_r6_ohm"];
+        array_rfine_ohm             = values["array_rfine_ohm"];
+        array_vc1_12_per_v          = values["array_vc1_12_per_v"];
+        array_vc2_12_per_v2         = values["array_vc2_12_per_v2"];
+        array_vc1_6_per_v           = values["array_vc1_6_per_v"];
+        array_vc2_6_per_v2          = values["array_vc2_6_per_v2"];
+        array_vc1_fine_per_v        = values["array_vc1_fine_per_v"];
+        array_vc2_fine_per_v2       = values["array_vc2_fine_per_v2"];
+        array_tau12_s               = values["array_tau12_s"];
+        array_tau6_s                = values["array_tau6_s"];
+        array_taufine_s             = values["array_taufine_s"];
+        array_swap_on_s             = values["array_swap_on_s"];
+        array_swap_off_s            = values["array_swap_off_s"];
+        switch_on_s                 = values["switch_on_s"];
+        switch_ron_0p5_ohm          = values["switch_ron_0p5_ohm"];
+        switch_ron_0p9_ohm          = values["switch_ron_0p9_ohm"];
+        switch_ron_1p3_ohm          = values["switch_ron_1p3_ohm"];
+        switch_charge_c             = values["switch_charge_c"];
+        az_charge_c                 = values["az_charge_c"];
+        comparator_offset_v         = values["comparator_offset_v"];
+        comparator_memory_v         = values["comparator_memory_v"];
+        comparator_delay_s          = values["comparator_delay_s"];
+        comparator_kick_high_c      = values["comparator_kick_high_c"];
+        comparator_kick_low_c       = values["comparator_kick_low_c"];
+        comparator_noise_v          = values["comparator_noise_v"];
+        integrator_noise_v2_per_hz  = values["integrator_noise_v2_per_hz"];
+        integrator_decision_noise_v = values["integrator_decision_noise_v"];
 
         if (cint_f <= 0.0 || rin_cap_f <= 0.0 || opamp_unity_hz <= 0.0 ||
             array_r12_ohm <= 0.0 || array_r6_ohm <= 0.0 || array_rfine_ohm <= 0.0)
@@ -443,11 +446,16 @@ module tislope_analog_model (
         endcase
     endfunction
 
+    // The noise of vint in the decision window and the comparator's own
+    // are drawn afresh each decision, although the part of vint's noise
+    // below the clock rate is correlated from one clock to the next.
     task automatic decide();
         real threshold;
 
         threshold = comparator_offset_v + (decision ? -0.5 : 0.5) * comparator_memory_v;
-        if (noise_on) threshold += gaussian(comparator_noise_v);
+        if (noise_on)
+            threshold += gaussian($sqrt(comparator_noise_v * comparator_noise_v +
+                                        integrator_decision_noise_v * integrator_decision_noise_v));
         decision = supply_v >= SUPPLY_WORKS_V && (vint - vag) > threshold;
         vc      -= kick_charge(decision) / cint_f;
         vint     = output_level();

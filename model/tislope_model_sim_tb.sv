@@ -105,24 +105,87 @@ module tislope_model_sim_tb;
         end
     endtask
 
-    // 1/4 LSB steps from -2100 to +2100 LSB, past both full scales so that
-    // a gain error of up to 2.5% still reaches both end codes and stays below
-    // the over-range limit of 2176. The input changes on valid, ahead of the
-    // next INT.
-    task automatic run_sweep();
-        int steps;
-        real x;
+    // Whole-LSB steps from -2100 to +2100 LSB, past both full scales so
+    // that a gain error of up to 2.5% still reaches both end codes and stays
+    // below the over-range limit of 2176. The input changes on valid, ahead
+    // of the next INT, and no state but the calibration carries from one
+    // conversion to the next, so the steps may go in any order.
+    localparam real SWEEP_FIRST_LSB = -2100.0;
+    localparam real SWEEP_LAST_LSB  = 2100.0;
+    localparam real SWEEP_STEP_LSB  = 1.0;
+
+    // Every step whose codes differ is halved down to TRANSITION_LSB, and
+    // one that skips a code down to GAP_LSB, so that a code narrower than a
+    // step is still found and only one narrower than GAP_LSB counts missing.
+    localparam real TRANSITION_LSB = 0.25;
+    localparam real GAP_LSB        = 1.0 / 256.0;
+
+    function automatic int signed_code();
+        return $signed(code);
+    endfunction
+
+    task automatic convert_at(input real x_lsb, output int read);
+        vin = VAG + x_lsb * lsb_volts(1);
+        next_code();
+        write_row(x_lsb * lsb_volts(1));
+        read = signed_code();
+    endtask
+
+    // Halvings of one grid step, last in first out
+    task automatic refine(input real low, input int low_code, input real high, input int high_code);
+        real lows [$];
+        real highs [$];
+        int  low_codes [$];
+        int  high_codes [$];
+        real a, b, middle;
+        int  code_a, code_b, code_middle, jump;
+
+        lows.push_back(low);
+        highs.push_back(high);
+        low_codes.push_back(low_code);
+        high_codes.push_back(high_code);
+        while (lows.size() > 0) begin
+            a      = lows.pop_back();
+            b      = highs.pop_back();
+            code_a = low_codes.pop_back();
+            code_b = high_codes.pop_back();
+            jump   = code_b > code_a ? code_b - code_a : code_a - code_b;
+            if (jump == 0) continue;
+            if (b - a <= TRANSITION_LSB * 1.000001 && (jump == 1 || b - a <= GAP_LSB * 1.000001)) continue;
+            middle = 0.5 * (a + b);
+            convert_at(middle, code_middle);
+            lows.push_back(a);
+            highs.push_back(middle);
+            low_codes.push_back(code_a);
+            high_codes.push_back(code_middle);
+            lows.push_back(middle);
+            highs.push_back(b);
+            low_codes.push_back(code_middle);
+            high_codes.push_back(code_b);
+        end
+    endtask
+
+    // Calibrated at the op-amp offset under test
+    task automatic run_sweep(input real offset_v);
+        int  steps;
+        int  read, previous;
+        real x, last_x;
 
         $fdisplay(table_handle, "# x_volts code result_fine ovr");
-        steps = 4 * 4200;
-        x = -2100.0 * lsb_volts(1);
-        vin = VAG + x;
+        dut.analog.set_offset(offset_v);
+        steps = $rtoi((SWEEP_LAST_LSB - SWEEP_FIRST_LSB) / SWEEP_STEP_LSB + 0.5);
+        vin = VAG + SWEEP_FIRST_LSB * lsb_volts(1);
         power_up(1);
-        for (int k = 0; k <= steps; k++) begin
-            x = (-2100.0 + 0.25 * k) * lsb_volts(1);
-            vin = VAG + x;
-            next_code();
-            write_row(x);
+        next_code();
+        write_row(SWEEP_FIRST_LSB * lsb_volts(1));
+        previous = signed_code();
+        last_x   = SWEEP_FIRST_LSB;
+        for (int k = 1; k <= steps; k++) begin
+            x = SWEEP_FIRST_LSB + SWEEP_STEP_LSB * k;
+            convert_at(x, read);
+            refine(last_x, previous, x, read);
+            previous = read;
+            last_x   = x;
         end
     endtask
 
@@ -171,25 +234,40 @@ module tislope_model_sim_tb;
         end
     endtask
 
-    // Calibrated with the 27 C parameters, then read at vag with those of
-    // each temperature. The conversion under way when the parameters change
-    // is dropped.
+    // Calibrated with the 27 C parameters, then swept around vag in 1/16 LSB
+    // steps with those of each temperature. The conversion under way when
+    // the parameters change is dropped.
+    localparam real DRIFT_SPAN_LSB = 6.0;
+    localparam real DRIFT_STEP_LSB = 1.0 / 16.0;
+
+    task automatic drift_sweep(input real temp_c);
+        int  steps;
+        real x;
+
+        steps = $rtoi(2.0 * DRIFT_SPAN_LSB / DRIFT_STEP_LSB + 0.5);
+        for (int k = 0; k <= steps; k++) begin
+            x = (-DRIFT_SPAN_LSB + DRIFT_STEP_LSB * k) * lsb_volts(1);
+            vin = VAG + x;
+            next_code();
+            $fdisplay(table_handle, "%.9e %.9e %0d %0d %0d", temp_c, x, $signed(code), $signed(result_fine), ovr);
+        end
+    endtask
+
     task automatic run_drift(input string cold, input string hot);
-        $fdisplay(table_handle, "# temp_c code result_fine ovr");
-        vin = VAG;
+        $fdisplay(table_handle, "# temp_c x_volts code result_fine ovr");
+        vin = VAG - DRIFT_SPAN_LSB * lsb_volts(1);
         power_up(1);
-        next_code();
-        write_row(27.0);
+        drift_sweep(27.0);
 
         dut.analog.load(cold);
+        vin = VAG - DRIFT_SPAN_LSB * lsb_volts(1);
         next_code();
-        next_code();
-        write_row(-40.0);
+        drift_sweep(-40.0);
 
         dut.analog.load(hot);
+        vin = VAG - DRIFT_SPAN_LSB * lsb_volts(1);
         next_code();
-        next_code();
-        write_row(125.0);
+        drift_sweep(125.0);
     endtask
 
     // ------------------------------------------------------------------------
@@ -199,6 +277,7 @@ module tislope_model_sim_tb;
     initial begin
         string task_name, out_path, cold, hot;
         real   supply;
+        real   offset_v;
         int    seed;
 
         if (!$value$plusargs("params=%s", parameters)) $fatal(1, "model testbench: no +params=");
@@ -215,7 +294,10 @@ module tislope_model_sim_tb;
 
         case (task_name)
             "levels": run_levels();
-            "sweep":  run_sweep();
+            "sweep": begin
+                if (!$value$plusargs("offset=%f", offset_v)) $fatal(1, "model testbench: no +offset=");
+                run_sweep(offset_v);
+            end
             "sine":   run_sine(seed);
             "offset": run_offset();
             "drift": begin

@@ -36,10 +36,6 @@ DONE_CLOCKS  = 2
 
 # 12-bit sweep of the model, as the model testbench writes it
 FS_12BIT      = 2048
-SWEEP_FIRST   = model_measure.SWEEP_FIRST
-SWEEP_LAST    = model_measure.SWEEP_LAST
-SWEEP_STEP    = model_measure.SWEEP_STEP
-SWEEP_ROWS    = model_measure.SWEEP_ROWS
 
 WIDTH_IN  = 6.4
 HEIGHT_IN = 4.0
@@ -186,17 +182,19 @@ def read_sweep(path):
     """x in LSB and codes of a model sweep, checked as the model testbench
     checks it."""
     try:
-        table = model_measure.read_table(path, model_measure.FILES["sweep"][1])
-        model_measure.check_sweep_table(table)
+        table = model_measure.read_table(path, model_measure.COLUMNS)
+        x, code = model_measure.check_sweep_table(table)
     except model_measure.MeasureError as error:
         raise PlotError(str(error))
-    return table["x_volts"] / (VR / FS_12BIT), table["code"].astype(int)
+    return x, code.astype(int)
 
 
 def linearity(x, code):
     """Codes, INL of every transition and DNL of every code in LSB against the
     end-point line, and the codes inside the range that were never read, as
     the model testbench measures them."""
+    if not model_measure.end_codes_reached(code):
+        raise PlotError("the sweep does not reach both end codes")
     try:
         inl, dnl, _, _ = model_measure.linearity(np.asarray(x) * VR / FS_12BIT, code)
     except model_measure.MeasureError as error:
@@ -401,7 +399,7 @@ def main(argv=None):
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("time", help="conversion time against input, both modes")
-    sweep = commands.add_parser("sweep", help="12-bit transfer and INL from model_sweep.txt")
+    sweep = commands.add_parser("sweep", help="12-bit transfer and INL from a model sweep table")
     sweep.add_argument("table")
     sweep.add_argument("--corner", default="tt")
     waves = commands.add_parser("waves", help="vint of one 6-bit conversion of convert")

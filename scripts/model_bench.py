@@ -7,9 +7,12 @@ import os
 import re
 import subprocess
 import sys
+import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from model_measure import TRANSISTOR_DECKS, transistor_folder  # noqa: E402
+from model_blocks import FitError, spice_init  # noqa: E402
+from model_measure import (SINE_SEEDS, SWEEP_OFFSETS_V, TRANSISTOR_DECKS,  # noqa: E402
+                           sweep_task, transistor_folder)
 
 ROOT      = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SIMULATOR = os.path.join(ROOT, "build", "model", "tislope_model_sim")
@@ -20,7 +23,8 @@ DECK      = os.path.join(ROOT, "benches", "model_convert.sp")
 TEMPERATURES = (27, -40, 125)
 CALIBRATION_TEMPERATURE = 27
 
-MODEL_TASKS = ("levels", "sweep", "sine", "offset")
+# Model runs at once beside the three transistor decks
+MODEL_PROCESSES = 3
 
 # Parameters printed beside the figures, with their scale and unit
 SHOWN = (
@@ -95,8 +99,9 @@ def deck_lines(values):
     return lines
 
 
-def start_transistors(folder, header, netlist, values):
-    """Writes one deck behind the corner's header and cells and starts ngspice."""
+def start_transistors(folder, header, netlist, values, init):
+    """Writes one deck behind the corner's header and cells and starts ngspice
+    with signoff's own settings."""
     os.makedirs(folder, exist_ok=True)
     lines = deck_lines(values)
     title, body = lines[0], lines[1:]
@@ -105,8 +110,8 @@ def start_transistors(folder, header, netlist, values):
         deck.write(f".include {header}\n")
         deck.write(f".include {netlist}\n")
         deck.write("\n".join(body) + "\n")
-    with open(os.path.join(folder, ".spiceinit"), "w") as init:
-        init.write("set num_threads=1\n")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(init)
     log = open(os.path.join(folder, "run.log"), "w")
     return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                             stderr=subprocess.STDOUT), log
@@ -153,21 +158,43 @@ def check_characterise(folder, temperature, process, log):
     return path
 
 
-def start_model(folder, task, parameters, supply, extra=()):
-    table = os.path.join(folder, f"model_{task}.txt")
-    command = [SIMULATOR, f"+params={parameters}", f"+task={task}", f"+out={table}",
-               f"+supply={supply}", "+seed=1", *extra]
-    log = open(os.path.join(folder, f"model_{task}.log"), "w")
+def model_command(folder, name, task, parameters, supply, extra=()):
+    table = os.path.join(folder, f"model_{name}.txt")
+    return [SIMULATOR, f"+params={parameters}", f"+task={task}", f"+out={table}",
+            f"+supply={supply}", *extra]
+
+
+def start_model(folder, name, command):
+    log = open(os.path.join(folder, f"model_{name}.log"), "w")
     return subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
 
 
-def check_model(folder, task, process, log):
+def check_model(folder, name, process, log):
     status = process.wait()
     log.close()
-    with open(os.path.join(folder, f"model_{task}.log")) as text:
+    with open(os.path.join(folder, f"model_{name}.log")) as text:
         finished = "$finish" in text.read()
     if status != 0 or not finished:
-        raise BenchError(f"model task {task} failed, see model_{task}.log")
+        raise BenchError(f"model run {name} failed, see model_{name}.log")
+
+
+def run_models(folder, runs, running):
+    """Runs the model runs, at most MODEL_PROCESSES at once, in the order
+    given. Each started run is added to running for the caller's clean-up."""
+    waiting = list(runs)
+    active = []
+    while waiting or active:
+        while waiting and len(active) < MODEL_PROCESSES:
+            name, command = waiting.pop(0)
+            process, log = start_model(folder, name, command)
+            running.append((process, log))
+            active.append((name, process, log))
+        time.sleep(0.2)
+        for entry in list(active):
+            name, process, log = entry
+            if process.poll() is not None:
+                check_model(folder, name, process, log)
+                active.remove(entry)
 
 
 def read_parameters(path):
@@ -207,6 +234,11 @@ def main():
     if not os.access(SIMULATOR, os.X_OK):
         raise BenchError(f"no model simulator {SIMULATOR}: run make model")
 
+    try:
+        init = spice_init()
+    except FitError as error:
+        raise BenchError(str(error))
+
     # The transistor decks are the longest steps, so they start first and
     # run beside the block runs and the model. Each one process, one thread.
     running = []
@@ -215,7 +247,7 @@ def main():
         for first, count, end in TRANSISTOR_DECKS:
             deck_folder = transistor_folder(folder, first)
             values = {"first_level": first, "codes_needed": count, "run_end": end}
-            transistors.append((deck_folder, *start_transistors(deck_folder, header, netlist, values)))
+            transistors.append((deck_folder, *start_transistors(deck_folder, header, netlist, values, init)))
         running += [(process, log) for _, process, log in transistors]
 
         blocks = {}
@@ -226,19 +258,25 @@ def main():
         parameters = {temperature: check_characterise(block_folder, temperature, process, log)
                       for temperature, (block_folder, process, log) in blocks.items()}
 
+        # The sweeps are the longest model runs, and those at negative
+        # offsets, which close in on skipped codes, the longest of them.
         own = parameters[corner_temperature]
-        tasks = [(task, *start_model(folder, task, own, supply)) for task in MODEL_TASKS]
-        tasks.append(("drift", *start_model(folder, "drift", parameters[CALIBRATION_TEMPERATURE], supply,
+        runs = [(sweep_task(offset), model_command(folder, sweep_task(offset), "sweep", own, supply,
+                                                   (f"+offset={offset:.6f}",)))
+                for offset in sorted(SWEEP_OFFSETS_V)]
+        runs += [(f"sine_{seed}", model_command(folder, f"sine_{seed}", "sine", own, supply, (f"+seed={seed}",)))
+                 for seed in SINE_SEEDS]
+        runs += [(task, model_command(folder, task, task, own, supply)) for task in ("levels", "offset")]
+        runs.append(("drift", model_command(folder, "drift", "drift", parameters[CALIBRATION_TEMPERATURE], supply,
                                             (f"+cold={parameters[-40]}", f"+hot={parameters[125]}"))))
-        running += [(process, log) for _, process, log in tasks]
-        for task, process, log in tasks:
-            check_model(folder, task, process, log)
+        run_models(folder, runs, running)
 
         for deck_folder, process, log in transistors:
             check_transistors(deck_folder, process, log)
     except BaseException:
         for process, log in running:
-            process.kill()
+            if process.poll() is None:
+                process.kill()
             process.wait()
             log.close()
         raise

@@ -33,7 +33,7 @@ NAMES = (
        "switch_charge_c", "az_charge_c",
        "comparator_offset_v", "comparator_memory_v", "comparator_delay_s",
        "comparator_kick_high_c", "comparator_kick_low_c", "comparator_noise_v",
-       "integrator_noise_v2_per_hz"])
+       "integrator_noise_v2_per_hz", "integrator_decision_noise_v"])
 
 DECK_NAMES = ["opamp", "array", "switch", "switch_dc", "integrator", "integrator_low",
               "comparator_place", "comparator", "noise"]
@@ -190,7 +190,60 @@ def fit_comparator_noise(pair_density, integration):
     return math.sqrt(pair_density / (2 * integration))
 
 
-def fit_params(values, temp_c):
+def read_spectrum(path, points):
+    """Frequency and density columns of an ngspice wrdata file, checked
+    against the number of points the deck printed."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise FitError(f"{path.name}: {error}")
+    if table.shape[1] != 2 or len(table) != int(points):
+        raise FitError(f"{path.name}: {table.shape[0]} rows of {table.shape[1]} columns, "
+                       f"expected {int(points)} of 2")
+    frequency, density = table[:, 0], table[:, 1]
+    if not np.all(np.isfinite(table)) or np.any(np.diff(frequency) <= 0) or np.any(density < 0):
+        raise FitError(f"{path.name}: frequencies must rise and densities be finite and not negative")
+    return frequency, density
+
+
+# A decision sees the mean of vint over the comparator's integration window,
+# so the density is weighted by that window's sinc squared.
+NOISE_SPAN_HZ = (1e3, 1e11)
+
+
+def window_rms(frequency, density, window, top_hz=math.inf):
+    """rms of a one-sided density averaged over a window of window seconds,
+    trapezoidal, over the points up to top_hz."""
+    kept = np.asarray(frequency, dtype=float) <= top_hz
+    frequency = np.asarray(frequency, dtype=float)[kept]
+    weighted = np.asarray(density, dtype=float)[kept] * np.sinc(frequency * window) ** 2
+    return math.sqrt(np.sum(0.5 * (weighted[1:] + weighted[:-1]) * np.diff(frequency)))
+
+
+def fit_decision_noise(frequency, density, window):
+    if window <= 0:
+        raise FitError("decision noise needs a positive window")
+    low, high = NOISE_SPAN_HZ
+    if len(frequency) < 2 or frequency[0] > low * 1.001 or frequency[-1] < high * 0.999:
+        raise FitError(f"decision noise spectrum must span {NOISE_SPAN_HZ[0]:g} to {NOISE_SPAN_HZ[1]:g} Hz")
+    return window_rms(frequency, density, window)
+
+
+# Thermal noise of one kit poly unit within this ratio of 4kTR
+POLY_NOISE_RATIO = (0.9, 1.1)
+
+
+def check_poly_noise(ohm, density, temp_c):
+    """Ratio of a poly unit's .noise density to 4kTR; fails outside the band."""
+    if ohm <= 0:
+        raise FitError(f"poly unit reads {ohm:g} Ohm")
+    ratio = density / (4 * BOLTZMANN * (temp_c + 273.15) * ohm)
+    if not POLY_NOISE_RATIO[0] <= ratio <= POLY_NOISE_RATIO[1]:
+        raise FitError(f"poly unit makes {ratio:.3g} of its 4kTR in .noise")
+    return ratio
+
+
+def fit_params(values, temp_c, spectrum):
     """All parameters from the printed values of every deck, and the log lines."""
     params = {}
     lines = []
@@ -321,6 +374,16 @@ def fit_params(values, temp_c):
     log(f"integrator_noise_v2_per_hz: .noise of vint referred to vin at 1 kHz, 12-bit array, "
         f"option sparse; 4kTR of the array is {thermal:.3g} V2/Hz, and 100 kHz reads "
         f"{one(noise, 'integrator_input_100k_v2_per_hz'):.3g} V2/Hz as the op-amp's noise gain rises")
+    frequency, density = spectrum
+    if len(frequency) != one(noise, "decision_noise_points"):
+        raise FitError("decision noise spectrum does not match the deck's point count")
+    params["integrator_decision_noise_v"] = fit_decision_noise(frequency, density, integration)
+    below = window_rms(frequency, density, integration, 30e6)
+    ratio = check_poly_noise(one(noise, "poly_unit_ohm"), one(noise, "poly_unit_v2_per_hz"), temp_c)
+    log(f"integrator_decision_noise_v: estimate, .noise of v(vint) with S_refn closed through the 12-bit "
+        f"array, the comparator on vint and the integrator's own bias, option sparse, {NOISE_SPAN_HZ[0]:g} "
+        f"to {NOISE_SPAN_HZ[1]:g} Hz weighted by sinc^2 of the {integration * 1e9:.3f} ns window "
+        f"({below * 1e6:.1f} uV of it below 30 MHz); a poly unit alone makes {ratio:.3f} of its 4kTR")
 
     for name in NAMES:
         if name not in params:
@@ -421,6 +484,22 @@ def run_deck(deck, log_path):
     return text
 
 
+def spice_init():
+    """The .spiceinit that signoff gives its own decks, with one thread.
+    ngspice reads a .spiceinit in the deck's folder in place of signoff's,
+    so each folder gets a copy of it."""
+    folder = os.environ.get("SPICE_USERINIT_DIR")
+    if not folder:
+        raise FitError("SPICE_USERINIT_DIR is not set, so signoff's ngspice settings are unknown")
+    path = Path(folder) / ".spiceinit"
+    if not path.is_file():
+        raise FitError(f"no {path}")
+    lines = path.read_text().splitlines()
+    if "set num_threads=1" not in lines:
+        lines.append("set num_threads=1")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="block decks and fit of the converter model")
     parser.add_argument("--out", required=True, type=Path)
@@ -438,9 +517,10 @@ def main(argv=None):
 
     out = args.out.resolve()
     out.mkdir(parents=True, exist_ok=True)
-    (out / ".spiceinit").write_text("set num_threads=1\n")
     values = {}
     try:
+        (out / ".spiceinit").write_text(spice_init())
+        (out / "decision_noise.txt").unlink(missing_ok=True)
         place_lines = []
         for name in DECK_NAMES:
             deck = out / f"{name}.cir"
@@ -462,7 +542,8 @@ def main(argv=None):
                 step += move
             else:
                 raise FitError(f"comparator_place: threshold not found in {PLACE_TRIES} runs")
-        params, lines = fit_params(values, temp_c)
+        spectrum = read_spectrum(out / "decision_noise.txt", one(values["noise"], "decision_noise_points"))
+        params, lines = fit_params(values, temp_c, spectrum)
         lines = place_lines + lines
     except (FitError, subprocess.TimeoutExpired, OSError) as error:
         sys.exit(f"model_blocks: {error}")

@@ -22,35 +22,58 @@ LSB_6_V  = SPAN_V / 32
 LEVELS      = FUNCTION_LEVELS[:5]
 LEVEL_CODES = FUNCTION_CODES[:5]
 
-# 12-bit sweep in LSB, past both full scales so that a gain error of up to
-# 2.5% still leaves the transitions into -2047 and +2047 inside it
-SWEEP_FIRST = -2100.0
-SWEEP_LAST  = 2100.0
-SWEEP_STEP  = 0.25
-SWEEP_ROWS  = int(round((SWEEP_LAST - SWEEP_FIRST) / SWEEP_STEP)) + 1
+# 12-bit sweeps after the power-up calibration, one at each op-amp offset,
+# past both full scales so that a gain error of up to 2.5% still leaves the
+# transitions into -2047 and +2047 inside them. The testbench converts on a
+# whole-LSB grid and halves every step whose codes differ down to
+# TRANSITION_LSB, and every step that skips a code down to GAP_LSB.
+SWEEP_FIRST     = -2100.0
+SWEEP_LAST      = 2100.0
+SWEEP_STEP      = 1.0
+SWEEP_GRID      = int(round((SWEEP_LAST - SWEEP_FIRST) / SWEEP_STEP)) + 1
+TRANSITION_LSB  = 0.25
+GAP_LSB         = 1.0 / 256
+SWEEP_OFFSETS_V = (0.0, 0.0075, -0.0075, 0.015, -0.015, 0.030, -0.030)
 
 OFFSETS_V   = (-0.030, -0.015, 0.015, 0.030)
 TEMPS_C     = (27, -40, 125)
 REFERENCE_C = 27
 
+# Drift sweeps around vag, one a temperature
+DRIFT_SPAN = 6.0
+DRIFT_STEP = 1.0 / 16
+DRIFT_ROWS = int(round(2 * DRIFT_SPAN / DRIFT_STEP)) + 1
+
 # Fewer conversions than this leave the rms uncertain by more than a tenth
 # of a bit
 SINE_KEPT     = 0.9
 SINE_MIN_ROWS = 64
+SINE_SEEDS    = (1, 2, 3, 4, 5)
 
-# Agreement of a table's own x, offset or temperature column with the bench
+# Agreement of a table's own x, offset or temperature column with the bench,
+# and the precision of a sweep's x as written (ten digits of volts)
 X_TOLERANCE_LSB    = 0.01
+X_PRECISION_LSB    = 1e-4
 OFFSET_TOLERANCE_V = 1e-5
 TEMP_TOLERANCE_C   = 0.01
 
 INTEGER_COLUMNS = ("code", "result_fine", "ovr")
+COLUMNS         = ("x_volts", "code", "result_fine", "ovr")
+
+
+def sweep_task(offset_v):
+    """Name of the sweep at one op-amp offset, such as sweep_m7p5mv."""
+    millivolts = offset_v * 1e3
+    sign = "m" if millivolts < 0 else "p" if millivolts > 0 else ""
+    return f"sweep_{sign}{abs(millivolts):g}mv".replace(".", "p")
+
 
 FILES = {
-    "levels": ("model_levels.txt", ("x_volts", "code", "result_fine", "ovr")),
-    "sweep":  ("model_sweep.txt",  ("x_volts", "code", "result_fine", "ovr")),
-    "sine":   ("model_sine.txt",   ("x_volts", "code", "result_fine", "ovr")),
+    "levels": ("model_levels.txt", COLUMNS),
     "offset": ("model_offset.txt", ("opamp_offset_volts", "code", "result_fine", "ovr")),
-    "drift":  ("model_drift.txt",  ("temp_c", "code", "result_fine", "ovr")),
+    "drift":  ("model_drift.txt",  ("temp_c", "x_volts", "code", "result_fine", "ovr")),
+    **{f"sine_{seed}": (f"model_sine_{seed}.txt", COLUMNS) for seed in SINE_SEEDS},
+    **{sweep_task(offset): (f"model_{sweep_task(offset)}.txt", COLUMNS) for offset in SWEEP_OFFSETS_V},
 }
 
 # Transistor decks of the five levels: first level, number of levels and
@@ -133,22 +156,39 @@ def check_values(values, expected, tolerance, label):
         raise MeasureError(f"{label}: {list(values)} where {list(expected)} are expected")
 
 
-def check_sweep(x):
-    """x in volts rising through the sweep's whole span."""
-    if len(x) != SWEEP_ROWS:
-        raise MeasureError(f"sweep: {len(x)} rows, {SWEEP_ROWS} expected")
-    if np.any(np.diff(x) <= 0):
-        at = int(np.flatnonzero(np.diff(x) <= 0)[0]) + 2
-        raise MeasureError(f"sweep: x does not rise at conversion {at}")
-    ends = np.array([x[0], x[-1]]) / LSB_12_V
-    check_values(ends, (SWEEP_FIRST, SWEEP_LAST), X_TOLERANCE_LSB, "sweep ends in LSB")
+def sorted_sweep(x, code, label="sweep"):
+    """x in LSB and code of a sweep table in rising x. The table must hold
+    the whole grid, no x twice, and every step whose codes differ closed in
+    to TRANSITION_LSB, or to GAP_LSB where it skips a code."""
+    x = np.asarray(x, dtype=float) / LSB_12_V
+    code = np.asarray(code)
+    order = np.argsort(x, kind="stable")
+    x, code = x[order], code[order]
+    if np.any(np.diff(x) <= X_PRECISION_LSB):
+        at = int(np.flatnonzero(np.diff(x) <= X_PRECISION_LSB)[0])
+        raise MeasureError(f"{label}: x read twice at {x[at]:+.4f} LSB")
+    on_grid = np.abs((x - SWEEP_FIRST) / SWEEP_STEP - np.round((x - SWEEP_FIRST) / SWEEP_STEP)) < X_PRECISION_LSB
+    grid = np.round(x[on_grid])
+    if len(grid) != SWEEP_GRID or grid[0] != SWEEP_FIRST or grid[-1] != SWEEP_LAST:
+        raise MeasureError(f"{label}: {len(grid)} grid rows from {grid[0] if len(grid) else 0:+.0f} "
+                           f"to {grid[-1] if len(grid) else 0:+.0f} LSB, {SWEEP_GRID} expected "
+                           f"from {SWEEP_FIRST:+.0f} to {SWEEP_LAST:+.0f}")
+    jump = np.abs(np.diff(code))
+    width = np.diff(x)
+    coarse = ((jump > 0) & (width > TRANSITION_LSB + X_PRECISION_LSB)) | \
+             ((jump > 1) & (width > GAP_LSB + X_PRECISION_LSB))
+    if np.any(coarse):
+        at = int(np.flatnonzero(coarse)[0])
+        raise MeasureError(f"{label}: code {code[at]} to {code[at + 1]} over {width[at]:.4f} LSB "
+                           f"at {x[at]:+.4f} LSB, not closed in")
+    return x, code
 
 
-def check_sweep_table(sweep):
-    """A sweep table's x over the whole span, and ovr only on the end codes,
-    where the result is clamped."""
-    check_sweep(sweep["x_volts"])
-    check_no_ovr(sweep["ovr"], "sweep", np.abs(sweep["code"]) < TOP_CODE)
+def check_sweep_table(sweep, label="sweep"):
+    """A sweep table in rising x, over the whole grid and closed in, with ovr
+    only on the end codes, where the result is clamped."""
+    check_no_ovr(sweep["ovr"], label, np.abs(sweep["code"]) < TOP_CODE)
+    return sorted_sweep(sweep["x_volts"], sweep["code"], label)
 
 
 # ----------------------------------------------------------------------------
@@ -156,24 +196,33 @@ def check_sweep_table(sweep):
 # ----------------------------------------------------------------------------
 
 def transitions(x, code):
-    """T(k), the first x at which code >= k, for k = -2047 ... +2047.
+    """T(k), for k = -2047 ... +2047, midway between the last x read below
+    code k and the first x read at or above it, x rising.
 
     A code that is never read takes the transition of the next code above
     it that is, because the first x with code >= k is then also the first x
-    with code >= k + 1. Its width is zero and its DNL exactly -1."""
+    with code >= k + 1. Its width is zero and its DNL exactly -1.
+
+    A transfer that never reaches an end code within the sweep, as a broken
+    op-amp's can, has the transitions beyond it taken at the sweep's end.
+    They lie further out, and the INL then reads tens of LSB."""
     x = np.asarray(x, dtype=float)
+    highest = np.maximum.accumulate(np.asarray(code))
+    first = np.searchsorted(highest, np.arange(-TOP_CODE, TOP_CODE + 1), side="left")
+    below = x[np.clip(first - 1, 0, len(x) - 1)]
+    above = x[np.clip(first, 0, len(x) - 1)]
+    return np.where(first == 0, x[0], np.where(first == len(x), x[-1], 0.5 * (below + above)))
+
+
+def end_codes_reached(code):
+    """Whether a sweep starts below code -2047 and reaches code +2047."""
     code = np.asarray(code)
-    if code[0] >= -TOP_CODE:
-        raise MeasureError(f"sweep starts at code {code[0]}, above the transition into {-TOP_CODE}")
-    highest = np.maximum.accumulate(code)
-    if highest[-1] < TOP_CODE:
-        raise MeasureError(f"sweep never reads code {TOP_CODE} (highest {highest[-1]})")
-    return x[np.searchsorted(highest, np.arange(-TOP_CODE, TOP_CODE + 1), side="left")]
+    return bool(code[0] < -TOP_CODE and code.max() >= TOP_CODE)
 
 
 def linearity(x, code):
     """INL for k = -2047 ... +2047 and DNL for k = -2047 ... +2046, in LSB of
-    the end-point line, and that line's LSB and offset in volts."""
+    the end-point line, and that line's LSB and offset in the unit of x."""
     edges = transitions(x, code)
     lsb = (edges[-1] - edges[0]) / (len(edges) - 1)
     if lsb <= 0:
@@ -187,6 +236,14 @@ def linearity(x, code):
 def missing_codes(code):
     """Codes -2047 ... +2046 never read."""
     return np.setdiff1d(np.arange(-TOP_CODE, TOP_CODE), np.asarray(code))
+
+
+def worst_magnitude(values):
+    """Largest magnitude of a list of worst values, one a sweep."""
+    values = np.asarray(values, dtype=float)
+    if len(values) == 0:
+        raise MeasureError("no values to take the worst of")
+    return float(np.max(np.abs(values)))
 
 
 # ----------------------------------------------------------------------------
@@ -225,21 +282,75 @@ def code_difference(model_codes, transistor_codes):
     return int(np.max(np.abs(model_codes - transistor_codes)))
 
 
+def reading_difference(model_readings, transistor_readings):
+    """Largest abs difference of two lists of full-precision readings in LSB."""
+    if any(reading is None for reading in transistor_readings):
+        raise MeasureError("a transistor level has no full-precision reading")
+    model_readings = np.asarray(model_readings, dtype=float)
+    transistor_readings = np.asarray(transistor_readings, dtype=float)
+    if len(model_readings) != len(transistor_readings) or len(model_readings) == 0:
+        raise MeasureError(f"{len(model_readings)} model readings for "
+                           f"{len(transistor_readings)} transistor readings")
+    return float(np.max(np.abs(model_readings - transistor_readings)))
+
+
 def offset_residual(result_fine):
     """Result in LSB with the largest magnitude, sign kept."""
     values = np.asarray(result_fine) / RESULT_STEPS
     return float(values[np.argmax(np.abs(values))])
 
 
-def drift(temp, result_fine):
-    """Largest abs change of the result from its value at 27 C, in LSB."""
+def drift_transition(x, code, k):
+    """Position in LSB of the transition into code k of a short sweep, midway
+    between the last x below it and the first at or above it, and whether it
+    lies beyond the sweep, when the sweep's end stands in for it."""
+    x = np.asarray(x, dtype=float)
+    highest = np.maximum.accumulate(np.asarray(code))
+    first = int(np.searchsorted(highest, k, side="left"))
+    if first == 0:
+        return float(x[0]), True
+    if first == len(x):
+        return float(x[-1]), True
+    return 0.5 * (x[first - 1] + x[first]), False
+
+
+def drift(temp, x, code):
+    """Shift in LSB of the two transitions on either side of vag at each
+    other temperature against the reference, their mean, by temperature,
+    and the temperatures at which one lay beyond the sweep. There the shift
+    is at least the one given."""
     temp = np.asarray(temp, dtype=float)
+    x = np.asarray(x, dtype=float)
+    code = np.asarray(code)
     reference = np.abs(temp - REFERENCE_C) <= TEMP_TOLERANCE_C
-    if np.count_nonzero(reference) != 1 or len(temp) < 2:
-        raise MeasureError(f"drift: temperatures {list(temp)} need one row at {REFERENCE_C} C and others")
-    result = np.asarray(result_fine)
-    change = (result[~reference] - result[reference][0]) / RESULT_STEPS
-    return float(np.max(np.abs(change)))
+    if not reference.any() or reference.all():
+        raise MeasureError(f"drift: temperatures {sorted(set(temp))} need rows at {REFERENCE_C} C and others")
+
+    base_x, base_code = x[reference], code[reference]
+    if np.any(np.diff(base_x) <= 0):
+        raise MeasureError(f"drift at {REFERENCE_C} C: x does not rise")
+    highest = np.maximum.accumulate(base_code)
+    if highest[0] >= highest[-1] or not (base_x[0] < 0 < base_x[-1]):
+        raise MeasureError(f"drift at {REFERENCE_C} C: no transition on both sides of vag")
+    edges = {k: drift_transition(base_x, base_code, k)[0]
+             for k in range(int(highest[0]) + 1, int(highest[-1]) + 1)}
+    below = [k for k, at in edges.items() if at <= 0]
+    above = [k for k, at in edges.items() if at > 0]
+    if not below or not above:
+        raise MeasureError(f"drift at {REFERENCE_C} C: no transition on both sides of vag")
+    nearest = (max(below), min(above))
+
+    shifts = {}
+    beyond = []
+    for value in sorted(set(temp[~reference])):
+        rows = np.abs(temp - value) <= TEMP_TOLERANCE_C
+        if np.any(np.diff(x[rows]) <= 0):
+            raise MeasureError(f"drift at {value:g} C: x does not rise")
+        found = [drift_transition(x[rows], code[rows], k) for k in nearest]
+        shifts[value] = float(np.mean([at - edges[k] for k, (at, _) in zip(nearest, found)]))
+        if any(outside for _, outside in found):
+            beyond.append(value)
+    return shifts, beyond
 
 
 # ----------------------------------------------------------------------------
@@ -281,9 +392,47 @@ def level_table(levels, transistor_codes, transistor_readings):
     return lines
 
 
+def sweep_figures(sweep, label):
+    """INL, worst DNL, missing codes and a report line of one sweep table."""
+    x, code = check_sweep_table(sweep, label)
+    inl, dnl, lsb, start = linearity(x, code)
+    missing = missing_codes(code)
+    worst_inl = int(np.argmax(np.abs(inl))) - TOP_CODE
+    worst_dnl = int(np.argmax(np.abs(dnl))) - TOP_CODE
+    line = (f"{label}: {len(x)} conversions, INL {np.max(np.abs(inl)):.4f} at {worst_inl:+d}, "
+            f"DNL {np.max(np.abs(dnl)):.4f} at {worst_dnl:+d}, {len(missing)} missing, "
+            f"LSB {lsb:.5f} of ideal, transition into {-TOP_CODE} at {start:+.2f} LSB")
+    if not end_codes_reached(code):
+        line += (f", codes {code[0]} to {code.max()} only, so the transitions beyond them are taken "
+                 f"at the sweep's end")
+    if len(missing):
+        line += (", first missing " + " ".join(str(code) for code in missing[:8])
+                 + (" ..." if len(missing) > 8 else ""))
+    return float(np.max(np.abs(inl))), float(np.max(np.abs(dnl))), len(missing), line
+
+
+def drift_figure(temperature):
+    """Worst drift in LSB and its report line from the drift table."""
+    temps = temperature["temp_c"]
+    check_rows(temperature, DRIFT_ROWS * len(TEMPS_C), "drift")
+    check_no_ovr(temperature["ovr"], "drift")
+    order = [temps[0]] + sorted(set(np.round(temps, 6)) - {temps[0]})
+    check_values(order, [TEMPS_C[0]] + sorted(TEMPS_C[1:]), TEMP_TOLERANCE_C, "drift temperatures, 27 C first")
+    grid = -DRIFT_SPAN + DRIFT_STEP * np.arange(DRIFT_ROWS)
+    x = temperature["x_volts"] / LSB_12_V
+    for value in TEMPS_C:
+        rows = np.abs(temps - value) <= TEMP_TOLERANCE_C
+        check_values(x[rows], grid, X_TOLERANCE_LSB, f"drift sweep at {value} C in LSB")
+    shifts, beyond = drift(temps, x, temperature["code"])
+    line = "drift of the transitions around vag after the 27 C calibration: " + ", ".join(
+        f"{'at least ' if value in beyond else ''}{shift:+.4f} LSB at {value:g} C"
+        for value, shift in shifts.items())
+    return max(abs(shift) for shift in shifts.values()), line
+
+
 def measure(folder, vddd):
     """Figure lines for stdout and report lines for stderr. The model's
-    figures come first. The agreement figure follows only when the
+    figures come first. The agreement figures follow only when the
     transistor run read all five levels, because a broken converter must
     still be judged on the model's figures."""
     tables = {key: read_table(os.path.join(folder, name), columns)
@@ -294,14 +443,20 @@ def measure(folder, vddd):
     check_rows(levels, len(LEVELS), "levels")
     check_values(levels["x_volts"] / LSB_6_V, LEVELS, X_TOLERANCE_LSB, "levels in LSB")
 
-    # 12-bit sweep
-    sweep = tables["sweep"]
-    check_sweep_table(sweep)
-    inl, dnl, lsb, start = linearity(sweep["x_volts"], sweep["code"])
-    missing = missing_codes(sweep["code"])
+    # 12-bit sweeps, one an op-amp offset
+    report = []
+    per_offset = []
+    for offset in SWEEP_OFFSETS_V:
+        name = sweep_task(offset)
+        inl, dnl, missing, line = sweep_figures(tables[name], f"{name} ({offset * 1e3:+g} mV)")
+        per_offset.append((name[len("sweep_"):], inl, dnl, missing))
+        report.append(line)
 
-    sine = tables["sine"]
-    effective_bits = enob(sine["x_volts"], sine["code"], sine["ovr"])
+    # ENOB over the seeds
+    bits = [enob(tables[f"sine_{seed}"]["x_volts"], tables[f"sine_{seed}"]["code"], tables[f"sine_{seed}"]["ovr"])
+            for seed in SINE_SEEDS]
+    report.append("ENOB, estimate, by seed: "
+                  + ", ".join(f"{value:.3f} ({seed})" for seed, value in zip(SINE_SEEDS, bits)))
 
     offset = tables["offset"]
     check_rows(offset, len(OFFSETS_V), "offset")
@@ -309,43 +464,35 @@ def measure(folder, vddd):
     check_no_ovr(offset["ovr"], "offset")
     residual = offset_residual(offset["result_fine"])
 
-    temperature = tables["drift"]
-    check_rows(temperature, len(TEMPS_C), "drift")
-    temps = temperature["temp_c"]
-    check_values([temps[0]] + sorted(temps[1:]), [TEMPS_C[0]] + sorted(TEMPS_C[1:]),
-                 TEMP_TOLERANCE_C, "drift temperatures, 27 C first")
-    check_no_ovr(temperature["ovr"], "drift")
-    shift = drift(temps, temperature["result_fine"])
+    shift, line = drift_figure(tables["drift"])
+    report.append(line)
 
-    figures = [f"inl_lsb = {np.max(np.abs(inl)):.4f}",
-               f"dnl_lsb = {np.max(np.abs(dnl)):.4f}",
-               f"missing_codes = {len(missing)}",
-               f"enob = {effective_bits:.3f}",
+    figures = [f"inl_lsb = {worst_magnitude([inl for _, inl, _, _ in per_offset]):.4f}",
+               f"dnl_lsb = {worst_magnitude([dnl for _, _, dnl, _ in per_offset]):.4f}",
+               f"missing_codes = {sum(missing for _, _, _, missing in per_offset)}",
+               f"enob = {min(bits):.3f}",
+               f"enob_best = {max(bits):.3f}",
                f"offset_residual_lsb = {residual:.6f}",
                f"drift_lsb = {shift:.6f}"]
-
-    worst_inl = int(np.argmax(np.abs(inl))) - TOP_CODE
-    worst_dnl = int(np.argmax(np.abs(dnl))) - TOP_CODE
-    report = [f"12-bit end-point line: LSB {lsb * 1e6:.3f} uV ({lsb / LSB_12_V:.5f} of ideal), "
-              f"transition into {-TOP_CODE} at {start / LSB_12_V:+.2f} LSB",
-              f"worst INL at code {worst_inl:+d}, worst DNL at code {worst_dnl:+d}"]
-    if len(missing):
-        report.append("missing codes: " + " ".join(str(code) for code in missing[:20])
-                      + (" ..." if len(missing) > 20 else ""))
+    for tag, inl, dnl, missing in per_offset:
+        figures += [f"inl_lsb_{tag} = {inl:.4f}", f"dnl_lsb_{tag} = {dnl:.4f}", f"missing_codes_{tag} = {missing}"]
 
     # Against the transistors. A waveform file that is missing or garbled
     # is an error. A converter that reads too few levels, or flags one, has
     # not made the run fail, and the other figures must still be judged, so
-    # only the agreement figure is left out and its row fails for want of it.
+    # only the agreement figures are left out and their rows fail for want
+    # of them.
     decks = [(first, read_waves(transistor_waves(folder, first)), count)
              for first, count, _ in TRANSISTOR_DECKS]
     try:
         check_no_ovr(levels["ovr"], "model levels")
         transistor_codes, transistor_readings = transistor_levels(decks, vddd)
+        fine = reading_difference(levels["result_fine"] / RESULT_STEPS, transistor_readings)
     except MeasureError as shortfall:
-        report += ["", f"no agreement figure: {shortfall}, so code_diff_lsb is not printed"]
+        report += ["", f"no agreement figure: {shortfall}, so code_diff_lsb and fine_diff_lsb are not printed"]
         return figures, report
     figures.append(f"code_diff_lsb = {code_difference(levels['code'], transistor_codes)}")
+    figures.append(f"fine_diff_lsb = {fine:.6f}")
     report += [""] + level_table(levels, transistor_codes, transistor_readings)
     return figures, report
 

@@ -10,6 +10,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import datasheet_plots as plots  # noqa: E402
+import model_measure  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 VR = 0.4
@@ -71,7 +72,9 @@ def test_longest_needs_conditions():
 # ----------------------------------------------------------------------------
 
 def sweep(bow=0.0, drop=None):
-    x = plots.SWEEP_FIRST + plots.SWEEP_STEP * np.arange(plots.SWEEP_ROWS)
+    """A 1/4 LSB grid over the model sweep's span, which holds its whole-LSB
+    grid and closes in on every transition."""
+    x = model_measure.SWEEP_FIRST + 0.25 * np.arange(4 * 4200 + 1)
     code = np.floor(x - bow * (1.0 - (x / 2048.0) ** 2) + 0.5).astype(int)
     code = np.clip(code, -2048, 2047)
     if drop is not None:
@@ -92,7 +95,10 @@ def test_ideal_sweep_is_linear():
     assert np.max(np.abs(inl)) < 1e-9 and np.max(np.abs(dnl)) < 1e-9 and len(missing) == 0
 
 
-# A bow of 0.6 LSB reads 0.5 LSB on the 1/4 LSB grid of the sweep
+# Each transition reads midway between the grid points around it. A bow of
+# +0.6 LSB puts the middle transition at +0.1 (read 0.025 high) and the end
+# ones just above a grid point (read 1/8 high), and -0.6 LSB puts them at
+# -1.1 and just below a grid point, so both bows read 0.5 LSB.
 def test_bow_gives_signed_inl():
     codes, inl, _, _ = plots.linearity(*sweep(bow=0.6))
     assert inl[codes == 0][0] == pytest.approx(0.5)
@@ -148,11 +154,18 @@ def test_sweep_with_ovr_inside_fails(tmp_path):
         plots.read_sweep(str(tmp_path / "sweep.txt"))
 
 
-def test_sweep_out_of_order_fails(tmp_path):
+def test_sweep_read_twice_at_one_x_fails(tmp_path):
     x, code = sweep()
-    x[[10, 11]] = x[[11, 10]]
+    x[11] = x[10]
     write_sweep(tmp_path / "sweep.txt", x, code)
-    with pytest.raises(plots.PlotError, match="does not rise"):
+    with pytest.raises(plots.PlotError, match="twice"):
+        plots.read_sweep(str(tmp_path / "sweep.txt"))
+
+
+def test_sweep_not_closed_in_fails(tmp_path):
+    x, code = sweep(drop=100)
+    write_sweep(tmp_path / "sweep.txt", x, code)
+    with pytest.raises(plots.PlotError, match="not closed in"):
         plots.read_sweep(str(tmp_path / "sweep.txt"))
 
 

@@ -165,6 +165,93 @@ def test_comparator_noise():
         mb.fit_comparator_noise(-1e-17, 1e-9)
 
 
+# ----------------------------------------------------------------------------
+# Noise of vint in the decision window
+# ----------------------------------------------------------------------------
+
+GRID_HZ = np.logspace(3, 11, 161)
+
+
+def test_white_density_in_a_window():
+    # white S through a window T: S / (2 T), less the part above 100 GHz,
+    # 1 / (pi^2 T F) of it, 0.87% at T = 1.17 ns
+    density = np.full(len(GRID_HZ), 1e-15)
+    window = 1.17e-9
+    expected = 1e-15 / (2 * window) * (1 - 1 / (math.pi ** 2 * window * 1e11))
+    assert mb.fit_decision_noise(GRID_HZ, density, window) ** 2 == pytest.approx(expected, rel=0.02)
+    assert mb.fit_decision_noise(GRID_HZ, density, 2 * window) ** 2 == pytest.approx(expected / 2, rel=0.02)
+
+
+def test_single_pole_density_is_not_weighted_below_the_window():
+    # S0 / (1 + (f / fp)^2) with fp far below 1/T: S0 fp pi / 2 from 1 kHz
+    # up, less S0 fp atan(1 kHz / fp)
+    pole = 1e6
+    density = 1e-14 / (1 + (GRID_HZ / pole) ** 2)
+    expected = 1e-14 * pole * (math.pi / 2 - math.atan(1e3 / pole))
+    assert mb.fit_decision_noise(GRID_HZ, density, 1.17e-9) ** 2 == pytest.approx(expected, rel=0.02)
+    below = mb.window_rms(GRID_HZ, density, 1.17e-9, pole)
+    assert below ** 2 == pytest.approx(1e-14 * pole * (math.pi / 4 - math.atan(1e3 / pole)), rel=0.02)
+
+
+def test_decision_noise_needs_the_whole_span_and_a_window():
+    density = np.full(len(GRID_HZ), 1e-15)
+    with pytest.raises(mb.FitError):
+        mb.fit_decision_noise(GRID_HZ[20:], density[20:], 1e-9)
+    with pytest.raises(mb.FitError):
+        mb.fit_decision_noise(GRID_HZ[:-20], density[:-20], 1e-9)
+    with pytest.raises(mb.FitError):
+        mb.fit_decision_noise(GRID_HZ, density, 0.0)
+
+
+def test_spectrum_file(tmp_path):
+    path = tmp_path / "decision_noise.txt"
+    path.write_text("".join(f" {f:.10e}  {1e-15:.10e} \n" for f in GRID_HZ))
+    frequency, density = mb.read_spectrum(path, 161)
+    assert frequency[0] == pytest.approx(1e3) and np.all(density == 1e-15)
+    with pytest.raises(mb.FitError, match="expected 160"):
+        mb.read_spectrum(path, 160)
+
+
+@pytest.mark.parametrize("text", ["1e3 1e-15\n1e4 x\n", "1e3 1e-15\n1e4\n", "1e4 1e-15\n1e3 1e-15\n",
+                                  "1e3 1e-15\n1e4 -1e-15\n", "1e3 nan\n1e4 1e-15\n"])
+def test_garbled_spectrum_fails(tmp_path, text):
+    path = tmp_path / "decision_noise.txt"
+    path.write_text(text)
+    with pytest.raises(mb.FitError):
+        mb.read_spectrum(path, 2)
+
+
+def test_missing_spectrum_fails(tmp_path):
+    with pytest.raises(mb.FitError):
+        mb.read_spectrum(tmp_path / "decision_noise.txt", 161)
+
+
+def test_poly_noise_against_4ktr():
+    # 44.8 kOhm at 27 C: 4kTR = 7.425e-16 V2/Hz
+    thermal = 4 * mb.BOLTZMANN * 300.15 * 44800
+    assert mb.check_poly_noise(44800, thermal, 27) == pytest.approx(1.0)
+    assert mb.check_poly_noise(44800, 1.05 * thermal, 27) == pytest.approx(1.05)
+    for density in (0.0, 0.5 * thermal, 2 * thermal):
+        with pytest.raises(mb.FitError, match="4kTR"):
+            mb.check_poly_noise(44800, density, 27)
+    with pytest.raises(mb.FitError):
+        mb.check_poly_noise(44800, thermal, 125)
+    with pytest.raises(mb.FitError):
+        mb.check_poly_noise(0.0, thermal, 27)
+
+
+def test_spice_init_is_signoffs_with_one_thread(tmp_path, monkeypatch):
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset numdgt=10\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    assert mb.spice_init() == "set ngbehavior=hsa\nset numdgt=10\nset num_threads=1\n"
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "none"))
+    with pytest.raises(mb.FitError):
+        mb.spice_init()
+    monkeypatch.delenv("SPICE_USERINIT_DIR")
+    with pytest.raises(mb.FitError):
+        mb.spice_init()
+
+
 @pytest.mark.parametrize("delays", [[1.25e-9, 1.20e-9], [1.20e-9, 1.25e-9]])
 def test_worst_delay_either_order(delays):
     assert mb.fit_worst_delay(delays) == pytest.approx(1.25e-9)
@@ -174,4 +261,4 @@ def test_format_has_every_name_once():
     params = {name: float(k) for k, name in enumerate(mb.NAMES)}
     text = mb.format_params(params, 27)
     names = [line.split()[0] for line in text.splitlines() if not line.startswith("#")]
-    assert names == mb.NAMES and len(set(names)) == len(names) == 41
+    assert names == mb.NAMES and len(set(names)) == len(names) == 42

@@ -42,6 +42,36 @@ xbias ibias vdda 0 tislope_bias
 lbreak     vint       vneg    1e9
 
 * ----------------------------------------------------------------------------
+* Integrator as it stands when the comparator decides
+* ----------------------------------------------------------------------------
+
+* A 12-bit UP phase: S_refn closed through the 12-bit array, the comparator on
+* vint. Its analog sources and bias are its own, so that none of the first
+* integrator's noise reaches this one.
+vag_d_src    vag_d_src    0  0.9
+rag_d        vag_d_src    vag_d    100
+vin_d_src    vin_d_src    0  0.9
+rin_d_src    vin_d_src    vin_d    100
+vrefp_d_src  vrefp_d_src  0  1.3
+rrefp_d      vrefp_d_src  vrefp_d  100
+vrefn_d_src  vrefn_d_src  0  dc 0.5 ac 1
+rrefn_d      vrefn_d_src  vrefn_d  100
+
+xint_d  vin_d vag_d vrefp_d vrefn_d rin_d vneg_d vint_d off off off on off ibias_d vdda 0
++ tislope_integrator
+xarr_d  rin_d vneg_d on off vdda 0 tislope_rarray
+xcmp_d  vint_d vag_d clk on cmp_d cmpb_d vdda 0 tislope_comparator
+xbias_d ibias_d vdda 0 tislope_bias
+lbreak_d   vint_d     vneg_d  1e9
+
+* ----------------------------------------------------------------------------
+* One array unit alone, to show that the kit's poly resistor makes noise
+* ----------------------------------------------------------------------------
+
+ipoly      0          poly    dc 1u ac 1
+xpoly      poly 0 0 sky130_fd_pr__res_high_po_0p35 L=44.06 mult=1
+
+* ----------------------------------------------------------------------------
 * Comparator input pair at the start of a decision
 * ----------------------------------------------------------------------------
 
@@ -73,6 +103,23 @@ echo "integrator_input_100k_v2_per_hz = $&white"
 noise v(pair_out) vpair_p lin 1 100meg 100meg
 let pair = inoise_spectrum * inoise_spectrum
 echo "pair_input_v2_per_hz = $&pair"
+
+* output density of vint in the decision configuration, 1 kHz to 100 GHz,
+* written for the fit to weight by the comparator's window
+noise v(vint_d) vrefn_d_src dec 20 1k 100g
+setplot previous
+let density = onoise_spectrum * onoise_spectrum
+let points = length(density)
+set wr_singlescale
+wrdata decision_noise.txt density
+echo "decision_noise_points = $&points"
+
+op
+let poly_ohm = v(poly) / 1u
+echo "poly_unit_ohm = $&poly_ohm"
+noise v(poly) ipoly lin 1 1k 1k
+let poly_density = onoise_spectrum * onoise_spectrum
+echo "poly_unit_v2_per_hz = $&poly_density"
 .endc
 
 .end
