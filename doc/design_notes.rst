@@ -768,21 +768,214 @@ at ss_cold and 366 ppm/V at ff_hot on the 12-bit path (bypass leakage at
    signoff's fault run) inl_12bit read 3.22, 21.4 and 8.97 LSB, and
    model_agreement had no value at ss_cold.
 
-The model's figures, the same in the signoff sim runs at commit 331a367 and
-in the CI run of commit 8b822af, are given below.
+14.9 Transistor decks and block runs without signoff's settings
+   The model testbench wrote its own .spiceinit into each deck folder, and
+   the block runs into theirs, with only ``set num_threads=1``. ngspice
+   reads a .spiceinit in the working folder in place of the one that
+   signoff points it to (SPICE_USERINIT_DIR), so these runs lacked
+   ``ngbehavior=hsa``, ``ng_nomodcheck``, ``norefvalue`` and ``numdgt=10``,
+   which every deck of signoff's own gets. The transistor readings of the
+   five levels differed from the convert testbench's by up to 1/32 LSB at tt
+   (-1.016, 1.984 and 29.953 against -1.047, 1.953 and 29.984). Both now
+   copy signoff's file and add one thread, and a run without
+   SPICE_USERINIT_DIR fails. The decks then read -30.016, -13.031, -1.047,
+   1.953 and 29.984 at tt and -29.688, -12.938, -1.063, 1.938 and 30.375 at
+   ss_cold, the convert testbench's readings in the CI run of commit 4c244b9
+   to the last printed digit. At ff_hot they read -30.016, -13.031, -1.016,
+   1.922 and 29.953, up to 0.156 LSB (at +2) from that CI run, within the
+   spread with the step sequence and the extraction order of notes 12.6 and
+   16.5.
+
+   Of the four settings only ngbehavior=hsa moves the block parameters. At
+   tt the op-amp's unity-gain frequency went from 15.66 to 14.75 MHz, the
+   comparator's integration time from 1.170 to 1.225 ns and the pair's
+   density at 100 MHz from 4.07e-17 to 3.71e-17 V2/Hz (comparator_noise_v
+   132 to 123 uV). The largest change is the kick read in place at ss_cold
+   with every decision low. The integrator_low block deck, run alone with
+   each setting in turn, gave -0.70 fC a clock without hsa and -2.61 fC with
+   it, and no other setting moved it. With the larger kick the model reads
+   +30 as 30.83 (code 31) at ss_cold against the transistors' 30.375, so
+   code_diff_lsb reads 1, the limit of model_agreement, and fine_diff_lsb
+   0.45 LSB. With the block parameters of ss_cold made without hsa (a
+   scratch run of scripts/model_blocks.py at -40 C and of the levels task,
+   outside signoff) the model read -29.688, -12.797, -0.859, 2.125 and
+   30.422, within 0.20 LSB of the same transistor readings. The kick's
+   sensitivity to the simulator's compatibility mode is not explained.
+
+14.10 Linearity at op-amp offsets up to 30 mV
+   The 12-bit INL was read only at the model's own op-amp offset (about
+   -40 uV at tt), where the calibration corrects almost nothing. The model
+   testbench now sweeps the 12-bit transfer after the power-up calibration
+   at op-amp offsets of 0, +/-7.5, +/-15 and +/-30 mV (set_offset), noise
+   off, and prints per offset the INL, the worst DNL and the count of
+   missing codes (codes -2047 to +2046 never read), for example
+   inl_lsb_m7p5mv. inl_lsb and dnl_lsb are the worst over the seven sweeps
+   and missing_codes is their sum.
+
+   The 12-bit crossings are whole clocks and the correction scales each
+   count by about 1 + w/FS, so a code can be far narrower than an LSB (0.39
+   LSB at +30 mV in a scratch sweep of 30 codes in 1/64 LSB steps), and a
+   fixed grid can step over a code that exists and count it missing. Each
+   sweep therefore converts on a whole-LSB grid from -2100 to +2100 LSB and
+   halves every step whose codes differ down to 1/4 LSB, and every step
+   that skips a code down to 1/256 LSB. Only a code narrower than 1/256 LSB
+   is counted missing. A transition is read midway between the conversions
+   around it, within 1/8 LSB, the resolution of the former 1/4 LSB grid.
+   The script fails a sweep whose grid is incomplete or whose steps were not
+   closed in. No state but the calibration carries from one conversion to
+   the next in the model, so the halvings can be converted in any order. A
+   sweep costs 12,100 to 13,900 conversions and 44 to 50 s of one core.
+   Halving only to 1/2 LSB would save about 15 s a sweep and read each
+   transition within 1/4 LSB.
+
+   A transfer that does not reach an end code within the sweep has the
+   transitions beyond it taken at the sweep's end, so its INL reads tens of
+   LSB. Under the planted fault opamp_sink_diode at ss_cold the sweeps at
+   +15 and +30 mV stopped at codes -2040 and -2026, and the measurement
+   stopped with an error before this was added (a run on a patched copy of
+   the working tree).
+
+   The figures at the three corners are given below (INL and worst DNL in
+   LSB, then missing codes).
+
+   =========  ==================  ==================  ==================
+   Offset     tt                  ss_cold             ff_hot
+   =========  ==================  ==================  ==================
+   0          0.23  0.25  0       0.14  0.25  0       0.64  0.25  0
+   +7.5 mV    1.08  1.00  0       0.75  1.00  0       1.56  1.00  0
+   -7.5 mV    0.76  1.08  37      0.84  1.08  37      1.44  1.09  37
+   +15 mV     0.63  1.00  0       1.01  1.00  0       1.06  1.00  0
+   -15 mV     0.92  1.04  71      0.76  1.05  71      0.98  1.05  74
+   +30 mV     0.77  0.75  0       0.68  1.00  0       1.09  1.00  0
+   -30 mV     1.00  1.00  159     0.86  1.00  131     1.70  1.00  132
+   =========  ==================  ==================  ==================
+
+   The worst INL meets the specification's 2 LSB at every corner: 1.08 LSB
+   at tt, 1.01 at ss_cold and 1.70 at ff_hot, where -30 mV leaves 0.30 LSB
+   of margin. The missing codes at negative offsets are the design failure
+   of finding M4 of the design review, and the design fix is still to be
+   made. The review's model read 37 at -7.5 mV and 132 at -30 mV at tt. The
+   count at -30 mV at tt was 132 with the block parameters made without
+   signoff's settings and is 159 with them (14.9).
+
+14.11 Noise of the integrator in the decision window
+   The ENOB estimate took the comparator pair's noise and the integrator's
+   input-referred white noise over the INT window, but not the op-amp's own
+   noise at vint. A block deck now runs .noise of v(vint) on the integrator
+   as built, in the configuration in which a 12-bit crossing is decided: its
+   own bias generator and sources, S_refn closed through the 12-bit array,
+   the comparator on vint, option sparse, 1 kHz to 100 GHz at 20 points a
+   decade. The density is weighted by sinc^2 of the comparator's integration
+   time from its own block run (falling clock edge to di_p at half supply)
+   and integrated, and the model adds the result in power to the
+   comparator's own noise at every decision. Every decision draws it
+   afresh, although the part of vint's noise below the clock rate is
+   correlated from one clock to the next. The part below 100 kHz adds under
+   1% at tt, so the lower end of the span does not matter.
+
+   The same deck puts 1 uA into one array unit alone (res_high_po_0p35, L =
+   44.06) and the fit fails unless its .noise density is within 10% of
+   4kTR. It read 44.80 kOhm and 1.000 of 4kTR at tt, so the kit's poly
+   resistors make noise.
+
+   The results are given below (uV rms a decision).
+
+   =============================  ======  =======  ======
+   Term                           tt      ss_cold  ff_hot
+   =============================  ======  =======  ======
+   Integration window (ns)        1.225   1.946    0.861
+   vint in the window             310     243      388
+   vint below 30 MHz alone        172     142      203
+   Comparator pair                123     93       161
+   =============================  ======  =======  ======
+
+   The review's hand estimate at tt read 315 uV in the window and 170 uV
+   below 30 MHz. The sine now runs with five seeds, and enob is the worst
+   and enob_best the best: 8.707 and 8.839 at tt (seeds 1 to 5: 8.759,
+   8.707, 8.820, 8.818, 8.839), 8.867 and 8.949 at ss_cold, 8.699 and 8.828
+   at ff_hot, against 9.87, 10.01 and 9.78 before. The review read 8.76 and
+   a spread of 0.2 bit at tt. ngspice has no periodic noise analysis and its
+   devices are silent in transient, so the ENOB is an estimate.
+
+14.12 Drift read from the transitions
+   drift_lsb was read from one whole-count conversion at vag a temperature
+   and printed 0 at a resolution of one LSB. The model is now calibrated
+   with the 27 C parameters and swept from -6 to +6 LSB around vag in 1/16
+   LSB steps with the parameters of 27, -40 and 125 C in turn. The two
+   transitions on either side of vag at 27 C are found again at each other
+   temperature, the mean of their shifts is that temperature's drift, and
+   drift_lsb is the larger magnitude of the two. Each transition is read
+   within 1/32 LSB. A transition that leaves the sweep is taken at its end
+   and the shift printed as a lower bound. With the tt block parameters made
+   without signoff's settings the sweep read -0.625 LSB at -40 C and
+   -0.5625 LSB at 125 C, the review's figures. With signoff's settings it
+   read +0.0625 and +0.6875 LSB at tt, -0.375 and -0.125 LSB at ss_cold,
+   and -0.0625 and -0.0625 LSB at ff_hot.
+
+14.13 Full-precision agreement
+   code_diff_lsb compares whole 6-bit codes, and none of sixteen
+   one-parameter changes in the review moved one. fine_diff_lsb is the
+   largest difference of the model's and the transistors' full-precision
+   readings (result_fine, 1/64 LSB) of the five levels, printed only when
+   every level was read and none set ovr, like code_diff_lsb. It read
+   0.125 LSB at tt (level -1), 0.453 LSB at ss_cold (+30, see 14.9) and
+   0.1875 LSB at ff_hot (+2 and +30). Against 1/4 LSB the model fails at
+   ss_cold.
+
+14.14 Planted op-amp fault with the offset sweeps
+   Under opamp_sink_diode (signoff sim of the model testbench at each corner
+   on a patched copy of the tree of commit 14b8dd6, outside signoff's fault run) the
+   bench printed the model's own figures and inl_12bit failed at every
+   corner: inl_lsb read 4.03 LSB at tt, 27.6 at ss_cold and 11.4 at ff_hot.
+   Both agreement figures were left out, because the model's fifth level
+   set ovr at tt, its first level at ss_cold, and the first transistor deck
+   read one of its two codes at ff_hot, so model_agreement has no value.
+   The runs took 1,132, 1,094 and 1,108 s of CPU.
+
+The model's figures are given below (signoff sim of the model testbench
+at each corner on the tree of commit 14b8dd6, before it was merged).
 
 =============================  ==========  ==========  ==========
 Figure                         tt          ss_cold     ff_hot
 =============================  ==========  ==========  ==========
-12-bit INL, end-point          0.26 LSB    0.40 LSB    0.54 LSB
-12-bit DNL                     0.25 LSB    0.25 LSB    0.25 LSB
-6-bit codes against transistors 0          0           0
-vag at +/-15, +/-30 mV         0.61 LSB    0.28 LSB    0.61 LSB
-ENOB, noise estimated          9.87        10.01       9.78
-drift after 27 C calibration   0 (1 LSB)   0 (1 LSB)   0 (1 LSB)
+12-bit INL, worst of 7 offsets 1.08 LSB    1.01 LSB    1.70 LSB
+12-bit DNL, worst              1.08 LSB    1.08 LSB    1.09 LSB
+Missing codes, all sweeps      267         239         243
+6-bit codes against transistors 0          1           0
+Full-precision readings        0.125 LSB   0.453 LSB   0.188 LSB
+vag at +/-15, +/-30 mV         0.28 LSB    0.47 LSB    -0.47 LSB
+ENOB, estimate, worst of 5     8.71        8.87        8.70
+ENOB, estimate, best of 5      8.84        8.95        8.83
+Drift after 27 C calibration   0.69 LSB    0.38 LSB    0.06 LSB
 =============================  ==========  ==========  ==========
 
-The INL and DNL are read on a 1/4 LSB grid, so they resolve 1/4 LSB.
+The INL and DNL are read from transitions closed in to 1/4 LSB, the drift
+from transitions closed in to 1/16 LSB.
+
+14.15 Run time of the model testbench
+   Measured with /usr/bin/time around signoff sim, with other work on the
+   machine, so the wall times vary by tens of seconds.
+
+   ==========================  ===========  ===========
+   Run                         Wall         CPU (user)
+   ==========================  ===========  ===========
+   tt, before (b5f75ff)   3 min 08 s   738 s
+   tt, after                   4 min 04 s   1,148 s
+   tt, after, second run       4 min 28 s   1,016 s
+   ss_cold, after              4 min 43 s   1,071 s
+   ff_hot, after               3 min 17 s   974 s
+   ==========================  ===========  ===========
+
+   signoff's settings also slow the transistor decks. The deck of level 5 at
+   tt, run alone twice side by side outside signoff, took 139 s of CPU with
+   signoff's .spiceinit and 119 s with ``set num_threads=1`` alone, 17% more,
+   which on the three decks is roughly 80 to 100 s a run.
+
+   The model runs take about 350 s of one core at each corner (seven sweeps of
+   44 to 50 s, five sines of 3.5 s, levels, offsets and drift), against 68 s
+   before, and run three at a time beside the three transistor decks, so the
+   testbench still keeps at most six cores busy. The longest transistor deck
+   still sets the wall time, and the last sweep ended 17 s before it at tt.
 
 15. 12-bit record on the drawn core
 -----------------------------------
