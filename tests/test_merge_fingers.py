@@ -127,7 +127,7 @@ def mismatch_currents(folder):
     forms = dict(FORMS, merged=merged_form())
     lines = ["forms of one four-finger NMOS",
              f".lib {pdk}/sky130A/libs.tech/ngspice/sky130.lib.spice tt_mm",
-             "vg g 0 0.7", "vd d 0 0.9"]
+             ".option seed=7", "vg g 0 0.7", "vd d 0 0.9"]
     for form, fingers in forms.items():
         for index in range(INSTANCES):
             lines.append(f"v{form}{index} d {form}{index} 0")
