@@ -168,7 +168,8 @@ RECORD_RUNS   := $(RECORD_LEVELS:%=record-12bit-%)
 
 .PHONY: $(RECORD_RUNS)
 
-# Each level is one ngspice run of one to two hours, so run them with make -j3.
+# Each level is one ngspice run of about four and a half hours (estimated from
+# the two hours of a 195 us record), so run them with make -j3.
 # A run only records its status; the table fails for a failed run or a code
 # that cannot be read.
 record-12bit: $(RECORD_RUNS)

@@ -21,7 +21,9 @@ rvin vin_source vin 100
 * Run and waveforms
 * ----------------------------------------------------------------------------
 
-* The 2 FS calibration and one conversion take about 185 us in 12-bit mode.
+* The 2 FS calibration and one conversion take about 355 us at these levels
+* in the model at tt, and up to 405 us at either end of the range with 30 mV
+* of op-amp offset.
 * Only the written signals are kept, on the 2 ns output grid, because a run
 * that stores every node at every 50 ps step needs more than 8 GB.
 .save v(vddd) v(valid) v(ovr) v(cal_done) v(xconv.xana.vint)
@@ -32,7 +34,7 @@ rvin vin_source vin 100
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 195u 0 50p uic
+tran 2n 410u 0 50p uic
 linearize v(vddd) v(valid) v(ovr) v(cal_done) v(xconv.xana.vint)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
 + v(state0) v(state1) v(state2) v(state3)

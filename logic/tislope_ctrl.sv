@@ -82,16 +82,20 @@ module tislope_ctrl (
     // Phase lengths of the selected mode
     // ------------------------------------------------------------------------
 
-    logic [12:0] full_scale;
-    logic [12:0] extra_clocks;
-    logic [12:0] az_clocks;
-    logic [12:0] preset_limit;
-    logic [12:0] zero_limit;
-    logic [12:0] int_clocks;
-    logic [12:0] up_limit;
-    logic [12:0] down_limit;
+    logic [14:0] full_scale;
+    logic [14:0] extra_clocks;
+    logic [14:0] az_clocks;
+    logic [14:0] preset_limit;
+    logic [14:0] zero_limit;
+    logic [14:0] int_clocks;
+    logic [14:0] up_limit;
+    logic [14:0] down_limit;
     logic        calibrating;
 
+    // In 12-bit mode a count is half an LSB (INT 4096 clocks for 2048 LSB),
+    // so that the vrefp step that ends a conversion stays below one LSB for
+    // op-amp offsets up to 30 mV and no code is skipped.
+    //
     // ZERO gets the PRESET time-out, because after AZ vint can sit up to the
     // summed offsets (50 mV) above the threshold.
     //
@@ -99,21 +103,21 @@ module tislope_ctrl (
     // crossings of 6-bit mode its ends are within 1/16 clock, which moves w by
     // less than 0.03 LSB, and a longer calibration would cost start-up time.
     always_comb begin
-        full_scale   = sel12 ? 13'd2048 : 13'd32;
-        extra_clocks = sel12 ? 13'd32   : 13'd4;
-        az_clocks    = sel12 ? 13'd128  : 13'd16;
-        preset_limit = sel12 ? 13'd640  : 13'd24;
-        zero_limit   = sel12 ? 13'd640  : 13'd24;
+        full_scale   = sel12 ? 15'd4096 : 15'd32;
+        extra_clocks = sel12 ? 15'd64   : 15'd4;
+        az_clocks    = sel12 ? 15'd256  : 15'd16;
+        preset_limit = sel12 ? 15'd1280 : 15'd24;
+        zero_limit   = sel12 ? 15'd1280 : 15'd24;
         int_clocks   = calibrating ? full_scale << 1 : full_scale;
-        up_limit     = full_scale + (full_scale >> 2) + 13'd8;
-        down_limit   = full_scale + (full_scale >> 2) + (extra_clocks << 1) + 13'd8;
+        up_limit     = full_scale + (full_scale >> 2) + 15'd8;
+        down_limit   = full_scale + (full_scale >> 2) + (extra_clocks << 1) + 15'd8;
     end
 
     // ------------------------------------------------------------------------
     // Sequencer
     // ------------------------------------------------------------------------
 
-    logic [11:0]        count;
+    logic [13:0]        count;
     logic               crossed;
     logic signed [17:0] balance;
     logic [17:0]        span;
@@ -122,7 +126,7 @@ module tislope_ctrl (
     logic               fine_overrange;
 
     logic [3:0]         state_next;
-    logic [11:0]        count_next;
+    logic [13:0]        count_next;
     logic               crossed_next;
     logic               last_clock;
 
@@ -139,44 +143,44 @@ module tislope_ctrl (
     // bound a conversion lie within one fine step above the threshold.
     always_comb begin
         state_next   = state;
-        count_next   = count + 12'd1;
+        count_next   = count + 14'd1;
         crossed_next = crossed;
         last_clock   = 1'b0;
 
         case (state)
             WAIT:
-                if (count == 12'(WAIT_CLOCKS - 1)) begin
+                if (count == 14'(WAIT_CLOCKS - 1)) begin
                     state_next = AZ;
                     count_next = '0;
                 end
             AZ:
-                if (count == 12'(az_clocks - 13'd1)) last_clock = 1'b1;
+                if (count == 14'(az_clocks - 15'd1)) last_clock = 1'b1;
             PRESET:
                 if (crossed) begin
-                    if (count == 12'(extra_clocks - 13'd1)) last_clock = 1'b1;
-                end else if (cmp || count == 12'(preset_limit - 13'd1)) begin
+                    if (count == 14'(extra_clocks - 15'd1)) last_clock = 1'b1;
+                end else if (cmp || count == 14'(preset_limit - 15'd1)) begin
                     crossed_next = 1'b1;
                     count_next   = '0;
                 end
             ZERO:
-                if (!cmp || count == 12'(zero_limit - 13'd1)) last_clock = 1'b1;
+                if (!cmp || count == 14'(zero_limit - 15'd1)) last_clock = 1'b1;
             INT:
-                if (count == 12'(int_clocks - 13'd1)) last_clock = 1'b1;
+                if (count == 14'(int_clocks - 15'd1)) last_clock = 1'b1;
             UP:
                 if (crossed) begin
-                    if (count == 12'(extra_clocks - 13'd1)) last_clock = 1'b1;
+                    if (count == 14'(extra_clocks - 15'd1)) last_clock = 1'b1;
                 end else if (cmp) begin
                     crossed_next = 1'b1;
                     count_next   = '0;
-                end else if (count == 12'(up_limit - 13'd1)) begin
+                end else if (count == 14'(up_limit - 15'd1)) begin
                     last_clock = 1'b1;
                 end
             DOWN:
-                if (!cmp || count == 12'(down_limit - 13'd1)) last_clock = 1'b1;
+                if (!cmp || count == 14'(down_limit - 15'd1)) last_clock = 1'b1;
             FINE_ZERO, FINE_DOWN:
-                if (cmp || count == 12'(FINE_LIMIT - 1)) last_clock = 1'b1;
+                if (cmp || count == 14'(FINE_LIMIT - 1)) last_clock = 1'b1;
             DONE:
-                if (count == 12'd1) begin
+                if (count == 14'd1) begin
                     state_next = AZ;
                     count_next = '0;
                 end
@@ -283,16 +287,16 @@ module tislope_ctrl (
             fine   <= fine_next;
             cmp_en <= state_next == PRESET || state_next == ZERO ||
                       state_next == UP || state_next == DOWN || fine_next ||
-                      (state_next == INT && count_next == 12'(int_clocks - 13'd1));
+                      (state_next == INT && count_next == 14'(int_clocks - 15'd1));
         end
 
     // ------------------------------------------------------------------------
     // Calibration and offset divider
     // ------------------------------------------------------------------------
 
-    // w = -FS (T_a - n_r) / (M FS + T_a + n_r), kept in 1/64 LSB, with M FS
-    // the calibration's INT length and the counts in sixteenths. The
-    // quotient carries one more bit for rounding.
+    // w = -FS (T_a - n_r) / (M FS + T_a + n_r) in counts, with M FS the
+    // calibration's INT length and the counts in sixteenths, is kept in 1/64
+    // LSB in both modes. The quotient carries one more bit for rounding.
     logic               divide_busy;
     logic [4:0]         divide_step;
     logic               divide_negative;
@@ -306,7 +310,7 @@ module tislope_ctrl (
     logic               calibration_end;
 
     assign magnitude       = balance[17] ? 18'(-balance) : 18'(balance);
-    assign calibration_end = state == DONE && count == 12'd1 && calibrating;
+    assign calibration_end = state == DONE && count == 14'd1 && calibrating;
     assign quotient_next   = {quotient, remainder >= divisor};
 
     logic [20:0] rounded;
@@ -365,20 +369,21 @@ module tislope_ctrl (
     // Result
     // ------------------------------------------------------------------------
 
-    // D = T_a - n_r + w (FS + T_a + n_r) / FS, formed in 1/(1024 FS) units
-    // from counts in sixteenths and w in 1/64 LSB. It needs no division per
-    // conversion.
+    // D = T_a - n_r + w (FS + T_a + n_r) / FS, all in counts (a 12-bit count
+    // is half an LSB), is formed in 1/(1024 FS) of a count from counts in
+    // sixteenths and w in 1/64 LSB. It needs no division per conversion. top
+    // is the range in LSB, for the clamp and ovr.
     logic signed [39:0] product;
     logic signed [39:0] result;
     logic signed [39:0] result_sixtyfourths;
     logic signed [39:0] top;
     logic signed [39:0] over_limit;
 
-    assign top                 = $signed({27'd0, full_scale});
+    assign top                 = sel12 ? 40'sd2048 : 40'sd32;
     assign over_limit          = (top <<< 6) + 40'sd32;
-    assign result              = sel12 ? (product + 40'sd1048576) >>> 21 :
+    assign result              = sel12 ? (product + 40'sd4194304) >>> 23 :
                                          (product + 40'sd16384) >>> 15;
-    assign result_sixtyfourths = sel12 ? (product + 40'sd16384) >>> 15 :
+    assign result_sixtyfourths = sel12 ? (product + 40'sd65536) >>> 17 :
                                          (product + 40'sd256) >>> 9;
 
     // product is summed as the counts run, so that no multiplier or wide
@@ -401,12 +406,14 @@ module tislope_ctrl (
             step_fine <= '0;
             product   <= '0;
         end else begin
-            step_up   <= (25'(offset_fine) <<< 4) + (sel12 ? 25'sd2097152 : 25'sd32768);
-            step_down <= (25'(offset_fine) <<< 4) - (sel12 ? 25'sd2097152 : 25'sd32768);
-            step_fine <= 21'(offset_fine) + (sel12 ? 21'sd131072 : 21'sd2048);
+            step_up   <= sel12 ? (25'(offset_fine) <<< 5) + 25'sd4194304 :
+                                 (25'(offset_fine) <<< 4) + 25'sd32768;
+            step_down <= sel12 ? (25'(offset_fine) <<< 5) - 25'sd4194304 :
+                                 (25'(offset_fine) <<< 4) - 25'sd32768;
+            step_fine <= 21'(offset_fine) + 21'sd2048;
 
             case (state)
-                INT:       product <= sel12 ? 40'(offset_fine) <<< 15 : 40'(offset_fine) <<< 9;
+                INT:       product <= sel12 ? 40'(offset_fine) <<< 17 : 40'(offset_fine) <<< 9;
                 UP:        product <= product + 40'(step_up);
                 DOWN:      product <= product + 40'(step_down);
                 FINE_DOWN: product <= product + 40'(step_fine);
@@ -426,14 +433,14 @@ module tislope_ctrl (
             // ovr marks a result more than half an LSB beyond either end of
             // the input range, so a clamped code always carries it. +FS
             // itself reads FS - 1 with ovr low.
-            if (state == DONE && count == 12'd1 && !calibrating && !mode_change) begin
+            if (state == DONE && count == 14'd1 && !calibrating && !mode_change) begin
                 valid <= 1'b1;
                 ovr   <= up_overrange || down_overrange || fine_overrange ||
                          result_sixtyfourths > over_limit || result_sixtyfourths < -over_limit;
                 if (up_overrange || result >= top)
-                    code <= 12'(full_scale - 13'd1);
+                    code <= 12'(top - 40'sd1);
                 else if (down_overrange || result < -top)
-                    code <= 12'(-full_scale);
+                    code <= 12'(-top);
                 else
                     code <= result[11:0];
 

@@ -30,7 +30,12 @@ module tislope_analog_model (
     localparam real TABLE_START = 0.40;
     localparam real TABLE_STEP  = 0.10;
 
-    localparam real HALF_PERIOD_S = 10.0e-9;
+    // Clock period, and the INT length of each mode in clocks as the logic
+    // sets it (a 12-bit count is half an LSB)
+    parameter real CLOCK_PERIOD_S = 20.0e-9;
+    parameter int  INT_CLOCKS_12  = 4096;
+    parameter int  INT_CLOCKS_6   = 32;
+    localparam real HALF_PERIOD_S = CLOCK_PERIOD_S / 2.0;
 
     // A floating rin is stepped this finely, because there the array's lag and
     // the node's own discharge act together.
@@ -556,7 +561,7 @@ module tislope_analog_model (
 
         advance_to(t_first);
         if (switch_first) source = source_next; else path = path_next;
-        if (int_start) input_noise_v = integration_noise(2048.0 * 20.0e-9 * (sel12 ? 1.0 : 1.0 / 64.0));
+        if (int_start) input_noise_v = integration_noise((sel12 ? INT_CLOCKS_12 : INT_CLOCKS_6) * CLOCK_PERIOD_S);
         advance_to(t_second);
         if (switch_first) path = path_next; else source = source_next;
         if (source != SOURCE_NONE) v_rin = source_level(source);

@@ -21,9 +21,10 @@ module tislope_logic_bench_tb;
     localparam logic [3:0] FINE_ZERO = 4'd8;
     localparam logic [3:0] FINE_DOWN = 4'd9;
 
-    // A 12-bit conversion with its calibration takes at most about 11,000
-    // clocks; every wait is bounded well above that.
-    localparam int WAIT_LIMIT = 30000;
+    // A 12-bit conversion with its calibration takes at most about five INT
+    // lengths (4096 clocks); every wait is bounded well above that.
+    localparam int INT_CLOCKS_12 = 4096;
+    localparam int WAIT_LIMIT    = 15 * INT_CLOCKS_12;
 
     // Code error allowed: exact at 6 bits, where every level sits at a code
     // centre, and at 12 bits the specification's INL plus 0.4% of the input,

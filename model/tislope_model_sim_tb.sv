@@ -17,8 +17,8 @@ module tislope_model_sim_tb;
     localparam real SINE_AMPLITUDE   = 0.95;
     localparam real SINE_HZ          = 120.0;
 
-    // Each conversion of a 12-bit run takes at most about 6,400 clocks.
-    localparam int CONVERSION_CLOCKS = 8000;
+    // A 12-bit conversion takes at most about 2.5 INT lengths (4096 clocks).
+    localparam int CONVERSION_CLOCKS = 4 * 4096;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;

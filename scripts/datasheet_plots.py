@@ -27,12 +27,14 @@ VAG       = 0.9
 CLOCK_S   = 20e-9
 RC_CLOCKS = 1.4         # nominal R C of the array and C_int, in full-scale periods
 
-# Phase rules of tislope_ctrl
-WAIT_CLOCKS  = 32
-SYNC_CLOCKS  = 2
-FINE_LIMIT   = 48
-FINE_WEIGHT  = 1.0 / 16.0
-DONE_CLOCKS  = 2
+# Phase rules of tislope_ctrl. A 12-bit count is half an LSB, so INT runs
+# 4096 clocks for the 2048 LSB of full scale.
+INT_CLOCKS_12 = 4096
+WAIT_CLOCKS   = 32
+SYNC_CLOCKS   = 2
+FINE_LIMIT    = 48
+FINE_WEIGHT   = 1.0 / 16.0
+DONE_CLOCKS   = 2
 
 # 12-bit sweep of the model, as the model testbench writes it
 FS_12BIT      = 2048
@@ -89,10 +91,11 @@ SPREAD = tuple(Conditions(opamp, comparator, rc, lag)
 
 
 def mode_rules(mode12):
-    fs    = 2048 if mode12 else 32
-    extra = 32 if mode12 else 4
-    return {"fs": fs, "extra": extra, "az": 128 if mode12 else 16,
-            "preset_limit": 640 if mode12 else 24, "zero_limit": 640 if mode12 else 24,
+    """Phase lengths in clocks, fs being the INT length."""
+    fs    = INT_CLOCKS_12 if mode12 else 32
+    extra = 64 if mode12 else 4
+    return {"fs": fs, "extra": extra, "az": 256 if mode12 else 16,
+            "preset_limit": 1280 if mode12 else 24, "zero_limit": 1280 if mode12 else 24,
             "up_limit": fs + fs // 4 + 8, "down_limit": fs + fs // 4 + 2 * extra + 8}
 
 
@@ -288,7 +291,8 @@ def plot_conversion_time(out):
         else:
             centres, low, high = envelope(x, typical, width)
             axis.fill_between(centres, low, high, color="#08519c", label="no offsets, lag 0.54")
-        axis.set_title(f"{'12' if mode12 else '6'}-bit mode (FS {fs})", fontsize=9)
+        axis.set_title(f"{'12' if mode12 else '6'}-bit mode (FS {fs}, INT {mode_rules(mode12)['fs']} clocks)",
+                       fontsize=9)
         axis.set_xlabel("vin - vag (V)", fontsize=8)
         axis.set_xlim(-VR, VR)
         axis.tick_params(labelsize=7)
@@ -388,7 +392,7 @@ def print_time_table():
             longest, _ = longest_clocks(x, mode12, SPREAD)
             start = first_code_clocks(x, mode12, TYPICAL)
             print(f"{'12' if mode12 else ' 6'}-bit  {label:>3}  {clocks:8d}  {clocks * CLOCK_S * 1e6:6.2f}"
-                  f"  {longest:7d}  {start * CLOCK_S * 1e6:6.2f}   (FS {fs})")
+                  f"  {longest:7d}  {start * CLOCK_S * 1e6:6.2f}   (FS {fs}, INT {mode_rules(mode12)['fs']})")
     for label, x in (("+FS", VR), ("-FS", -VR)):
         phases = conversion_phases(x, False, TESTBENCH)
         print(f"logic testbench conditions, 6-bit {label}: "

@@ -6,7 +6,7 @@
 import pathlib
 import sys
 
-UNITS      = 64
+UNITS      = 128
 FINE_UNITS = 16
 COLUMNS    = 8
 UNIT_L     = 44.06      # um, 44.8 kOhm at tt with w 0.35 um
@@ -82,7 +82,7 @@ def build():
     sheet.text("integration string", -40, -200, 0.4)
     sheet.text(f"{UNITS} res_high_po units of w 0.35 um and L {UNIT_L} um, 44.8 kOhm each at tt.\n"
                "Bodies are on vssa, and the kit model puts the substrate capacitance\n"
-               "of every unit on its own two ends (about 110 fF in all at tt).", -40, -170)
+               "of every unit on its own two ends (about 220 fF in all at tt).", -40, -170)
     for unit in range(1, UNITS + 1):
         column, row = divmod(unit - 1, UNITS // COLUMNS)
         x = column * PITCH_X

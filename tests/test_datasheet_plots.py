@@ -29,10 +29,19 @@ LOGIC_TEST_PLUS = [("AZ", 16), ("PRESET", 5), ("ZERO", 13), ("FINE", 17), ("INT"
 LOGIC_TEST_MINUS = [("AZ", 16), ("PRESET", 5), ("ZERO", 13), ("FINE", 17), ("INT", 32),
                     ("UP", 5), ("DOWN", 44), ("FINE", 13), ("DONE", 2)]
 
+# The same at 12 bits
+LOGIC_TEST_PLUS_12 = [("AZ", 256), ("PRESET", 65), ("ZERO", 851), ("INT", 4096), ("UP", 3590),
+                      ("DOWN", 77), ("DONE", 2)]
+LOGIC_TEST_MINUS_12 = [("AZ", 256), ("PRESET", 65), ("ZERO", 851), ("INT", 4096), ("UP", 65),
+                       ("DOWN", 4836), ("DONE", 2)]
 
-@pytest.mark.parametrize("x, expected", [(VR, LOGIC_TEST_PLUS), (-VR, LOGIC_TEST_MINUS)])
-def test_phases_match_logic_testbench(x, expected):
-    assert plots.conversion_phases(x, False, plots.TESTBENCH) == expected
+
+@pytest.mark.parametrize("x, mode12, expected", [(VR, False, LOGIC_TEST_PLUS),
+                                                 (-VR, False, LOGIC_TEST_MINUS),
+                                                 (VR, True, LOGIC_TEST_PLUS_12),
+                                                 (-VR, True, LOGIC_TEST_MINUS_12)])
+def test_phases_match_logic_testbench(x, mode12, expected):
+    assert plots.conversion_phases(x, mode12, plots.TESTBENCH) == expected
 
 
 # Totals worked by hand from the same behavioural integrator
@@ -42,9 +51,9 @@ def test_phases_match_logic_testbench(x, expected):
     (0.0, False, plots.TESTBENCH, 122),
     (VR, False, OPPOSITE, 144),
     (0.0, False, OPPOSITE, 120),
-    (VR, True, plots.TESTBENCH, 4473),
-    (-VR, True, plots.TESTBENCH, 5089),
-    (0.0, True, plots.TESTBENCH, 2875),
+    (VR, True, plots.TESTBENCH, 8937),
+    (-VR, True, plots.TESTBENCH, 10171),
+    (0.0, True, plots.TESTBENCH, 5743),
 ])
 def test_conversion_clocks_known(x, mode12, conditions, expected):
     assert plots.conversion_clocks(x, mode12, conditions) == expected

@@ -31,7 +31,12 @@ module tislope_ctrl_tb;
     localparam real PERIOD   = 20.0;
     localparam real VR       = 0.4;
     localparam real SWING    = 0.85;
-    localparam int  WATCHDOG = 20000;
+
+    // A 12-bit count is half an LSB. The first 12-bit code after reset
+    // takes about five INT lengths.
+    localparam int  INT_CLOCKS_12 = 4096;
+    localparam int  INT_CLOCKS_6  = 32;
+    localparam int  WATCHDOG      = 10 * INT_CLOCKS_12;
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -66,7 +71,7 @@ module tislope_ctrl_tb;
         if (inputs[3]) rate = rate - (vin - v_opamp);
         if (inputs[2]) rate = rate + v_opamp;
         if (fine && !sel12) rate = rate * fine_weight;
-        return rate / (rc_scale * 1.4 * (sel12 ? 2048.0 : 32.0));
+        return rate / (rc_scale * 1.4 * int_clocks_of(sel12));
     endfunction
 
     task automatic advance_half_clock();
@@ -188,6 +193,10 @@ module tislope_ctrl_tb;
         return mode ? 2048 : 32;
     endfunction
 
+    function automatic int int_clocks_of(input bit mode);
+        return mode ? INT_CLOCKS_12 : INT_CLOCKS_6;
+    endfunction
+
     function automatic int ideal_code(input real x, input bit mode);
         int fs, ideal;
         fs    = full_scale_of(mode);
@@ -199,7 +208,7 @@ module tislope_ctrl_tb;
 
     // ovr is set for a result more than half an LSB beyond either end. A
     // level within the reading error that the checks allow of that edge
-    // (1/8 LSB at 6 bits, one count at 12 bits) is judged by its own
+    // (1/8 LSB at 6 bits, one LSB at 12 bits) is judged by its own
     // reading instead, in convert_and_check.
     function automatic bit overrange(input real x, input bit mode);
         real exact, bound;
@@ -344,16 +353,17 @@ module tislope_ctrl_tb;
 
     // Calibration INT length M FS, 2 FS in both modes
     function automatic int calibration_clocks(input bit mode);
-        return 2 * full_scale_of(mode);
+        return 2 * int_clocks_of(mode);
     endfunction
 
     // The stored w must match its own counts (kept in sixteenths) within
     // its 1/64 LSB resolution. Against the applied offset it can be off by
     // the two crossings of the calibration, each quantised to a fine step
     // in 6-bit mode and to a clock in 12-bit mode, so by at most
-    // FS (1 + |u|) q / (M FS + T_a + n_r) with q the step. In 6-bit mode
-    // the stored w must also lie within FS (1 + |u|) q / (M FS) of the
-    // applied offset, plus the 1/64 LSB of its own rounding.
+    // FS (1 + |u|) q / (M FS + T_a + n_r) with q the step, FS in LSB and the
+    // divisor in clocks. In 6-bit mode the stored w must also lie within
+    // FS (1 + |u|) q / (M FS) of the applied offset, plus the 1/64 LSB of its
+    // own rounding.
     task automatic check_offset_word(input string label);
         real applied, stored, exact, bound, magnitude, quarter_bound, step, clocks;
         int  fs, length, pin;
@@ -714,6 +724,17 @@ module tislope_ctrl_tb;
         wait_valid(seen, clocks);
         log_phases(total);
         report(total <= 160, $sformatf(" 6bit negative full-scale conversion %0d clocks", total));
+
+        // Phase lengths, 12-bit, full scale
+        power_up(1'b1, VR, 0.030, -0.020, 1.0);
+        wait_valid(seen, clocks);
+        log_phases(total);
+        report(total <= 5 * INT_CLOCKS_12 / 2, $sformatf("12bit full-scale conversion %0d clocks", total));
+        vin = -VR;
+        wait_valid(seen, clocks);
+        log_phases(total);
+        report(total <= 5 * INT_CLOCKS_12 / 2,
+               $sformatf("12bit negative full-scale conversion %0d clocks", total));
 
         report(switch_faults == 0, $sformatf("one input switch at a time, %0d faults", switch_faults));
         report(array_faults == 0,
