@@ -4,7 +4,10 @@
 
 `timescale 1ns / 1ps
 
-module tislope_model (
+module tislope_model #(
+    parameter real   CLOCK_PERIOD_S = 20.0e-9,
+    parameter string PARAMETER_FILE = ""
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        mode12,
@@ -47,7 +50,7 @@ module tislope_model (
         .state       (state)
     );
 
-    tislope_analog_model analog (
+    tislope_analog_model #(.CLOCK_PERIOD_S(CLOCK_PERIOD_S)) analog (
         .clk    (clk),
         .vin    (vin),
         .vag    (vag),
@@ -64,5 +67,9 @@ module tislope_model (
         .cmp    (cmp),
         .vint   (vint)
     );
+
+    // A chip simulation names its corner's file here. The model testbenches
+    // leave it empty and call analog.load() themselves.
+    initial if (PARAMETER_FILE != "") analog.load(PARAMETER_FILE);
 
 endmodule
