@@ -73,6 +73,52 @@ cause and the fix. Figures name the run that gave them.
    they read 31.984, -32.016, 33.000 and -33.016 with ovr low, low, high
    and high (signoff sim at commit 6fbe55c).
 
+1.8 Missing 12-bit codes at negative op-amp offsets
+   With one count an LSB, the model at tt skipped 37 codes at an op-amp
+   offset of -7.5 mV and 132 at -30 mV, and none at +7.5 or +30 mV. Every
+   conversion starts on the ZERO crossing and ends on the DOWN crossing,
+   and both are downward ramps with vrefp. The charge balance gives
+   D = x + r_s - r_e, where r_s and r_e are the overshoots of those two
+   crossings in LSB and 0 <= r_e < (1 - w/FS) s, with s the LSB of one
+   count. The gap between neighbouring results is therefore set by the
+   vrefp step of the last crossing, whatever count carries the input. A
+   code can be skipped only where that step exceeds one LSB, which with
+   s = 1 means w < 0, and only below x = w, where T_a stays constant and
+   n_r alone follows the input. The counts match
+   (2047 + w) (-w/FS) / (1 - w/FS): 37.0 at -7.5 mV and 132.1 at
+   -30 mV.
+
+   In 12-bit mode the array is now 128 units in series (5.73 MOhm at tt)
+   and every phase runs twice as long: INT 4096 clocks (8192 in the
+   calibration), 64 clocks past a crossing, AZ 256, PRESET and ZERO
+   time-outs 1280, UP and DOWN time-outs 5128 and 5256. vint still moves
+   0.285 V over full scale, so the op-amp's swing and the comparator's
+   range are unchanged. One count is then half an LSB, the last step is at
+   most (1 + 0.075)/2 = 0.54 LSB at an op-amp offset of 30 mV, and no code
+   can be skipped. The bypass now shorts units 2 to 128. The 6-bit path
+   (unit 1 and the bypass) and the FINE path (units 1 to 16) are unchanged.
+
+   The logic counts in clocks and reports in LSB. The counter is 14 bits
+   and the phase lengths 15 bits, because at the old widths the 8192-clock
+   calibration wrapped to zero and UP and DOWN timed out after 1032 and
+   1160 clocks. The code is clamped, and ovr judged, against 2048 LSB
+   held apart from the INT length. w stays in 1/64 LSB in both modes. In
+   12-bit mode the summed product weights a count as 2^22 and w as 2^17 at
+   INT and 2^5 a count, and the code and result_fine are taken from it at
+   2^23 and 2^17. result_fine, the clamp, the ovr rule and the offset pin
+   keep their LSB scales. Three counts for two LSB (96 units) would also
+   reach every code in less time, but the divider and the summed steps
+   would need a scale of 2/3 where the factor of 2 needs only shifts.
+
+   The 6-bit behaviour is unchanged. The 561 lines of ``make logic-test``
+   that carry no 12-bit result are identical before and after the change,
+   as are the 130 such lines of the logic testbench around the model with
+   the block parameters of commit 331a367. A scratch comparison of the old
+   and new logic in Verilator, 20 million clocks of 6-bit mode with a
+   random comparator and random resets, found no difference on any output
+   at any clock in 216,980 results. That comparison is not part of the
+   tests.
+
 2. Transmission gate
 --------------------
 
@@ -656,6 +702,14 @@ on which the comparator decides, with at most 5 ns, its decision limit.
    +0.613 ns slow and +3.847 ns fast, hold slack +0.327 ns slow and +0.119
    ns fast, 26,074 um2 of cells and 3,476 cells without fill.
 
+13.4 Wider counter and phase lengths
+   With the 14-bit counter, the 15-bit phase lengths and the shifts of
+   12-bit mode the flow reads no violations, setup slack +0.758 ns slow and
+   +3.804 ns fast, hold slack +0.335 ns slow and +0.111 ns fast, 27,266 um2
+   of cells and 3,588 cells without fill (flow/run.sh and
+   scripts/flow_measure.py on the tree of commit ce5be4f before it was
+   merged, 371 s on up to eight cores).
+
 14. Real-number model
 ---------------------
 
@@ -812,8 +866,9 @@ at ss_cold and 366 ppm/V at ff_hot on the 12-bit path (bypass leakage at
    inl_lsb_m7p5mv. inl_lsb and dnl_lsb are the worst over the seven sweeps
    and missing_codes is their sum.
 
-   The 12-bit crossings are whole clocks and the correction scales each
-   count by about 1 + w/FS, so a code can be far narrower than an LSB (0.39
+   With whole-clock crossings the last vrefp step of a conversion is
+   (1 - w/FS) of a count (note 1.8), so a code can be far narrower than an
+   LSB (0.39
    LSB at +30 mV in a scratch sweep of 30 codes in 1/64 LSB steps), and a
    fixed grid can step over a code that exists and count it missing. Each
    sweep therefore converts on a whole-LSB grid from -2100 to +2100 LSB and
@@ -833,7 +888,7 @@ at ss_cold and 366 ppm/V at ff_hot on the 12-bit path (bypass leakage at
    LSB. Under the planted fault opamp_sink_diode at ss_cold the sweeps at
    +15 and +30 mV stopped at codes -2040 and -2026, and the measurement
    stopped with an error before this was added (a run on a patched copy of
-   the working tree).
+   the tree before commit 14b8dd6).
 
    The figures at the three corners are given below (INL and worst DNL in
    LSB, then missing codes).
@@ -976,6 +1031,86 @@ from transitions closed in to 1/16 LSB.
    before, and run three at a time beside the three transistor decks, so the
    testbench still keeps at most six cores busy. The longest transistor deck
    still sets the wall time, and the last sweep ended 17 s before it at tt.
+
+14.16 12-bit linearity with half-LSB counts
+   The 12-bit transfer was swept in 1/4 LSB steps from -2100 to +2100 LSB
+   after the power-up calibration, with the op-amp offset set to 0,
+   +/-7.5, +/-15 and +/-30 mV (set_offset). The results are given below
+   (INL and DNL in LSB from the transitions, as the model testbench reads
+   them, and the offset pin in half-LSB units).
+
+   =========  ========  =====  =====  =====  ====  =====  =====  =====  ====
+   Offset     Pin       tt                         ff_hot
+   ---------  --------  -------------------------  -------------------------
+   (mV)                 INL    DNL    Falls  Miss  INL    DNL    Falls  Miss
+   =========  ========  =====  =====  =====  ====  =====  =====  =====  ====
+   0          0         0.15   0.25   0      0     1.22   0.25   0      0
+   +7.5       +77       0.59   0.50   0      0     1.56   0.50   0      0
+   -7.5       -76       0.44   0.50   0      0     1.50   0.50   36     0
+   +15        +154      0.50   0.50   0      0     1.41   0.50   0      0
+   -15        -154      0.58   0.50   142    0     1.17   0.50   50     0
+   +30        +307      0.55   0.50   0      0     1.40   0.50   0      0
+   -30        -307      0.57   0.50   294    0     1.29   0.50   165    0
+   =========  ========  =====  =====  =====  ====  =====  =====  =====  ====
+
+   With the model's own op-amp offset (about -40 uV, the model
+   testbench's sweep task on the same tree, 108 s of one core at tt and
+   116 s at ff_hot against about 60 s before) the INL reads 0.72 LSB at tt
+   and 0.99 LSB at ff_hot, DNL 0.50 and 0.25 LSB, no code missing and no
+   fall.
+
+   No code is missing at either corner. The DNL is within +/-0.50 LSB,
+   the resolution of the grid being 1/4 LSB. Falls are the steps of the
+   sweep at which the code drops while the input rises. The transfer is
+   not monotonic for negative offsets: when T_a steps up, n_r can step up
+   by one or two counts at once. A 1/16 LSB sweep from 200 to 230 LSB at tt
+   read 5 falls at -30 mV, 2 at -15 mV, 1 at -7.5 mV and none at 0 or at
+   the positive offsets, with result_fine dropping by at most 0.078 LSB.
+   The transitions of the INL and DNL figures are taken through a running
+   maximum, which hides these falls. They are static and far below the
+   decision noise.
+
+   The first 12-bit code after reset release takes 17,654 to 20,222 clocks
+   at tt (x = -2100 LSB, offsets above), and one conversion at most 10,149
+   clocks (+30 mV). vint stayed within 0.589 to 1.193 V at tt and 0.526
+   to 1.253 V at ff_hot.
+
+   The bypass leakage at 125 C acts on the 12-bit path as a voltage
+   coefficient, and halving the signal current doubles it. The block runs
+   of the 128-unit array read 0 ppm/V at tt and 671 ppm/V at ff_hot,
+   against 366 ppm/V on the 64-unit array (this section's introduction).
+   At ff_hot the INL is 1.56 LSB at worst (+7.5 mV), 0.44 LSB inside the
+   specification's 2 LSB. With the coefficient set to zero in the same
+   parameters it reads 0.18, 0.68, 0.54 and 0.44 LSB at 0, +7.5, -30 and
+   +30 mV, so the leakage adds about 0.8 to 1 LSB. The bypass must be held
+   to its 20 pA at 125 C, and the INL at ss_cold was not run.
+
+   The tt parameters of the logic testbench (model/params_tt.txt) were made
+   again for the 128-unit array. The same block runs on a copy of the tree
+   with the 64-unit array reproduce the old file to the last digit, so
+   every change in it comes from the array. array_r12_ohm doubled to 5.734
+   MOhm and array_tau12_s went from 52 to 199 ns (147 ns at ff_hot). The
+   bypassed tail, whose substrate capacitance now doubles on vneg, also
+   slows the 6-bit path (array_tau6_s 96 to 171 ps), moves the fine path by
+   0.03% (746.2 to 746.4 kOhm) and the kick read on the 6-bit path
+   (-0.154 to -0.130 fC high, -0.533 to -0.554 fC low). The 6-bit readings
+   of the logic testbench around the model moved by up to 0.08 LSB. Its 212
+   checks pass with both parameter files, worst reading error 0.48 LSB.
+
+   On transistors the convert testbench at tt (signoff sim, schematic
+   array, extracted core) read the same codes at all 17 levels with the
+   128-unit array as with the 64-unit one on a copy of the same tree, and
+   every reading lower by 1/64 to 3/64 LSB, by 1/32 at 14 of them
+   (-30.047, -13.062, -1.078, 1.922 and 29.953 against -30.016, -13.031,
+   -1.047, 1.953 and 29.984). The reading-error figure went from -0.0625
+   to -0.0781 LSB against its +/-0.125 LSB row, and power stayed at 0.352
+   mW. The shift is constant, like the charge moved at the switch changes
+   that the calibration does not remove, and is taken to come from the
+   bypassed tail's capacitance on vneg. The convert testbench was not run at
+   ss_cold or ff_hot, where that row may have less margin.
+   The integrator's noise density referred to the input rose from 8.8e-14
+   to 1.5e-13 V2/Hz at tt, and over the doubled INL window the ENOB of the
+   model's sine (noise on, seed 1) read 10.11 at tt.
 
 15. 12-bit record on the drawn core
 -----------------------------------
