@@ -57,7 +57,7 @@ The blocks of the macro are listed below. Every device is a kit device
        transmission gates with half-size dummies and their own
        break-before-make) and the auto-zero switch S_az. This block is drawn.
    * - Array
-     - 64 res_high_po units of 44.8 kOhm. In 6-bit mode a bypass leaves one
+     - 128 res_high_po units of 44.8 kOhm. In 6-bit mode a bypass leaves one
        unit in the path, and in FINE a second bypass after unit 16 gives
        1/16 of the coarse rate.
    * - Comparator
@@ -283,7 +283,7 @@ within about 0.2 mV for a 12-bit INL within half an LSB of this term. In
 
 The input is connected to the array only during INT and is open otherwise.
 During INT it draws (vin - vag) / R_in, and the code is the mean of vin over
-the INT window (0.64 us in 6-bit, 40.96 us in 12-bit mode). When S_in closes,
+the INT window (0.64 us in 6-bit, 81.92 us in 12-bit mode). When S_in closes,
 the source also takes the charge of rin from its previous level (vrefn in
 6-bit, vrefp in 12-bit mode). The
 input resistance in each mode is given below, with the source resistance
@@ -298,9 +298,9 @@ that keeps the gain error within 1/4 LSB at full scale.
      - R_in
      - Source resistance for 1/4 LSB
    * - 12-bit
-     - S_in, 64 units in series
-     - about 2.87 MOhm
-     - at most 350 Ohm
+     - S_in, 128 units in series
+     - about 5.73 MOhm
+     - at most 700 Ohm
    * - 6-bit
      - S_in, unit 1 and the coarse bypass
      - about 44.8 kOhm plus switches
@@ -308,10 +308,11 @@ that keeps the gain error within 1/4 LSB at full scale.
 
 These source resistances are a calculation, not a simulation. A source
 resistance Rs in series with R_in lowers the input current by Rs / R_in, so
-it adds a gain error of about Rs / R_in, that is FS Rs / R_in LSB at full
-scale. 1/4 LSB then needs Rs at most R_in / (4 FS), 2.87 MOhm / 8192 in 12-bit
-and 44.8 kOhm / 128 in 6-bit mode. Both come to 350 Ohm because the array
-scales R_in with FS. The switches on the path (29 to 84 Ohm for the
+it adds a gain error of about Rs / R_in, that is 2048 Rs / R_in LSB at 12-bit
+full scale and 32 Rs / R_in at 6-bit full scale. 1/4 LSB then needs Rs at
+most 5.73 MOhm / 8192 (700 Ohm) in 12-bit and 44.8 kOhm / 128 (350 Ohm) in
+6-bit mode. The 12-bit figure is twice the 6-bit one because each 12-bit LSB
+spans two clocks of INT. The switches on the path (29 to 84 Ohm for the
 transmission gate at tt, up to 272 Ohm at ss_cold, and the bypass, about
 3 kOhm at ss_cold) add to R_in and relax the 6-bit figure slightly. The
 references see the same rule, because their own source resistance changes
@@ -346,14 +347,15 @@ characterised, so a pulse of at least three clocks is required.
 Every testbench runs the clock at 50 MHz, and no other frequency was
 simulated. The clock period T sets the integrator's swing, because a
 full-scale INT moves vint by 0.4 V FS T / (R C_int), about 0.29 V at 50 MHz
-(R of 2.87 MOhm in 12-bit and about 47 kOhm in 6-bit mode, C_int 20 pF,
+(FS of 4096 clocks with R of 5.73 MOhm in 12-bit mode and 32 clocks with
+about 47 kOhm in 6-bit mode, C_int 20 pF,
 both at tt). The swing grows as 1/f and with the low corner of R and C, and
 it must stay within the op-amp's linear range (vint 0.475 to 1.325 V around
 a threshold near 0.9 V), so a clock below about 35 MHz leaves that range.
 Towards higher frequencies the comparator's decision must reach the logic
 within half a clock, the switches' turn-on of 3 to 5 ns on the drawn core
 must stay a small part of a clock, and the K clocks past every crossing must
-cover the array's delay of about 100 ns in 12-bit mode. The logic was timed
+cover the array's delay of about 200 ns in 12-bit mode. The logic was timed
 at 50 MHz with 0.6 ns of setup slack at its slow corner. Both bounds are
 estimates, not simulations.
 
@@ -374,7 +376,10 @@ followed by a FINE phase, which ramps vint back up with vrefn through units 1
 to 16 of the array at 1/16 of the coarse rate until the comparator reads high.
 Both ends of a 6-bit conversion are then resolved to 1/16 clock, and the code
 is rounded rather than truncated. 12-bit mode skips FINE, so its crossings
-are whole clocks. The phases are given below.
+are whole clocks. In 12-bit mode the array is 128 units long and every phase
+runs twice as long as a 2048-clock scale would need, so each count is half
+an LSB and every code can be reached for op-amp offsets up to 30 mV. The
+code, result_fine, ovr and the offset pin are in LSB in both modes. The phases are given below.
 
 .. list-table::
    :header-rows: 1
@@ -391,15 +396,15 @@ are whole clocks. The phases are given below.
    * - AZ
      - S_cal, S_az
      - 16 clocks
-     - 128 clocks
+     - 256 clocks
    * - PRESET
      - S_refn
      - until cmp is high (time-out 24), then K = 4 clocks
-     - until cmp is high (time-out 640), then K = 32 clocks
+     - until cmp is high (time-out 1280), then K = 64 clocks
    * - ZERO
      - S_refp
      - until cmp is low, time-out 24
-     - until cmp is low, time-out 640
+     - until cmp is low, time-out 1280
    * - FINE
      - S_refn, fine
      - until cmp is high, time-out 48
@@ -407,15 +412,15 @@ are whole clocks. The phases are given below.
    * - INT
      - S_in (S_cal when calibrating)
      - 32 clocks (64 when calibrating)
-     - 2048 clocks (4096 when calibrating)
+     - 4096 clocks (8192 when calibrating)
    * - UP
      - S_refn
      - until cmp is high, then 4 clocks, time-out 48
-     - until cmp is high, then 32 clocks, time-out 2568
+     - until cmp is high, then 64 clocks, time-out 5128
    * - DOWN
      - S_refp
      - until cmp is low, time-out 56
-     - until cmp is low, time-out 2632
+     - until cmp is low, time-out 5256
    * - FINE
      - S_refn, fine
      - as above, counted in sixteenths
@@ -432,7 +437,10 @@ DOWN and the stored w, the code is
 
    D = \mathrm{round}\left(T_a - n_r + w \, \frac{FS + T_a + n_r}{FS}\right)
 
-which equals FS (vin - vag) / 0.4 V for any op-amp offset. The code saturates
+which equals FS (vin - vag) / 0.4 V for any op-amp offset. Here FS is the
+INT length in clocks (32 or 4096) and the counts are in clocks. In 12-bit
+mode the result is halved before it is rounded, so that the code is
+2048 (vin - vag) / 0.4 V. The code saturates
 at -FS and FS-1. ovr is set on an UP, DOWN or FINE time-out and whenever the
 unrounded result lies more than half an LSB beyond the input range (above
 FS + 1/2 or below -FS - 1/2), so every code clamped by more than that carries
@@ -490,19 +498,19 @@ calibration.
      - 7.64 us
    * - 12-bit
      - -FS
-     - 4,362 clocks, 87.2 us
-     - 5,245 clocks, 104.9 us
-     - 175.3 us
+     - 8,714 clocks, 174.3 us
+     - 10,482 clocks, 209.6 us
+     - 349.4 us
    * - 12-bit
      - 0
-     - 2,320 clocks, 46.4 us
-     - 3,031 clocks, 60.6 us
-     - 134.4 us
+     - 4,624 clocks, 92.5 us
+     - 6,054 clocks, 121.1 us
+     - 267.6 us
    * - 12-bit
      - +FS
-     - 4,368 clocks, 87.4 us
-     - 5,231 clocks, 104.6 us
-     - 175.4 us
+     - 8,720 clocks, 174.4 us
+     - 10,450 clocks, 209.0 us
+     - 349.5 us
 
 The formula was checked against the logic testbench. With that testbench's
 conditions for its phase log (op-amp offset +30 mV, comparator offset
@@ -512,8 +520,10 @@ logic-test`` prints, and 315 clocks (6.30 us) from reset release to the first
 code at +FS against the testbench's 6.300 us. With no offsets and a lag of
 0.54 clock it gives 172 clocks at -30 and +30 LSB, against 171 and 173 clocks
 for the same levels on transistors (convert testbench at tt, CI run of commit
-8939574), where the FINE phases took 30 to 34 clocks. The 12-bit figures were
-checked by hand on the same model, not against a simulation.
+8939574), where the FINE phases took 30 to 34 clocks. At 12 bits, with the
+logic testbench's conditions, the script gives 8,937 clocks at +FS and
+10,171 at -FS, phase by phase the same as the 12-bit log that ``make
+logic-test`` prints.
 
 5. Calibration
 --------------
