@@ -340,6 +340,34 @@ AZ settling to 0.1 mV      69 ns             196 ns            53 ns
    (vneg_leak_pa), which the project holds within 20 pA at every corner. At
    tt they read 0.77 and 10.4 pA (signoff sim at commit 6fbe55c).
 
+7.6 Leakage on vneg with the bypasses of note 8.8
+   With the bypasses of note 8.8 the p+ drains and dummies on vneg leak
+   into it from vdda at 125 C, and an n+ junction (an lvt NMOS 1.85/0.15 um
+   with drain and source on vneg, gate and body on vssa) balanced them.
+   vneg_leak_pa read -1.2, -9.0 and -3.1 pA at tt, ss_cold and ff_hot,
+   against 10.4, 12.3 and 8.6 pA with the present array (az_leakage, signoff
+   sim on the copy of note 8.8).
+
+7.7 Leakage at ff, 125 C, 1.62 V
+   Two leakages appear only at the crossing of fast process, 125 C and
+   1.62 V, and neither is covered by a row:
+
+   - S_az leaks -716 pA at vint 1.3 V (az_leakage on a scratch configuration
+     with that corner, either array). The PMOS of S_az is lvt
+     and L 0.5 um, and at 1.62 V its gate is only 0.32 V beyond its source
+     (note 7.2).
+   - In 12-bit mode the open coarse bypass conducts through its channel when
+     tap and vneg differ. With a at 1.3 V and b at 0.9 V it carries 4.5 nA
+     for the 40 um PMOS of note 8.8 and 1.0 nA for the present 8 um PMOS,
+     against 11 pA at tt, 8 pA at ff_hot and 51 pA at ss, 1.62 V (present
+     array 21 pA), all at
+     125 C (scratch DC deck of the array). The az_leakage testbench holds
+     tap on vneg and does not see it. Against 139 nA through the 12-bit
+     string at full scale (70 nA with the 128-unit array of note 1.8) this
+     is a gross 12-bit error at that crossing with either array. L 0.5 um cuts it ten times but doubles the UP/DOWN
+     asymmetry at ss, -40 C. A T-switch with its middle node held at vag in
+     12-bit mode would remove it, and needs a vag port on the array.
+
 8. Fine final crossing
 ----------------------
 
@@ -387,6 +415,166 @@ skips FINE.
    of the -12.625 level is about one step of the full-precision result. The
    cause is not found. The op-amp's virtual-ground error differing between
    sourcing and sinking at 1.62 V and -40 C is suspected, not shown.
+
+8.6 Coarse bypass that conducts differently in each direction
+   At ss, -40 C, 1.62 V the old coarse bypass (8 um lvt PMOS with a 1 um lvt
+   NMOS) read 3414 Ohm with the UP current and 2891 Ohm with the DOWN
+   current, and 3491 and 2817 Ohm with passives low (scratch DC deck of the
+   schematic array, 0.9 V on b, 0.5 or 1.3 V on a). The PMOS has about 0.15
+   V of overdrive there, so the sign of its 30 mV drop moves its Vgs. The
+   op-amp's virtual-ground error (vneg 4.5 mV below vag in UP and above it
+   in DOWN) moves the source of the PMOS the same way and roughly doubles
+   the effect. The asymmetry falls with the square of the on-resistance, so
+   the bypass tried in note 8.8 was a 40 um lvt PMOS of 16 fingers of 2.5 um, with
+   no NMOS, and the fine bypass one finger of the same device. It read 637
+   and 609 Ohm at ss, -40 C, 1.62 V, passives low, and 260 Ohm both ways at
+   tt (same deck).
+
+8.7 Rates of the 6-bit path measured at one clock phase
+   The fine_weight testbench read vint 5 ns after a rising clock edge. The
+   comparator's kick seen at that phase grows with vint, and the windows
+   started two clocks after a swap, inside the op-amp's settling tail
+   (about 8 clocks at ff, 125 C, 1.62 V). A window crossing vag so read
+   the DOWN/UP ratio 0.2 % low at tt, while the charge on C_int (vint -
+   vneg) gave 0.9995 (scratch copy of the testbench at tt). The testbench
+   now averages vint over a whole clock at each end of 13-clock windows
+   that start 8 clocks after the swap and cross vag, and prints
+   down_up_ratio beside fine_weight.
+
+8.8 A wide bypass with switch replicas, tried and not kept
+   A new 6-bit path was built and run on a copy of the project (commit
+   7573254 with the array below, 2026-12-25) and is not in the design. Its
+   coarse bypass was a 40 um lvt PMOS of 16 fingers and its fine bypass one
+   finger of the same device, so the fine switch was exactly 1/16 of the
+   coarse one, with RT at L 9.6 um (was 11.6 um), full-size dummies on vneg
+   driven in antiphase, an off n+ junction on vneg to balance the p+
+   leakage at 125 C, and each swap taken from a replica of the
+   break-before-make chain of the switch that closes on the same edge (S_refn
+   when fine rises, S_in or S_cal when it falls) through a latch. The
+   findings of that work follow, and the design keeps the old array
+   because, with the new one, ff_hot read -13.375 as -14 (-13.500), which
+   the function rows do not allow.
+
+   The bypasses swapped a fixed two-inverter delay after fine changed, so
+   the fine path closed 1.38 ns before S_refn turned on at ss_cold and 0.21
+   ns before at ff, 125 C, 1.62 V (scratch deck of the extracted core and
+   the array, state change at a clock edge, rin half-way as the switch's
+   turn-on). Each swap was taken from a replica of the break-before-make
+   chain of the switch that closes on the same edge (S_refn when fine rises,
+   S_in or S_cal when it falls), with the gate devices of the drawn switch
+   and 66 fF and 22 fF of wiring on its gate and delay nodes. A latch kept
+   the old path closed until the replica of the new switch has closed, and
+   each swap was make-before-break by one gate. The lag of each swap behind
+   the switch that closes on the same edge (bypass gate at half the supply
+   against rin half-way, same scratch deck) is given below in ns.
+
+   ==========================  ===============  ===============
+   Corner                      DOWN to FINE     FINE to INT
+   ==========================  ===============  ===============
+   tt                          0.21             0.49
+   ss_cold                     0.14             0.42
+   ff_hot                      0.21             0.44
+   ss, -40 C, 1.62 V, low      0.15             0.42
+   ff, 125 C, 1.62 V, high     0.29             0.48
+   ==========================  ===============  ===============
+
+   A 40 um PMOS that turns on draws its channel charge mostly from vneg, the
+   low-impedance side. With dummies of half the switch's width the swap
+   moved 13.6 fC (0.081 clock) at tt with rin held at vrefn through the
+   swap, so the dummies on vneg were made of the switch's own size and driven
+   in antiphase. The swap then moved 0.4 fC (0.002 clock) at tt, -0.2 fC
+   (-0.001 clock) at ff_hot and -1.1 fC (-0.005 clock) at ss, -40 C,
+   1.62 V, passives low, against 5.0 fC (0.031 clock) and 11.0 fC (0.055
+   clock) at tt and ff_hot with the old array (scratch deck, line fits of
+   vint - vneg before and after the swap at S_in's turn-on).
+
+   The fine_weight testbench (signoff sim on the copy named above) gave the figures below.
+   The old array was run through the same testbench from a copy of the
+   configuration that points at its netlist. The last two columns are the
+   crossings ss, -40 C, 1.62 V, passives low (ss low) and ff, 125 C, 1.62
+   V, passives high (ff 1.62 V), with vddd equal to vdd.
+
+   ===================  ========  ========  ========  ========  ========
+   Figure               tt        ss_cold   ff_hot    ss low    ff 1.62 V
+   ===================  ========  ========  ========  ========  ========
+   down_up_ratio, old   0.9997    1.0140    0.9994    1.0217    0.9997
+   down_up_ratio, new   0.9998    1.0010    0.9995    1.0014    0.9997
+   fine_weight, old     1.0016    1.0138    0.9987    1.0219    0.9999
+   fine_weight, new     0.9995    1.0001    0.9993    1.0005    0.9999
+   ===================  ========  ========  ========  ========  ========
+
+   The convert testbench with the seventeen levels of main at 7573254 read
+   every ideal code at both ss, -40 C, 1.62 V crossings and at ff, 125 C,
+   1.62 V (signoff sim on a scratch configuration with those corners), and
+   at tt. ss_cold is the second crossing itself. At ff_hot -13.375 read
+   -13.500 and so code -14, with -1 at
+   -1.141 and +2 at 1.859, the pattern of the constant error of note 8.9.
+   The old array with the same levels read every ideal code at ff_hot,
+   with -1.000, 2.000, -13.297 and a reading error of 0.078 LSB (signoff
+   sim from a copy of the configuration that points at the old array's
+   netlist), so the new array fails function_corners and reading_error at
+   ff_hot where the old one met them.
+   The old array read +30 as 31 (30.547), -30 as -29 (-29.453) and -12.625
+   as -12 (-12.500) at ss, -40 C, 1.62 V, passives low, with a reading
+   error of 0.672 LSB over the seventeen levels against 0.078 LSB with the
+   new array. The full-precision readings are given below in LSB.
+
+   ===========  ==========  ==========  ==========  ==========  ==========  ==========
+   Level        old ss low  ss low      ss_cold     ff 1.62 V   tt          ff_hot
+   ===========  ==========  ==========  ==========  ==========  ==========  ==========
+   -30          -29.453     -29.922     -30.016     -30.000     -29.953     -30.047
+   -13          -12.875     -12.938     -13.031     -13.047     -12.969     -13.063
+   -1           -1.047      -1.016      -1.047      -1.063      -1.109      -1.141
+   +2           2.016       1.984       1.953       1.938       2.016       1.859
+   +30          30.547      30.016      29.984      30.000      29.984      29.953
+   -13.375      -13.250     -13.313     -13.406     -13.422     -13.422     -13.500
+   -12.625      -12.500     -12.563     -12.656     -12.672     -12.719     -12.625
+   +1.625       1.578       1.609       1.578       1.563       1.625       1.547
+   +2.375       2.328       2.359       2.328       2.313       2.266       2.297
+   -30.375      -29.828     -30.297     -30.391     -30.375     -30.391     -30.484
+   -29.625      -29.141     -29.547     -29.641     -29.625     -29.641     -29.672
+   +29.625      30.172      29.641      29.609      29.625      29.609      29.578
+   +30.375      30.984      30.391      30.359      30.375      30.359      30.391
+   +32          32.609      32.078      31.984      32.000      31.984      31.891
+   -32          -31.391     -31.922     -32.016     -32.000     -32.016     -32.047
+   +33          33.672      33.078      33.000      33.016      33.063      32.953
+   -33          -32.391     -32.922     -33.016     -33.000     -32.953     -33.047
+   ===========  ==========  ==========  ==========  ==========  ==========  ==========
+
+8.9 Constant error a conversion
+   Aligning the swap edges with the switches' turn-on (note 8.8) does not by itself
+   remove the constant error e of a conversion. A scratch deck that runs
+   FINE, INT (vin 0.7 V), UP, DOWN and FINE for 15 clocks each gives the
+   effective time of each transition, where the fitted lines of vint - vneg
+   meet. e is the sum over the transitions of effective time times change
+   of slope. It vanishes for every input only when FINE to INT has the
+   effective time of INT to UP, and DOWN to FINE then needs 16/17 (2 t_UD -
+   15/16 t_IU). The effective times with the array of note 8.8, in ns after the
+   edge, are given below.
+
+   ==========================  =========  ========  ========  ==========  ==========
+   Corner                      FINE-INT   INT-UP    UP-DOWN   DOWN-FINE   e, clock
+   ==========================  =========  ========  ========  ==========  ==========
+   tt                          1.97       3.97      4.21      3.07        -0.116
+   ss_cold                     3.32       6.09      6.11      5.14        -0.113
+   ff_hot                      1.67       3.18      3.45      2.07        -0.119
+   ss, -40 C, 1.62 V, low      4.30       5.87      5.73      4.89        -0.072
+   ff, 125 C, 1.62 V, high     1.66       4.66      4.84      3.00        -0.172
+   ==========================  =========  ========  ========  ==========  ==========
+
+   With the present array the same deck gave e of -0.098 clock at tt, -0.072 at
+   ff_hot and -0.109 at ss, -40 C, 1.62 V, passives low. FINE to INT must
+   move about 1.5 ns later at every corner. The DOWN-to-FINE effective time
+   moves earlier when that swap is delayed (2.07 to 1.88 ns at ff_hot with
+   the replica's sensing inverters at L 1.0 um), so that swap must move
+   earlier than the switch's turn-on, not later. A scratch variant with the
+   coarse replica sensed through an L 2.0 um inverter and the fine replica
+   sensed at its gate_p moved FINE to INT to 2.73 and 3.04 ns and DOWN to
+   FINE to 2.27 and 3.16 ns at ff_hot and tt, which leaves e at -0.085 and
+   -0.087 clock. The charge of each swap enters the effective times as
+   well, so the old array's DOWN-to-FINE time (3.90 ns at ff_hot) owed part
+   of its value to the uncancelled charge of its coarse switch turning off.
+   None of these variants was run on the whole converter.
 
 9. Drawn core
 -------------
