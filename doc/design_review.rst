@@ -19,7 +19,9 @@ converter was then reviewed from its netlists, waveforms and cases that its
 own testbenches did not run (F1 to F7), and the fine final crossing that one
 of those findings called for was reviewed as a plan before it was built (V1
 to V5). The converter with its model was reviewed at its third release (D1
-to U1), and the plan for a chopped integrator before it was built (P1 to P5).
+to U1), the plan for a chopped integrator before it was built (P1 to P5),
+and the plan for half-LSB counts in 12-bit mode before it was built (F1 to
+F5).
 No limit of the specification was eased by any fix.
 
 2. Findings
@@ -332,8 +334,7 @@ of the 6-bit switch sequence was run at eight corners with the comparator
 off, one whole-converter run was made at a crossing, the model was run one
 parameter at a time, and the project was read as a chip team would integrate
 it. The table below gives each finding in the same form as section 2. A fix
-marked open is a repair of the next release and is listed in
-``signoff/pending``.
+marked open is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -350,43 +351,60 @@ marked open is a repair of the next release and is listed in
        to 2.1% faster, and with passives low +30 read 31 and -30 read -29.
        At ss_cold itself the readings bow by about +0.375 LSB near both ends.
      - serious
-     - Open. A 6-bit path whose resistance is small and the same both ways
-       there, and the fine path set again.
-     - none yet; a rate-ratio testbench and the crossing runs are planned
+     - Open. A 40 um PMOS bypass with replica-timed swaps held the rate
+       ratio within 1 +/- 0.0014 at every corner and crossing and read every
+       code at both ss, -40 C crossings, but read -13.375 as -14 at ff_hot,
+       so it was not kept (design notes 8.6 to 8.9).
+     - down_up_ratio and fine_weight rows (fine_weight testbench, every
+       corner); end_levels and reading_error rows (convert testbench,
+       levels 3/8 LSB either side of -30 and +30). Those that fail are
+       pending.
    * - D2
      - The fine path closes up to 1.67 ns before S_refn and the FINE-to-INT
        swap moves a charge of its own, so every 6-bit conversion carries
        -0.08 to -0.16 clock.
      - moderate
-     - Open. Each bypass edge taken from the turn-on of the switch that
-       closes on the same edge, and the swap's charge balanced.
-     - none yet; a reading-error row on the convert testbench is planned
+     - Open. Edges from switch replicas and a balanced swap were tried
+       (design notes 8.8). The constant error a conversion depends on the
+       transitions' effective times, which must be set as in design notes
+       8.9.
+     - reading_error row (convert testbench, seventeen levels, every
+       corner)
    * - O1
      - Inputs one and two LSB beyond either end read the clamped end code
        with ovr low.
      - moderate
-     - Open. ovr for any result more than half an LSB beyond the range.
-     - none yet; logic testbench cases are planned
+     - ovr for any result more than half an LSB beyond the range, judged
+       on result_fine (design notes 1.7).
+     - logic testbench around the model (32.75 and 2051 LSB of both
+       signs), make logic-test (just inside and just outside both ends in
+       both modes), over_range_flag row (convert testbench, +/-32 and
+       +/-33 LSB on transistors)
    * - D3
      - The finger merge writes m without mult, so a merged device draws the
        mismatch of one finger and the offset before calibration is
        overstated about 2.4 times.
      - minor
-     - Open. mult beside m, the three forms compared in the merge's tests.
-     - none yet
+     - mult beside m (design notes 9.7).
+     - test of the merge in the kit's tt_mm corner, which compares the
+       schematic's fingers, the extracted fingers, m alone and the merge's
+       output; offset_before_calibration samples in CI
    * - M1
      - The ENOB estimate leaves out the op-amp's own noise at vint (315 uV
        rms in the comparator's window at tt against the 132 uV added).
      - serious
-     - Open. v(vint) from .noise of the integrator as built, weighted by the
-       comparator's window, worst of several seeds.
-     - none yet; enob_12bit stays a stretch row
+     - v(vint) from .noise of the integrator as built, weighted by the
+       comparator's window, added to the comparator's own noise, worst of
+       five seeds (design notes 14.11). The design fix is a later release.
+     - enob_12bit (stretch, unmet, printed as an estimate)
    * - M2
      - model_agreement sees only whole codes, and none of sixteen
        one-parameter changes moved one.
      - moderate
-     - Open. A row on the full-precision readings of the five levels.
-     - none yet
+     - A row on the full-precision readings of the five levels, and the
+       model testbench's decks run under signoff's settings (design notes
+       14.9, 14.13).
+     - model_fine_agreement row; pending where it fails
    * - M3
      - Under opamp_sink_diode the transistor run read four codes, the
        measurement stopped before any model figure, and the fault counted as
@@ -404,24 +422,30 @@ marked open is a repair of the next release and is listed in
        by about 1 + w/FS, so at -7.5 mV of op-amp offset 37 12-bit codes are
        missing and at -30 mV 132.
      - serious
-     - Open. No missing code after calibration for offsets up to +/-30 mV,
-       judged over sweeps at those offsets.
-     - none yet
+     - Half-LSB counts in 12-bit mode, reviewed as a plan (section 7,
+       design notes 1.8). The cause is the last vrefp step, not the
+       scaling of each count (F1).
+     - model_dnl and model_missing_codes rows and inl_12bit over sweeps at
+       0, +/-7.5, +/-15 and +/-30 mV; the 12-bit transistor record after
+       the change is pending
    * - M5
      - The drift is read from one whole-count conversion, so it resolves one
        LSB, while a 1/16 LSB sweep moves by -0.625 LSB at -40 C.
      - minor
-     - Open. The drift read from the transitions around vag in 1/16 LSB
-       steps.
-     - none yet
+     - The drift read from the transitions around vag in 1/16 LSB steps
+       (design notes 14.12).
+     - offset_drift (stretch)
    * - U1
      - The IP cannot be placed or driven as a hard macro: only the core is
        drawn, with no top symbol or abstract, the converter runs freely from
        reset, and the clock range, ground pins, reset sequence, reference
        range and the model's use are not documented.
      - moderate
-     - Open.
-     - none yet
+     - Documents: ground pins, reset, clock range, reference range,
+       decoupling from a run on the present design and the model's use
+       with parameter files for three corners (datasheet sections 2, 3 and
+       11). Open: the abstract of the macro and conversion on demand.
+     - datasheet; the open part is pending
 
 6. Review of the plan for the chopped integrator
 ------------------------------------------------
@@ -488,7 +512,8 @@ with a scratch copy of the logic widened and rescaled. Other options were
 weighed: half-clock crossings from a second comparator, a FINE phase from a
 reduced reference, a 12-bit FINE path by resistance, an analog offset trim,
 the arithmetic alone, the phase order chosen by the sign of w, and three
-counts for two LSB. The verdict was the plan with the fixes below.
+counts for two LSB. The verdict was the plan with the fixes below, and it
+was built so (design notes 1.8).
 
 .. list-table::
    :header-rows: 1
@@ -508,16 +533,18 @@ counts for two LSB. The verdict was the plan with the fixes below.
        (2047 - 154) 0.075 / 1.075.
      - moderate
      - The cause corrected in the design notes. A count factor of at least
-       1.075 is needed; the plan's 2 holds.
+       1.075 is needed, and the plan's 2 holds.
      - design notes 1.8
    * - F2
      - With the widths unchanged the doubled lengths wrap: the calibration's
        8192 clocks read 0, UP times out after 1032 clocks and DOWN after
        1160, so +600 LSB read -1 with ovr.
      - moderate
-     - count of 14 bits and phase lengths of 15, the clamp and ovr against
-       a separate 2048, the divider and product rescaled.
-     - PENDING_F2
+     - A count of 14 bits and phase lengths of 15, the clamp and ovr
+       against a separate 2048, and the product rescaled. w stays in 1/64
+       LSB in both modes, so the offset pin keeps its scale.
+     - make logic-test (12-bit phase logs at both full scales), the logic
+       testbench around the model, the logic_flow rows
    * - F3
      - Unequal reference steps with whole-clock crossings still let the
        code fall by one as the input rises (331 falls of 0.06 to 0.08 LSB at
@@ -525,7 +552,8 @@ counts for two LSB. The verdict was the plan with the fixes below.
      - minor
      - No cheap fix in this scheme. The falls are counted and the
        datasheet claims no monotonic transfer.
-     - PENDING_F3
+     - scratch 1/16 LSB sweeps (design notes 14.16). The model testbench
+       does not count falls, and the datasheet claims no monotonic transfer.
    * - F4
      - The bypass leakage acts as a voltage coefficient of the 12-bit path;
        with the current halved it doubles to about 732 ppm/V at ff_hot and
@@ -533,14 +561,16 @@ counts for two LSB. The verdict was the plan with the fixes below.
      - minor
      - The 12-bit INL rerun at ff_hot with the new array's coefficient, and
        the 20 pA leakage held as a hard INL budget.
-     - PENDING_F4
+     - scratch model sweeps at ff_hot with 671 ppm/V (design notes 14.16),
+       inl_12bit at ff_hot in CI
    * - F5
      - Testbench and model constants are tied to 2048: the model
        testbench's conversion bound, the model's noise window, the logic
        testbench's lag model and the 12-bit record's end.
      - minor
      - Each derived from the full scale.
-     - PENDING_F5
+     - make logic-test, the logic testbench around the model, the model
+       testbench's sweeps
 
 8. Open after review
 --------------------
