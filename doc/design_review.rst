@@ -20,8 +20,8 @@ own testbenches did not run (F1 to F7), and the fine final crossing that one
 of those findings called for was reviewed as a plan before it was built (V1
 to V5). The converter with its model was reviewed at its third release (D1
 to U1), the plan for a chopped integrator before it was built (P1 to P5),
-and the plan for half-LSB counts in 12-bit mode before it was built (F1 to
-F5).
+and the plan for half-LSB counts in 12-bit mode before it was built (H1 to
+H5).
 No limit of the specification was eased by any fix.
 
 2. Findings
@@ -424,7 +424,7 @@ marked open is listed in ``signoff/pending``.
      - serious
      - Half-LSB counts in 12-bit mode, reviewed as a plan (section 7,
        design notes 1.8). The cause is the last vrefp step, not the
-       scaling of each count (F1).
+       scaling of each count (H1).
      - model_dnl and model_missing_codes rows and inl_12bit over sweeps at
        0, +/-7.5, +/-15 and +/-30 mV; the 12-bit transistor record after
        the change is pending
@@ -524,7 +524,7 @@ was built so (design notes 1.8).
      - Severity
      - Fix
      - Covered by
-   * - F1
+   * - H1
      - The plan put the missing codes on the positive half for w > 0. Both
        ends of a conversion are downward vrefp crossings, so the gap between
        reachable results is the last phase's step, (1 - w/FS) s for s LSB a
@@ -535,7 +535,7 @@ was built so (design notes 1.8).
      - The cause corrected in the design notes. A count factor of at least
        1.075 is needed, and the plan's 2 holds.
      - design notes 1.8
-   * - F2
+   * - H2
      - With the widths unchanged the doubled lengths wrap: the calibration's
        8192 clocks read 0, UP times out after 1032 clocks and DOWN after
        1160, so +600 LSB read -1 with ovr.
@@ -545,7 +545,7 @@ was built so (design notes 1.8).
        LSB in both modes, so the offset pin keeps its scale.
      - make logic-test (12-bit phase logs at both full scales), the logic
        testbench around the model, the logic_flow rows
-   * - F3
+   * - H3
      - Unequal reference steps with whole-clock crossings still let the
        code fall by one as the input rises (331 falls of 0.06 to 0.08 LSB at
        -30 mV, 4 of 0.39 LSB at +30 mV on a 1/16 LSB grid).
@@ -554,7 +554,7 @@ was built so (design notes 1.8).
        datasheet claims no monotonic transfer.
      - scratch 1/16 LSB sweeps (design notes 14.16). The model testbench
        does not count falls, and the datasheet claims no monotonic transfer.
-   * - F4
+   * - H4
      - The bypass leakage acts as a voltage coefficient of the 12-bit path;
        with the current halved it doubles to about 732 ppm/V at ff_hot and
        adds about 1 LSB of INL.
@@ -563,7 +563,7 @@ was built so (design notes 1.8).
        the 20 pA leakage held as a hard INL budget.
      - scratch model sweeps at ff_hot with 671 ppm/V (design notes 14.16),
        inl_12bit at ff_hot in CI
-   * - F5
+   * - H5
      - Testbench and model constants are tied to 2048: the model
        testbench's conversion bound, the model's noise window, the logic
        testbench's lag model and the 12-bit record's end.
