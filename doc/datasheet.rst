@@ -827,3 +827,51 @@ The following was not verified, or only in part.
   the wiring of the array, comparator and bias are schematic estimates.
 - The swap delay of the array is timed to the drawn core. No schematic-only
   convert run was made with it.
+
+11. Model for chip simulation
+-----------------------------
+
+tislope_model (``model/tislope_model.sv`` with ``model/tislope_analog_model.sv``
+and ``logic/tislope_ctrl.sv``) is a real-number SystemVerilog model of the
+whole converter around the real logic, for chip simulations in Verilator or
+another simulator with real ports. It was run only in Verilator 5.046 with
+``--timing``. Its ports are those of section 2, with vin, vag, vrefp and
+vrefn as real volts and vint as an extra real output. Its parameters are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 62
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - CLOCK_PERIOD_S
+     - 20e-9
+     - clock period that the model assumes for its switch timing and noise
+       window. It must match the clock that drives clk, and it must stay
+       above twice the switches', the array's and the comparator's delays,
+       which the model checks when it loads its parameters.
+   * - PARAMETER_FILE
+     - empty
+     - path of a parameter file, loaded at time zero. Left empty, the
+       parameters must be loaded with ``analog.load(path)`` before the first
+       falling clock edge, or the model stops.
+
+The parameter files ``model/params_tt.txt``, ``model/params_ss_cold.txt``
+and ``model/params_ff_hot.txt`` hold the block parameters of each corner at
+the corner's own temperature. They are written by
+``scripts/model_blocks.py`` inside the model testbench (block runs of the
+op-amp, array, switches and comparator on the extracted core and the
+schematics, then a fit) and were copied from the model testbench's runs at
+commit 4f85b14, as each file's first lines say. A corner with other
+conditions is made by ``signoff sim signoff/tislope.toml model --corner
+NAME`` with a corner of that name in the configuration, and its
+``blocks_TEMP/params.txt`` is the file. Three tasks of the instance analog
+change a run: ``set_offset(volts)`` replaces the simulated op-amp offset,
+``set_noise(on, seed)`` turns on the estimated noise of section 6 with a
+seed, and ``set_supply(volts)`` sets vdda for the supply-dependent terms.
+The model's limits are those of section 10: it takes no comparator kick on
+the 12-bit path, its noise is an estimate, and its 12-bit INL is its own
+figure, checked on transistors at three levels only.
+
