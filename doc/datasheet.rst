@@ -711,13 +711,19 @@ vin         Ideal   tt    model tt  ss_cold  model     ff_hot  model
 The 12-bit transfer and INL are taken from the real-number model, because a
 transistor sweep of 4,096 codes is far too long to simulate. The model runs
 the real tislope_ctrl and models each analog block by equations whose
-parameters come from block simulations at the same corner. Its sweep
-(model_sweep.txt) steps x = vin - vag upwards by 1/4 LSB from -2100 to
-+2100 LSB after the power-up calibration, with noise off. The transition
-T(k) is the first x at which the code is k or more, and INL is the deviation
-of T(k) from the end-point line through T(-2047) and T(+2047), in LSB of that
-line, over codes -2047 to +2047. DNL is the step from T(k) to T(k+1) less one
-LSB. On the 1/4 LSB grid of the sweep both are resolved to 1/4 LSB.
+parameters come from block simulations at the same corner. After the
+power-up calibration its transfer is swept with noise off at op-amp offsets
+of 0, +/-7.5, +/-15 and +/-30 mV, on a whole-LSB grid from -2100 to +2100
+LSB, with every step whose codes differ closed in to 1/4 LSB and every step
+that skips a code to 1/256 LSB. The transition T(k) is the first x at which
+the code is k or more, and INL is the deviation of T(k) from the end-point
+line through T(-2047) and T(+2047), in LSB of that line, over codes -2047 to
++2047. DNL is the step from T(k) to T(k+1) less one LSB. A code never read
+is missing. The figures of section 6 are the worst over the seven sweeps.
+With half-LSB counts the transfer reaches every code, but for negative
+offsets it is not monotonic: the code can fall back by one over a few
+hundredths of an LSB as the input rises (design notes 14.16). The running
+maximum in T(k) hides these falls.
 
 The plots below are the model's sweep at tt from the CI run of commit
 8b822af. The INL steps are the whole-clock crossings of 12-bit mode, about a

@@ -164,7 +164,7 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | xschem/ | leaf schematics and symbols |
 | spice/ | SPICE levels above the leaf cells, and the logic's d_cosim hookup |
 | logic/ | SystemVerilog of the logic |
-| model/ | real-number model of the converter, its testbenches and the tt parameters of the logic testbench |
+| model/ | real-number model of the converter, its testbenches and its parameter files for the three corners |
 | flow/ | OpenROAD flow configuration, constraints, run and timing scripts of the logic |
 | benches/ | ngspice testbenches, and the block decks of the model (benches/model/) |
 | scripts/ | measurement scripts, the model testbench and its block fit, the datasheet plots, the array generator and the finger merge of the extracted core |
