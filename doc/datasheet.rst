@@ -784,26 +784,32 @@ loads.
 The following was not verified, or only in part.
 
 - 12-bit linearity is a model figure. On transistors only three 12-bit
-  levels were converted at each corner, at commit 843ad3c, outside CI.
+  levels were converted at each corner, at commit 843ad3c, outside CI, on
+  the 64-unit array with one count an LSB. The present design with
+  half-LSB counts has not been run on transistors in 12-bit mode.
 - The model takes no comparator kick on the 12-bit path, because it could
   not be measured apart from the comparator's start-up step there (design
   notes 14.3); the three 12-bit levels on transistors agree with it within
   one count. The start-up step itself is not modelled.
 - Noise is only estimated. ngspice has no periodic noise analysis and its
-  devices are silent in transient, so the ENOB comes from .noise estimates
-  (comparator 96 to 174 uV rms a decision, by a pessimistic method) and reads
-  9.8 to 10.0 against the stretch row's 10.5.
-- The offset drift is read from one 12-bit conversion a temperature, so it
-  resolves one LSB only.
+  devices are silent in transient, so the ENOB comes from .noise of the
+  integrator as built, weighted by the comparator's decision window (vint
+  243 to 388 uV rms a decision), and of the comparator pair (93 to 161 uV
+  rms), drawn afresh at every decision. It reads well below the stretch
+  row's 10.5 bits (section 6). The op-amp's own noise at vint dominates, and
+  its design fix is a later release.
+- The offset drift is a model figure, read from the transitions around vag
+  in 1/16 LSB steps with the block parameters of -40, 27 and 125 C.
 - CI took 2,151 s on 8 cores (commit 4c244b9) against its aim of 30
   minutes (design notes 16).
-- CI runs no crossing of the specification's ranges and no split supply. The
-  crossings (ss, -40 C, 1.62 V, passives low, and ff, 125 C, 1.62 V, passives
-  high) and the split supplies (vddd and vdda 0.36 V apart either way) were
-  run once outside CI on earlier designs. At the crossings, before the fine
-  crossing of 6-bit mode, the five levels read -30, -12, -1, 2, 30 (cold) and
-  -29, -13, -1, 2, 30 (hot), and the calibration was rerun there on the
-  nominal sample only. Neither has been run with the present design.
+- CI runs no crossing of the specification's ranges and no split supply.
+  In this release the convert and fine_weight testbenches were run at ss,
+  -40 C, 1.62 V, passives low, with the present array only through the
+  wider bypass's comparison run, where +30 read 31, -30 read -29 and
+  -12.625 read -12, and the wider bypass at both crossings, where every
+  level read its ideal code (design notes 8.8). The split supplies (vddd and
+  vdda 0.36 V apart either way) and the calibration at the crossings were
+  run on earlier designs only (design notes 11.2 and 11.3).
 - The op-amp's lowest gain over the vint range at ff, 125 C, 1.62 V is
   55.1 dB against the 60 dB budget (crossing run outside CI). It misses no row
   and stays open.
@@ -817,9 +823,17 @@ The following was not verified, or only in part.
   capacitors. In the CI run of commit 4c244b9 -13.375 read -13.500 at
   ff_hot, on its rounding boundary (design notes 16.5).
 - At ss_cold the readings read high by about 0.014 LSB for every LSB of
-  input magnitude, for both signs. The model reproduces it with the
-  comparator's kick on the 6-bit path (design notes 14.2), which is taken as
-  the cause but was not confirmed by a circuit change.
+  input magnitude, for both signs, so levels 3/8 LSB off a code centre near
+  both ends read the neighbouring code, and at ss, -40 C, 1.62 V with
+  passives low +30 reads 31 and -30 reads -29. The cause is the 6-bit
+  bypass, which conducts differently in each direction there (DOWN/UP rate
+  ratio 1.014 at ss_cold). A wider bypass removed the bow but moved the
+  readings at ff_hot across a code boundary and was not kept (design notes
+  8.6 to 8.9). The rows on the end levels, the reading error, the rate
+  ratio and the fine weight are unmet at ss_cold and are pending.
+- At ff, 125 C, 1.62 V the open 12-bit bypass conducts about 1 nA through
+  its channel and S_az leaks about 0.7 nA, both gross 12-bit errors there
+  (design notes 7.7). They are pending.
 - The decoupling was simulated at tt on the nominal sample only. The
   source-impedance figures of section 3.4 and the clock range of section
   3.6 are calculations, and the reference asymmetry of section 3.3 was run
