@@ -803,13 +803,14 @@ The following was not verified, or only in part.
 - CI took 2,151 s on 8 cores (commit 4c244b9) against its aim of 30
   minutes (design notes 16).
 - CI runs no crossing of the specification's ranges and no split supply.
-  In this release the convert and fine_weight testbenches were run at ss,
-  -40 C, 1.62 V, passives low, with the present array only through the
-  wider bypass's comparison run, where +30 read 31, -30 read -29 and
-  -12.625 read -12, and the wider bypass at both crossings, where every
-  level read its ideal code (design notes 8.8). The split supplies (vddd and
-  vdda 0.36 V apart either way) and the calibration at the crossings were
-  run on earlier designs only (design notes 11.2 and 11.3).
+  In this release the convert testbench was run at ss, -40 C, 1.62 V with
+  passives low on the present bypass (with the 64-unit array), where +30
+  read 31, -30 read -29 and -12.625 read -12, and with the wider bypass of
+  design notes 8.8 at that crossing and at ff, 125 C, 1.62 V with passives
+  high, where every level read its ideal code. The present design was not
+  run at the crossings. The split supplies (vddd and vdda 0.36 V apart
+  either way) and the calibration at the crossings were run on earlier
+  designs only (design notes 11.2 and 11.3).
 - The op-amp's lowest gain over the vint range at ff, 125 C, 1.62 V is
   55.1 dB against the 60 dB budget (crossing run outside CI). It misses no row
   and stays open.
