@@ -568,10 +568,11 @@ ff_hot        ff         1.98 V  1.98 V   125 C     low
 ============  =========  ======  =======  ========  ==========
 
 The characteristics at each corner are given below, all from the CI run of
-commit 224a966 (``.ci/run`` in a clean clone, 2,203 s, SIGNOFF PASS for both
-configurations). Extracted means a whole-converter or integrator testbench on
-the extracted integrator core, with the array, comparator and bias on their
-schematics.
+commit 302405e (``.ci/run`` in a clean clone, 4,228 s, SIGNOFF OPEN for the
+converter with every failure on the pending list, SIGNOFF PASS for the drawn
+core). Extracted means a whole-converter or integrator testbench on the
+extracted integrator core, with the array, comparator and bias on their
+schematics. Pending marks a project row that is unmet and listed as open.
 
 .. list-table::
    :header-rows: 1
@@ -589,17 +590,35 @@ schematics.
      - 0
      - 0
      - extracted
+   * - Levels near both ends, full scales and one LSB beyond, worst code error
+     - 0 LSB
+     - 0
+     - 1
+     - 0
+     - extracted, pending
+   * - Full-precision readings of seventeen levels, largest error
+     - within +/-1/8 LSB
+     - -0.063 LSB
+     - 0.453 LSB
+     - -0.109 LSB
+     - extracted, pending
+   * - Levels with the wrong ovr
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
    * - Residual offset after calibration, 6-bit, 10 mismatch samples
      - within +/-1 LSB
-     - -0.08 to 0.05 LSB
-     - -0.08 to 0.02 LSB
-     - -0.14 to 0.03 LSB
+     - -0.11 to -0.02 LSB
+     - -0.06 to 0 LSB
+     - -0.13 to 0 LSB
      - extracted
    * - Offset before calibration, 6-bit, 10 mismatch samples
      - reported
-     - -0.61 to 0.20 LSB
-     - -0.58 to 0.35 LSB
-     - -0.58 to 0.19 LSB
+     - -0.41 to 0.12 LSB
+     - -0.40 to 0.23 LSB
+     - -0.36 to 0.11 LSB
      - extracted
    * - Analog power during conversion, logic excluded
      - at most 0.8 mW at tt
@@ -609,15 +628,9 @@ schematics.
      - extracted
    * - First calibrated code after a 1 us supply ramp, 6-bit, full scale
      - at most 10 us
-     - 8.66 us
-     - 8.82 us
-     - 8.14 us
-     - extracted
-   * - Op-amp DC gain, core alone
-     - at least 66 dB
-     - 76.8 dB
-     - 76.4 dB
-     - 72.9 dB
+     - 8.68 us
+     - 8.84 us
+     - 8.12 us
      - extracted
    * - Op-amp DC gain in place, integrating loops
      - at least 66 dB
@@ -631,11 +644,29 @@ schematics.
      - 89.4 deg
      - 74.3 deg
      - extracted
+   * - Leakage on vneg at 125 C
+     - within +/-20 pA
+     - 9.4 pA
+     - 11.2 pA
+     - 7.6 pA
+     - extracted
+   * - DOWN/UP rate ratio of the 6-bit path
+     - 1 +/- 0.002
+     - 0.9997
+     - 1.0139
+     - 0.9994
+     - extracted, pending
+   * - FINE weight against 1/16 of the UP rate
+     - 1 +/- 0.005
+     - 1.0016
+     - 1.0136
+     - 0.9986
+     - extracted, pending
    * - Comparator decision on 150 uV, worst direction
      - at most 5 ns
-     - 1.29 ns
-     - 1.88 ns
-     - 0.99 ns
+     - 1.24 ns
+     - 1.78 ns
+     - 0.94 ns
      - schematic
    * - Bias within 2% after the supply ramp ends
      - at most 1 us
@@ -643,59 +674,89 @@ schematics.
      - 0 us
      - 0 us
      - schematic
-   * - 12-bit INL after calibration, end-point, 1/4 LSB grid
+   * - 12-bit INL after calibration, worst over op-amp offsets of 0, +/-7.5, +/-15 and +/-30 mV
      - within +/-2 LSB
-     - 0.26 LSB
-     - 0.40 LSB
-     - 0.54 LSB
+     - 0.64 LSB
+     - 0.58 LSB
+     - 1.54 LSB
+     - model
+   * - 12-bit DNL, same sweeps
+     - within +/-1 LSB
+     - 0.50 LSB
+     - 0.50 LSB
+     - 0.50 LSB
+     - model
+   * - 12-bit missing codes, same sweeps
+     - 0
+     - 0
+     - 0
+     - 0
      - model
    * - Model against transistors, 6-bit codes of five levels
      - within +/-1 LSB
      - 0
-     - 0
+     - 1
      - 0
      - model
-   * - 12-bit ENOB, noise estimated from .noise (stretch)
+   * - Model against transistors, full-precision readings of five levels
+     - at most 1/4 LSB
+     - 0.219 LSB
+     - 0.438 LSB
+     - 0.188 LSB
+     - model, pending
+   * - 12-bit ENOB, worst of five seeds (stretch)
      - at least 10.5 bit
-     - 9.87
-     - 10.01
-     - 9.78
+     - 8.94
+     - 9.02
+     - 8.94
      - model, estimate
    * - Offset drift after a 27 C calibration, -40 to 125 C, 12-bit (stretch)
      - within 2 LSB
-     - 0, resolution 1 LSB
-     - 0, resolution 1 LSB
-     - 0, resolution 1 LSB
-     - model
+     - 0.13 LSB
+     - 0.13 LSB
+     - 0.38 LSB
+     - model, 1/16 LSB steps
    * - Residual offset, 12-bit, op-amp offset of -30, -15, +15 and +30 mV
      - within +/-1 LSB
-     - 0.61 LSB
-     - 0.28 LSB
-     - 0.61 LSB
+     - 0.27 LSB
+     - 0.30 LSB
+     - -0.27 LSB
      - model
 
-The full-precision readings of the nine levels of the convert testbench are
-given below in LSB (extracted, same CI run). Each rounds to its ideal code.
-The closest to a rounding boundary are +1.625, which read 1.563 at tt and
-ss_cold, and -12.625, which read -12.563 at ss_cold, both 1/16 LSB inside.
+The full-precision readings of the seventeen levels of the convert testbench
+are given below in LSB (extracted, same CI run). At ss_cold the readings bow
+upwards near both ends, so -29.625 and +30.375 read the neighbouring codes
+(section 10). The levels at +/-32 read ovr low and those at +/-33 ovr high at
+every corner.
 
 =========  ========  ========  ========
 Level      tt        ss_cold   ff_hot
 =========  ========  ========  ========
--30        -30.016   -29.688   -29.953
--13        -13.031   -12.938   -12.969
--1         -1.047    -1.063    -1.000
-+2         1.953     1.938     2.078
-+30        29.984    30.375    29.984
--13.375    -13.422   -13.313   -13.422
--12.625    -12.656   -12.563   -12.609
-+1.625     1.563     1.563     1.625
-+2.375     2.328     2.313     2.328
+-30        -30.016   -29.672   -29.922 
+-13        -13.031   -12.938   -12.938 
+-1         -1.047    -0.953    -1.016  
++2         1.953     1.984     2.047   
++30        29.984    30.391    29.891  
+-13.375    -13.422   -13.312   -13.375 
+-12.625    -12.656   -12.562   -12.625 
++1.625     1.562     1.609     1.547   
++2.375     2.328     2.359     2.422   
+-30.375    -30.391   -30.047   -30.422 
+-29.625    -29.641   -29.297   -29.547 
++29.625    29.609    30.016    29.703  
++30.375    30.359    30.766    30.328  
++32        31.984    32.453    32.016  
+-32        -32.016   -31.609   -31.922 
++33        33.000    33.453    33.016  
+-33        -33.016   -32.609   -32.922 
 =========  ========  ========  ========
 
 A 12-bit conversion of three levels on transistors gave the codes below
 (``make record-12bit`` on the extracted core at commit 843ad3c), beside the
 model's codes at the same inputs (CI run of commit 8b822af). No run set ovr.
+Both were made on the 64-unit array with one count an LSB, before 12-bit
+mode counted half-LSB clocks, and the record has not been made on the
+present design.
 
 ==========  ======  ====  ========  =======  ========  ======  ========
 vin         Ideal   tt    model tt  ss_cold  model     ff_hot  model
@@ -725,9 +786,9 @@ offsets it is not monotonic: the code can fall back by one over a few
 hundredths of an LSB as the input rises (design notes 14.16). The running
 maximum in T(k) hides these falls.
 
-The plots below are the model's sweep at tt from the CI run of commit
-8b822af. The INL steps are the whole-clock crossings of 12-bit mode, about a
-quarter LSB each.
+The plots below are the model's sweep at tt at the model's own op-amp
+offset, from the CI run of commit 302405e (INL 0.20 LSB, DNL 0.25 LSB, no
+missing code).
 
 .. figure:: tislope_transfer_12bit.png
    :alt: 12-bit transfer of the model at tt
@@ -747,13 +808,12 @@ quarter LSB each.
 The plot below shows vint through one 6-bit conversion of +30 LSB (vin =
 1.275 V) on transistors, with the phases shaded. It is the fifth level of
 the convert testbench at tt on the extracted core, from the CI run of commit
-8939574. INT ramps vint down from the threshold by about 0.24 V, UP brings it
+302405e. INT ramps vint down from the threshold by about 0.24 V, UP brings it
 back and K clocks above, and DOWN and the FINE phase after it end the
 conversion just above the threshold again. The ripple in PRESET, ZERO, FINE,
 UP and DOWN is the comparator's kick on every enabled clock, and the spikes
-at the phase changes are the switches' charge. The conversion took 173
-clocks (AZ 16, PRESET 6, ZERO 9, FINE 34, INT 32, UP 36, DOWN 8, FINE 30,
-DONE 2) and read 29.984 LSB.
+at the phase changes are the switches' charge. The conversion read 29.984
+LSB.
 
 .. figure:: tislope_conversion_vint.png
    :alt: vint through one 6-bit conversion with the phases marked
@@ -800,7 +860,7 @@ The following was not verified, or only in part.
   its design fix is a later release.
 - The offset drift is a model figure, read from the transitions around vag
   in 1/16 LSB steps with the block parameters of -40, 27 and 125 C.
-- CI took 2,151 s on 8 cores (commit 4c244b9) against its aim of 30
+- CI took 4,228 s on 8 cores (commit 302405e) against its aim of 30
   minutes (design notes 16).
 - CI runs no crossing of the specification's ranges and no split supply.
   In this release the convert testbench was run at ss, -40 C, 1.62 V with

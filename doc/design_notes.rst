@@ -1393,3 +1393,15 @@ run of commit 8b822af took 2,495 s, of which 1,652 s were testbenches and
    offsets by up to 1/16 LSB. This is the step-sequence spread of note 12.6,
    now seen between builds, so the margin of the function rows at ff_hot can
    be zero.
+
+16.6 CI time of the fourth release
+   The CI run of commit 302405e took 4,228 s against 2,151 s for commit
+   4c244b9: 2,956 s of testbenches and 1,095 s of planted faults. The
+   convert testbench now converts seventeen levels instead of nine (about
+   60 us of simulated time instead of 33 us a corner), and its runs at tt
+   and ss_cold were still running 44 minutes after they started, beside the
+   flow on every core and three model testbenches. The model testbench
+   sweeps the 12-bit transfer at seven op-amp offsets, each sweep twice as
+   long as before with half-LSB counts, and its decks run under signoff's
+   settings, 17% slower (note 14.15). The planted op-amp fault reruns it at
+   three corners. No attempt to shorten CI was made in this release.

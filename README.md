@@ -22,18 +22,18 @@ vrefn --[S_refn]-+    sel12    | vneg      |            clk, cmp_en
                              start-up leg)
 ```
 
-Every conversion follows the same sequence of switches, whatever the sign of the input. ZERO ramps vint down with vrefp to the threshold, INT integrates the input for FS clocks (2048 or 32), UP ramps vint up with vrefn until it is above the threshold and K clocks more (32 or 4), and DOWN ramps it down with vrefp to the threshold again. The comparator's offset and latency, the op-amp's lag and the array's delay therefore fall on two alike crossings and cancel. In 6-bit mode ZERO and DOWN are each followed by a FINE phase, which ramps vint back up with vrefn through 16 units of the array at 1/16 of the coarse rate until the comparator reads high. Both ends of a conversion are then resolved to 1/16 clock, and the code is rounded rather than truncated. With T_a clocks of UP plus f/16 for the FINE clocks after DOWN, n_r clocks of DOWN and the stored w, the code is
+Every conversion follows the same sequence of switches, whatever the sign of the input. ZERO ramps vint down with vrefp to the threshold, INT integrates the input for FS clocks (4096 or 32), UP ramps vint up with vrefn until it is above the threshold and K clocks more (64 or 4), and DOWN ramps it down with vrefp to the threshold again. The comparator's offset and latency, the op-amp's lag and the array's delay therefore fall on two alike crossings and cancel. In 6-bit mode ZERO and DOWN are each followed by a FINE phase, which ramps vint back up with vrefn through 16 units of the array at 1/16 of the coarse rate until the comparator reads high. Both ends of a conversion are then resolved to 1/16 clock, and the code is rounded rather than truncated. With T_a clocks of UP plus f/16 for the FINE clocks after DOWN, n_r clocks of DOWN and the stored w, the code is
 
     D = round(T_a - n_r + w (FS + T_a + n_r) / FS)
 
-which equals FS (vin - vag) / 0.4 V for any op-amp offset. The calibration is the same conversion with vag on the input for 2 FS clocks, after which one division gives w = -FS (T_a - n_r) / (2 FS + T_a + n_r), kept in 1/64 LSB. 12-bit mode skips FINE, so its crossings are whole clocks, one 12-bit LSB.
+which equals FS (vin - vag) / 0.4 V for any op-amp offset. The calibration is the same conversion with vag on the input for 2 FS clocks, after which one division gives w = -FS (T_a - n_r) / (2 FS + T_a + n_r), kept in 1/64 LSB. 12-bit mode skips FINE, so its crossings are whole clocks. Its array is 128 units and its phases twice as long as 2048 clocks would need, so a clock is half a 12-bit LSB and the result is halved before rounding. The vrefp step that ends a conversion then stays below one LSB for op-amp offsets up to 30 mV, and no 12-bit code is missing (design notes 1.8). ovr is set on a time-out and whenever the unrounded result lies more than half an LSB beyond either end of the range.
 
 The phases of a 6-bit conversion are given below.
 
 | Phase | Switches | Length |
 |---|---|---|
 | WAIT | S_cal, S_az | 32 clocks, after reset only |
-| AZ | S_cal, S_az | 16 clocks (12-bit: 128) |
+| AZ | S_cal, S_az | 16 clocks (12-bit: 256) |
 | PRESET | S_refn | until the comparator reads high, then K clocks |
 | ZERO | S_refp | until the comparator reads low |
 | FINE | S_refn, array through units 1 to 16 | until the comparator reads high, at most 48 clocks |
@@ -59,7 +59,7 @@ The analog blocks are transistors on the kit's devices. The leaf cells are xsche
 | tislope_cosim | SystemVerilog | d_cosim wrapper of tislope_ctrl |
 | tislope_model | SystemVerilog, real-number | tislope_ctrl with tislope_analog_model, the analog blocks by their equations, for the chip's simulations (Verilator) |
 
-The real-number model (`model/`, built by `make model` into `build/model/`) runs the real tislope_ctrl in Verilator with each analog block modelled by its equations: the op-amp's simulated DC transfer and unity-gain frequency, the array's resistance, voltage coefficient and delay, the switches' timing, on-resistance and charge, and the comparator's threshold in place, memory, kick and noise. Verilator was chosen because the 12-bit sweep behind the INL row is about 90 million clocks. The model testbench simulates the blocks at each corner at 27, -40 and 125 C, fits the parameters, runs the model and converts the five function levels on transistors in the same run, in three decks that each start with the power-up calibration and run side by side (design notes 14 and 16.3). The kit's ngspice model of res_high_po has no voltage coefficient, so the array's coefficients are those of its switches alone. The comparator's kick is taken on the 6-bit and FINE paths only, because on the 12-bit path it could not be measured apart from the comparator's start-up step and the transistors' 12-bit record shows no sign of it.
+The real-number model (`model/`, built by `make model` into `build/model/`) runs the real tislope_ctrl in Verilator with each analog block modelled by its equations: the op-amp's simulated DC transfer and unity-gain frequency, the array's resistance, voltage coefficient and delay, the switches' timing, on-resistance and charge, and the comparator's threshold in place, memory, kick and noise. Verilator was chosen because each 12-bit sweep behind the INL row is about 100 million clocks. The model is used in a chip simulation with a parameter file of its corner (`model/params_tt.txt`, `params_ss_cold.txt`, `params_ff_hot.txt`, written by the model testbench's fit) and its clock period as parameters (datasheet section 11). The model testbench simulates the blocks at each corner at 27, -40 and 125 C, fits the parameters, sweeps the 12-bit transfer at op-amp offsets of 0, +/-7.5, +/-15 and +/-30 mV, runs a sine with five noise seeds, and converts the five function levels on transistors in the same run, in three decks that each start with the power-up calibration and run side by side (design notes 14 and 16.3). The kit's ngspice model of res_high_po has no voltage coefficient, so the array's coefficients are those of its switches alone. The comparator's kick is taken on the 6-bit and FINE paths only, because on the 12-bit path it could not be measured apart from the comparator's start-up step and the transistors' 12-bit record shows no sign of it.
 
 The drawn core is shown below (about 830 um x 114 um, 94,566 um2). The picture is made by `make picture` (`layout/tislope_integrator_png.py`).
 
@@ -91,54 +91,77 @@ vag is the chip's analog ground. The converter draws a charge from it, and from 
 
 ## 3. Results
 
-The figures below come from a run of `.ci/run` in a clean clone of commit 224a966 on 2026-12-25, with an empty HOME and the shared lock beside it, which took 2,203 s on 8 cores and exited 0. Both configurations ended SIGNOFF PASS: every row of the specification was met (spec 17 of 17 items, 1,633 s) and each of the four planted faults of the converter failed its row (492 s). The commits after it change the documents, the pending list, one function name in the model testbench's driver and the place of the block that writes the waveforms. A run of `.ci/run` at commit 4c244b9 also exited 0 with SIGNOFF PASS for both configurations in 2,151 s; its readings at ff_hot differ from those below by up to 1/8 LSB (design notes 16.5). Whole-converter testbenches simulate the extracted integrator core and the other blocks on their schematics, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low). Model figures come from the model testbench of the same run.
+The figures below come from a run of `.ci/run` in a clean clone of commit 302405e on 2026-12-25, with an empty HOME and the shared lock beside it, which took 4,228 s on 8 cores and exited 0. The converter's configuration ended SIGNOFF OPEN: every row of the specification was met, and the five project rows that failed are all on the pending list (spec 21 of 26 items, 2,956 s). Each of the four planted faults failed its row (1,095 s). The drawn core's configuration ended SIGNOFF PASS. The commits after it change only the documents and the pending list. Whole-converter testbenches simulate the extracted integrator core and the other blocks on their schematics, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low). Model figures come from the model testbench of the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | Nine 6-bit levels, worst code error (function_typical, function_corners) | 0 LSB | 0 | 0 | 0 | extracted core | met |
-| Residual offset after calibration, 10 samples a corner | within +/-1 LSB | -0.08 to 0.05 | -0.08 to 0.02 | -0.14 to 0.03 | extracted core | met |
-| Offset before calibration, 10 samples a corner (reported) | none | -0.61 to 0.20 | -0.58 to 0.35 | -0.58 to 0.19 | extracted core | stretch |
+| Residual offset after calibration, 10 samples a corner | within +/-1 LSB | -0.11 to -0.02 | -0.06 to 0 | -0.13 to 0 | extracted core | met |
+| Offset before calibration, 10 samples a corner (reported) | none | -0.41 to 0.12 | -0.40 to 0.23 | -0.36 to 0.11 | extracted core | stretch |
 | Analog power during conversion | at most 0.8 mW | 0.352 mW | | | extracted core | met |
 | Op-amp DC gain in place, integrating loops | at least 66 dB | 76.8 dB | 76.2 dB | 73.4 dB | extracted core | met |
 | Loop phase margin, worst of four loops | at least 55 deg | 80.8 deg | 89.4 deg | 74.3 deg | extracted core | met |
-| First calibrated code after a 1 us supply ramp (code +31, result rounding to +32) | at most 10 us | 8.66 us | 8.82 us | 8.14 us | extracted core | met |
-| Comparator decision on 150 uV, worst direction | at most 5 ns | 1.29 ns | 1.88 ns | 0.99 ns | schematic | met |
+| First calibrated code after a 1 us supply ramp (code +31, result rounding to +32) | at most 10 us | 8.68 us | 8.84 us | 8.12 us | extracted core | met |
+| Comparator decision on 150 uV, worst direction | at most 5 ns | 1.24 ns | 1.78 ns | 0.94 ns | schematic | met |
 | Bias within 2% after the supply ramp ends | at most 1 us | 0 us | 0 us | 0 us | schematic | met |
-| 12-bit INL after calibration, end-point, 1/4 LSB grid | within +/-2 LSB | 0.26 LSB | 0.40 LSB | 0.54 LSB | model | met |
-| Model against transistors, 6-bit codes of the five levels | within +/-1 LSB | 0 | 0 | 0 | model | met |
-| Model, vag at 12 bits with op-amp offsets of -30, -15, +15, +30 mV (model_large_offset) | within +/-1 LSB | 0.61 LSB | 0.28 LSB | 0.61 LSB | model | met |
-| 12-bit ENOB, noise estimated from .noise | at least 10.5 bit | 9.87 | 10.01 | 9.78 | model, estimate | stretch, not met |
-| Offset drift after a 27 C calibration, -40 to 125 C | within 2 LSB | 0 | 0 | 0 | model, 1 LSB resolution | stretch |
-| Logic testbench around the model, failures (192 checks) | 0 | 0 | | | model | met |
+| 12-bit INL after calibration, worst over op-amp offsets of 0, +/-7.5, +/-15, +/-30 mV | within +/-2 LSB | 0.64 LSB | 0.58 LSB | 1.54 LSB | model | met |
+| Model against transistors, 6-bit codes of the five levels | within +/-1 LSB | 0 | 1 | 0 | model | met |
+| Model, vag at 12 bits with op-amp offsets of -30, -15, +15, +30 mV (model_large_offset) | within +/-1 LSB | 0.27 LSB | 0.30 LSB | -0.27 LSB | model | met |
+| 12-bit ENOB, noise estimated from .noise, worst of five seeds | at least 10.5 bit | 8.94 | 9.02 | 8.94 | model, estimate | stretch, not met |
+| Offset drift after a 27 C calibration, -40 to 125 C, transitions in 1/16 LSB | within 2 LSB | 0.13 LSB | 0.13 LSB | 0.38 LSB | model | stretch |
+| Logic testbench around the model, failures (212 checks) | 0 | 0 | | | model | met |
 | Logic reset test, unknown outputs | 0 | 0 | | | Icarus | met |
 | Logic flow, routing and DRC violations | 0 | 0 | | | flow | met |
-| Logic flow, worst setup slack, 5% derate (slow and fast cell corners) | at least 0 ns | +0.613 ns slow, +3.847 ns fast | | | flow | met |
-| Logic flow, worst hold slack, 5% derate | at least 0 ns | +0.327 ns slow, +0.119 ns fast | | | flow | met |
+| Logic flow, worst setup slack, 5% derate (slow and fast cell corners) | at least 0 ns | +0.758 ns | | | flow | met |
+| Logic flow, worst hold slack, 5% derate | at least 0 ns | +0.111 ns | | | flow | met |
 
-The full-precision readings of the nine levels (-30, -13, -1, +2, +30, then -13.375, -12.625, +1.625, +2.375) are given below in LSB, from the same run. Each rounds to its ideal code. The closest to a rounding boundary are +1.625, which read 1.5625 at tt and ss_cold, and -12.625, which read -12.5625 at ss_cold, both 1/16 LSB inside. At ff_hot the readings moved by up to 0.094 LSB against the CI run of commit 8939574 (+2 read 2.078 against 1.984), within the step-sequence spread of design notes 12.6.
+The project's own rows, which the specification does not lock, are given below from the same run. Those marked pending fail at ss_cold and are listed in `signoff/pending` with their reasons.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| Levels near both ends, full scales and one LSB beyond, worst code error (end_levels) | 0 LSB | 0 | 1 | 0 | extracted core | pending |
+| Largest error of the seventeen full-precision readings (reading_error) | within +/-1/8 LSB | -0.063 | 0.453 | -0.109 | extracted core | pending |
+| Levels with the wrong ovr (over_range_flag) | 0 | 0 | 0 | 0 | extracted core | met |
+| Leakage on vneg at 125 C (vneg_leakage) | within +/-20 pA | 9.4 pA | 11.2 pA | 7.6 pA | extracted core | met |
+| DOWN/UP rate ratio of the 6-bit path (down_up_ratio) | 1 +/- 0.002 | 0.9997 | 1.0139 | 0.9994 | extracted core | pending |
+| FINE weight (fine_weight) | 1 +/- 0.005 | 1.0016 | 1.0136 | 0.9986 | extracted core | pending |
+| 12-bit DNL, worst over the offsets (model_dnl) | within +/-1 LSB | 0.50 | 0.50 | 0.50 | model | met |
+| 12-bit missing codes over the offsets (model_missing_codes) | 0 | 0 | 0 | 0 | model | met |
+| Model against transistors, full-precision readings of the five levels (model_fine_agreement) | at most 1/4 LSB | 0.219 | 0.438 | 0.188 | model | pending |
+
+The full-precision readings of the seventeen levels of the convert testbench are given below in LSB, from the same run. Every level of the first nine reads its ideal code at every corner. At ss_cold the readings bow upwards near both ends, so -29.625 reads -29 and +30.375 reads 31 (design notes 8.6), and +32 reads 32.453, 0.047 LSB inside the ovr edge.
 
 | Level | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| -30 | -30.016 | -29.688 | -29.953 |
-| -13 | -13.031 | -12.938 | -12.969 |
-| -1 | -1.047 | -1.063 | -1.000 |
-| +2 | 1.953 | 1.938 | 2.078 |
-| +30 | 29.984 | 30.375 | 29.984 |
-| -13.375 | -13.422 | -13.313 | -13.422 |
-| -12.625 | -12.656 | -12.563 | -12.609 |
-| +1.625 | 1.563 | 1.563 | 1.625 |
-| +2.375 | 2.328 | 2.313 | 2.328 |
+| -30 | -30.016 | -29.672 | -29.922 |
+| -13 | -13.031 | -12.938 | -12.938 |
+| -1 | -1.047 | -0.953 | -1.016 |
+| +2 | 1.953 | 1.984 | 2.047 |
+| +30 | 29.984 | 30.391 | 29.891 |
+| -13.375 | -13.422 | -13.313 | -13.375 |
+| -12.625 | -12.656 | -12.563 | -12.625 |
+| +1.625 | 1.563 | 1.609 | 1.547 |
+| +2.375 | 2.328 | 2.359 | 2.422 |
+| -30.375 | -30.391 | -30.047 | -30.422 |
+| -29.625 | -29.641 | -29.297 | -29.547 |
+| +29.625 | 29.609 | 30.016 | 29.703 |
+| +30.375 | 30.359 | 30.766 | 30.328 |
+| +32 (ovr low) | 31.984 | 32.453 | 32.016 |
+| -32 (ovr low) | -32.016 | -31.609 | -31.922 |
+| +33 (ovr high) | 33.000 | 33.453 | 33.016 |
+| -33 (ovr high) | -33.016 | -32.609 | -32.922 |
 
-The 12-bit record on the drawn core (`make record-12bit` at commit 843ad3c, design notes 15) read -1997, 3 and 1997 at tt, and -1996, 3 and 1997 at ss_cold and at ff_hot. The model read -1997, 3, 1997 at tt, -1996, 3, 1997 at ss_cold and -1997, 3, 1996 at ff_hot. Other figures, which no row judges, are given below.
+The 12-bit record on transistors (`make record-12bit`, design notes 15) was last made at commit 843ad3c, before 12-bit mode counted half-LSB clocks, and read -1997, 3 and 1997 at tt. It has not been made on the present design (pending). Other figures, which no row judges, are given below.
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| Analog power during conversion | 0.352 mW | 0.262 mW | 0.510 mW | CI run of 224a966 |
-| vag kick when S_cal closes, 100 Ohm, no decoupling | 110 to 113 mV | | | CI run of 224a966, 10 samples |
-| Core area (drawn) | 94,566 um2 | | | CI run of 224a966 |
+| Analog power during conversion | 0.352 mW | 0.262 mW | 0.510 mW | CI run of 302405e |
+| 12-bit ENOB, best of five seeds (estimate) | 9.02 | 9.15 | 8.98 | CI run of 302405e, model |
+| vag kick when S_cal closes, 100 Ohm, no decoupling | 109 to 112 mV | | | CI run of 302405e, 10 samples |
+| Core area (drawn) | 94,566 um2 | | | CI run of 302405e |
 | Extracted wiring capacitance of the core | 2,927 fF | | | extraction, design notes 9.6 |
-| Logic area, standard cells without fill | 26,074 um2 | | | CI run of 224a966 |
-| Logic cell count, with tap cells, without fill | 3,476 | | | CI run of 224a966 |
+| Logic area, standard cells without fill | 27,266 um2 | | | CI run of 302405e |
+| Logic cell count, with tap cells, without fill | 3,588 | | | CI run of 302405e |
 
 ## 4. Use
 
@@ -155,7 +178,7 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 
 ## 5. Sign-off
 
-`signoff` judges every figure against the locked rows of `signoff/tislope.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which gives the reason for each open row, cell and fault. The run also plants the faults listed as `[[fault]]` in both configurations (patches under `tests/faults/`: the stored offset left out of the reset, the stored offset left out of the summed result, the bias start-up device left unconnected, the gate of the op-amp's output-stage sink joined to the output, and one finger of the op-amp's input pair joined to the wrong side) in a copy of the project, and each must make its row fail. The converter is not signed off while that list holds an item. CI aims at 30 minutes on 8 cores and does not meet it: the CI run of commit 224a966 took 2,203 s, of which 1,633 s were the converter's testbenches and 492 s the planted faults, the longest being the model testbench rerun under opamp_sink_diode (491 s), and that of commit 4c244b9 took 2,151 s and also ended SIGNOFF PASS for both configurations. Both are set by the transistor runs of the whole converter at steps of 100 ps, about 20 s of one core a simulated microsecond. The attempts to shorten it are in design notes 16, and the item stays on the pending list.
+`signoff` judges every figure against the locked rows of `signoff/tislope.limits.toml` and the project's own rows in `signoff/tislope.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which gives the reason for each open row, cell and fault. The run also plants the faults listed as `[[fault]]` in both configurations (patches under `tests/faults/`: the stored offset left out of the reset, the stored offset left out of the summed result, the bias start-up device left unconnected, the gate of the op-amp's output-stage sink joined to the output, and one finger of the op-amp's input pair joined to the wrong side) in a copy of the project, and each must make its row fail. The converter is not signed off while that list holds an item. CI aims at 30 minutes on 8 cores and does not meet it: the CI run of commit 302405e took 4,228 s, of which 2,956 s were the converter's testbenches and 1,095 s the planted faults, the longest being the model testbench rerun under opamp_sink_diode at three corners. The time is set by the transistor runs of the whole converter at steps of 100 ps, about 20 s of one core a simulated microsecond, which this release lengthened with eight more convert levels, and by the model testbench's seven 12-bit sweeps of twice the former length. The attempts to shorten it are in design notes 16, and the item stays on the pending list.
 
 ## 6. Files
 
