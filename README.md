@@ -73,17 +73,18 @@ The pins of the converter are listed below.
 |---|---|---|---|
 | vin | input | 0.5 to 1.3 V | analog input, vag +/- 0.4 V |
 | vag | input | 0.9 V | analog ground, decoupled as in section 2.1 |
-| vrefp, vrefn | input | 1.3 V, 0.5 V | references |
-| clk | input | 50 MHz | clock, the comparator decides on the falling edge |
-| rst_n | input | logic | asynchronous reset, released synchronously |
+| vrefp, vrefn | input | 1.3 V, 0.5 V | references, decoupled as in section 2.1, vag at their midpoint |
+| clk | input | 50 MHz | clock, the comparator decides on the falling edge; no other frequency was simulated (datasheet section 3.6) |
+| rst_n | input | logic | asynchronous reset, released synchronously; held low until both supplies and the clock run, at least three clocks (datasheet section 3.5) |
 | mode12 | input | logic | high for 12-bit mode, synchronised in the logic |
 | code[11:0] | output | -FS to FS-1 | two's complement, 6-bit results sign-extended |
 | valid | output | logic | one-clock pulse with each new code |
-| ovr | output | logic | over-range of the last code |
+| ovr | output | logic | the last result lies more than 1/2 LSB beyond -FS or FS, or a phase timed out |
 | cal_done | output | logic | calibration stored |
 | offset[11:0] | output | | w in half-LSB units |
 | result_fine[19:0] | output | | unrounded, unclamped result in 1/64 LSB, for testbenches |
-| vdda, vssa | supply | 1.62 to 1.98 V | analog supply |
+| vdda, vssa | supply | 1.62 to 1.98 V | analog supply and ground |
+| vddd, vssd | supply | 1.62 to 1.98 V | logic supply and ground; vssd and vssa at the same potential |
 
 ### 2.1 Analog ground and references
 
