@@ -152,13 +152,16 @@ def first_results(waves, vddd, count):
     return found[:count]
 
 
+def worst_error(values, targets, name):
+    """Largest error of values against their targets, with its sign."""
+    if len(values) < len(targets):
+        raise MeasureError(f"{len(values)} {name} for {len(targets)} levels")
+    return max((value - target for value, target in zip(values, targets)), key=abs)
+
+
 def code_error(codes, ideal):
     """Largest code error, in LSB, with its sign."""
-    if len(codes) < len(ideal):
-        raise MeasureError(f"{len(codes)} codes for {len(ideal)} levels")
-    errors = [code - target for code, target in zip(codes, ideal)]
-    worst = max(errors, key=abs)
-    return worst
+    return worst_error(codes, ideal, "codes")
 
 
 def first_code_us(found):
@@ -249,10 +252,7 @@ def residual(waves, vddd, fs=FS_6BIT):
 def reading_error(readings, levels):
     """Largest error of the full-precision readings against the levels, in
     LSB, with its sign."""
-    if len(readings) < len(levels):
-        raise MeasureError(f"{len(readings)} readings for {len(levels)} levels")
-    errors = [reading - level for reading, level in zip(readings, levels)]
-    return max(errors, key=abs)
+    return worst_error(readings, levels, "readings")
 
 
 def convert(waves, vddd):
@@ -272,8 +272,8 @@ def convert(waves, vddd):
 
     function = codes[:len(FUNCTION_CODES)]
     ends     = codes[len(FUNCTION_CODES):]
-    wrong_flags = sum(flag != (index >= len(FUNCTION_CODES) and END_OVR[index - len(FUNCTION_CODES)])
-                      for index, flag in enumerate(flags))
+    expected_flags = (False,) * len(FUNCTION_CODES) + END_OVR
+    wrong_flags = sum(flag != expected for flag, expected in zip(flags, expected_flags))
     lines.append(f"code_error_lsb = {abs(code_error(function, FUNCTION_CODES))}")
     lines.append(f"end_code_error_lsb = {abs(code_error(ends, END_CODES))}")
     lines.append(f"reading_error_lsb = {reading_error(readings, levels):.4f}")
