@@ -195,6 +195,19 @@ def check_sweep_table(sweep, label="sweep"):
 # Static linearity
 # ----------------------------------------------------------------------------
 
+def midway_transitions(x, code, codes):
+    """Transition into each of codes, midway between the last x read below
+    it and the first x read at or above it, x rising, and whether it lies
+    beyond the sweep, where the sweep's nearer end stands in for it."""
+    x = np.asarray(x, dtype=float)
+    highest = np.maximum.accumulate(np.asarray(code))
+    first = np.searchsorted(highest, np.asarray(codes), side="left")
+    below = x[np.clip(first - 1, 0, len(x) - 1)]
+    above = x[np.clip(first, 0, len(x) - 1)]
+    at = np.where(first == 0, x[0], np.where(first == len(x), x[-1], 0.5 * (below + above)))
+    return at, (first == 0) | (first == len(x))
+
+
 def transitions(x, code):
     """T(k), for k = -2047 ... +2047, midway between the last x read below
     code k and the first x read at or above it, x rising.
@@ -206,12 +219,7 @@ def transitions(x, code):
     A transfer that never reaches an end code within the sweep, as a broken
     op-amp's can, has the transitions beyond it taken at the sweep's end.
     They lie further out, and the INL then reads tens of LSB."""
-    x = np.asarray(x, dtype=float)
-    highest = np.maximum.accumulate(np.asarray(code))
-    first = np.searchsorted(highest, np.arange(-TOP_CODE, TOP_CODE + 1), side="left")
-    below = x[np.clip(first - 1, 0, len(x) - 1)]
-    above = x[np.clip(first, 0, len(x) - 1)]
-    return np.where(first == 0, x[0], np.where(first == len(x), x[-1], 0.5 * (below + above)))
+    return midway_transitions(x, code, np.arange(-TOP_CODE, TOP_CODE + 1))[0]
 
 
 def end_codes_reached(code):
@@ -304,14 +312,8 @@ def drift_transition(x, code, k):
     """Position in LSB of the transition into code k of a short sweep, midway
     between the last x below it and the first at or above it, and whether it
     lies beyond the sweep, when the sweep's end stands in for it."""
-    x = np.asarray(x, dtype=float)
-    highest = np.maximum.accumulate(np.asarray(code))
-    first = int(np.searchsorted(highest, k, side="left"))
-    if first == 0:
-        return float(x[0]), True
-    if first == len(x):
-        return float(x[-1]), True
-    return 0.5 * (x[first - 1] + x[first]), False
+    at, beyond = midway_transitions(x, code, [k])
+    return float(at[0]), bool(beyond[0])
 
 
 def drift(temp, x, code):
