@@ -92,7 +92,7 @@ vag is the chip's analog ground. The converter draws a charge from it, and from 
 
 ## 3. Results
 
-The figures below come from a run of `.ci/run` in a clean clone of commit 302405e on 2026-12-25, with an empty HOME and the shared lock beside it, which took 4,228 s on 8 cores and exited 0. The converter's configuration ended SIGNOFF OPEN: every row of the specification was met, and the five project rows that failed are all on the pending list (spec 21 of 26 items, 2,956 s). Each of the four planted faults failed its row (1,095 s). The drawn core's configuration ended SIGNOFF PASS. The commits after it change only the documents and the pending list. Whole-converter testbenches simulate the extracted integrator core and the other blocks on their schematics, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low). Model figures come from the model testbench of the same run.
+The figures below come from a run of `.ci/run` in a clean clone of commit 302405e on 2026-12-25, with an empty HOME and the shared lock beside it, which took 4,228 s on 8 cores and exited 0. The converter's configuration ended SIGNOFF OPEN: every row of the specification was met, and the five project rows that failed are all on the pending list (spec 21 of 26 items, 2,956 s). Each of the four planted faults failed its row (1,095 s). The drawn core's configuration ended SIGNOFF PASS. The commits after it change the documents and the pending list, and two behaviour-preserving rewrites of the measurement scripts (one worst-error helper in `scripts/tislope_measure.py`, one transition helper in `scripts/model_measure.py`). Both scripts, rerun on that CI run's waveforms and model tables at every corner, printed the same figures, and the tests pass; `.ci/run` was not run again after them. Whole-converter testbenches simulate the extracted integrator core and the other blocks on their schematics, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low). Model figures come from the model testbench of the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
