@@ -184,6 +184,10 @@ listed below.
      - to both
      - the comparator evaluates on the falling edge of the same clock
 
+Transistor runs of the converter must hold the time step to 100 ps or less,
+because longer steps misplace the comparator's decisions (design notes 10.1
+and 10.4).
+
 3.2 Timing
 ~~~~~~~~~~
 
@@ -444,8 +448,10 @@ mode the result is halved before it is rounded, so that the code is
 at -FS and FS-1. ovr is set on an UP, DOWN or FINE time-out and whenever the
 unrounded result lies more than half an LSB beyond the input range (above
 FS + 1/2 or below -FS - 1/2), so every code clamped by more than that carries
-it. An input at +FS itself reads FS-1 with ovr low. valid pulses for one
-clock at the end of DONE, and the outputs hold until the next code.
+it. An input at +FS itself reads FS-1 with ovr low at every corner of
+section 6 (not at ss, -40 C, 1.62 V with passives low, section 10). valid
+pulses for one clock at the end of DONE, and the outputs hold until the next
+code.
 
 4.2 Conversion time
 ~~~~~~~~~~~~~~~~~~~
@@ -867,10 +873,12 @@ The following was not verified, or only in part.
   passives low on the present bypass (with the 64-unit array), where +30
   read 31, -30 read -29 and -12.625 read -12, and with the wider bypass of
   design notes 8.8 at that crossing and at ff, 125 C, 1.62 V with passives
-  high, where every level read its ideal code. The present design was not
-  run at the crossings. The split supplies (vddd and vdda 0.36 V apart
-  either way) and the calibration at the crossings were run on earlier
-  designs only (design notes 11.2 and 11.3).
+  high, where every level read its ideal code. On the present design the
+  converter fails at ss, -40 C, 1.62 V with passives low (see the bullet on
+  the bow below). The other crossings were not run on it. The split
+  supplies (vddd and vdda 0.36 V apart either way) were run on earlier
+  designs only (design notes 11.2), and so was the calibration at the
+  other crossings (design notes 11.3).
 - The op-amp's lowest gain over the vint range at ff, 125 C, 1.62 V is
   55.1 dB against the 60 dB budget (crossing run outside CI). It misses no row
   and stays open.
@@ -886,12 +894,14 @@ The following was not verified, or only in part.
 - At ss_cold the readings read high by about 0.014 LSB for every LSB of
   input magnitude, for both signs, so levels 3/8 LSB off a code centre near
   both ends read the neighbouring code, and at ss, -40 C, 1.62 V with
-  passives low +30 reads 31 and -30 reads -29. The cause is the 6-bit
-  bypass, which conducts differently in each direction there (DOWN/UP rate
-  ratio 1.014 at ss_cold). A wider bypass removed the bow but moved the
-  readings at ff_hot across a code boundary and was not kept (design notes
-  8.6 to 8.9). The rows on the end levels, the reading error, the rate
-  ratio and the fine weight are unmet at ss_cold and are pending.
+  passives low -30, +30 and -32 read the neighbouring code, and +FS reads
+  FS-1 with ovr set (design notes 8.10). The cause is the 6-bit bypass,
+  which conducts differently in each direction there (DOWN/UP rate ratio
+  1.014 at ss_cold and 1.022 at that crossing). A wider bypass removed the
+  bow but moved the readings at ff_hot across a code boundary and was not
+  kept (design notes 8.6 to 8.9). The rows on the end levels, the reading
+  error, the rate ratio and the fine weight are unmet at ss_cold, the
+  function at that crossing fails, and all are pending.
 - At ff, 125 C, 1.62 V the open 12-bit bypass conducts about 1 nA through
   its channel and S_az leaks about 0.7 nA, both gross 12-bit errors there
   (design notes 7.7). They are pending.

@@ -576,6 +576,36 @@ skips FINE.
    of its value to the uncancelled charge of its coarse switch turning off.
    None of these variants was run on the whole converter.
 
+8.10 Function at ss, -40 C, 1.62 V, passives low, on the present array
+   The whole converter was run in 6-bit mode at ss, -40 C, vdda = vddd =
+   1.62 V, with res_high_po and the MIM capacitors at their low corner, in
+   a scratch deck outside CI on the circuit of commit 302405e. The deck
+   holds the extracted integrator core with the array, comparator and bias
+   on their schematics, and tislope_ctrl in d_cosim with every control, the
+   clock and cmp through sky130_fd_sc_hd__buf_2 on vddd. vag, vrefp and
+   vrefn come through 100 Ohm with 1 nF to vssa at each pin and vin through
+   100 Ohm with 100 pF. The supplies ramp in 1 us, rst_n is released at the
+   end of the ramp, and the largest step is 100 ps. The power-up
+   calibration read vag as 0.000 LSB, so the calibration itself works. The
+   codes after it are given below.
+
+   ============================  =======  ====  =====  =================
+   Level (LSB)                   Reading  Code  Ideal  ovr
+   ============================  =======  ====  =====  =================
+   +32 (vrefp, first code)       32.69    31    31     set, expected low
+   -30                           -29.44   -29   -30    low
+   +30                           30.63    31    30     low
+   -32                           -31.38   -31   -32    low
+   ============================  =======  ====  =====  =================
+
+   The readings bow away from zero by about 0.02 LSB for every LSB of
+   input. This is the direction-dependent bypass of note 8.6 at its worst,
+   with a DOWN/UP ratio of 1.0217 at this crossing (note 8.8, whose 6-bit
+   path is that of the present array, note 1.8). -30, +30 and -32 read the
+   neighbouring code and +FS reads FS-1 with ovr set. No testbench of CI
+   runs a crossing, so the failure is listed as pending until the bypass
+   of note 8.8 or another fix is built.
+
 9. Drawn core
 -------------
 
@@ -697,6 +727,18 @@ vin         Ideal   Code    Error  ovr
 0.900586 V  3       3       0      0
 1.290039 V  1997    1997    0      0
 ==========  ======  ======  =====  ===
+
+10.4 Steps of 5 ns on the whole converter
+   The deck of note 8.10 was run at ss_cold and ff_hot with the largest
+   step at 5 ns and at 100 ps (scratch runs outside CI on the circuit of
+   commit 302405e). With 5 ns +1.625 LSB read 1.27 LSB at ss_cold and 1.31
+   LSB at ff_hot, code 1 at both, and at ss_cold the FINE phases ended 13
+   to 23 clocks sooner than with 100 ps and the first code came at 7.57
+   us, 1.3 us early. With 100 ps the same runs read 1.609 and 1.5625 LSB,
+   code 2, and the first code at ss_cold came at 8.85 us. The long steps
+   misplace the latch's decisions as in note 10.1, so datasheet section 3.1
+   asks every transistor run of the converter to hold the step to 100 ps or
+   less, as the convert, calibrate and startup testbenches do.
 
 11. Supplies, analog ground and crossings
 -----------------------------------------

@@ -358,7 +358,8 @@ marked open is listed in ``signoff/pending``.
      - down_up_ratio and fine_weight rows (fine_weight testbench, every
        corner); end_levels and reading_error rows (convert testbench,
        levels 3/8 LSB either side of -30 and +30). Those that fail are
-       pending.
+       pending. The function at ss, -40 C, 1.62 V, passives low fails in a
+       scratch run outside CI (design notes 8.10) and is pending.
    * - D2
      - The fine path closes up to 1.67 ns before S_refn and the FINE-to-INT
        swap moves a charge of its own, so every 6-bit conversion carries
