@@ -576,7 +576,8 @@ ff_hot        ff         1.98 V  1.98 V   125 C     low
 The characteristics at each corner are given below, all from the CI run of
 commit 302405e (``.ci/run`` in a clean clone, 4,228 s, SIGNOFF OPEN for the
 converter with every failure on the pending list, SIGNOFF PASS for the drawn
-core). Extracted means a whole-converter or integrator testbench on the
+core), except the comparator decision, which is the slower direction from
+the CI run of commit 729ea55 (3,471 s, the same verdicts). Extracted means a whole-converter or integrator testbench on the
 extracted integrator core, with the array, comparator and bias on their
 schematics. Pending marks a project row that is unmet and listed as open.
 
@@ -670,9 +671,9 @@ schematics. Pending marks a project row that is unmet and listed as open.
      - extracted, pending
    * - Comparator decision on 150 uV, worst direction
      - at most 5 ns
-     - 1.24 ns
-     - 1.78 ns
-     - 0.94 ns
+     - 1.29 ns
+     - 1.88 ns
+     - 0.99 ns
      - schematic
    * - Bias within 2% after the supply ramp ends
      - at most 1 us
@@ -866,8 +867,8 @@ The following was not verified, or only in part.
   its design fix is a later release.
 - The offset drift is a model figure, read from the transitions around vag
   in 1/16 LSB steps with the block parameters of -40, 27 and 125 C.
-- CI took 4,228 s on 8 cores (commit 302405e) against its aim of 30
-  minutes (design notes 16).
+- CI took 4,228 s on 8 cores at commit 302405e and 3,471 s at commit
+  729ea55 against its aim of 30 minutes (design notes 16).
 - CI runs no crossing of the specification's ranges and no split supply.
   In this release the convert testbench was run at ss, -40 C, 1.62 V with
   passives low on the present bypass (with the 64-unit array), where +30

@@ -92,7 +92,7 @@ vag is the chip's analog ground. The converter draws a charge from it, and from 
 
 ## 3. Results
 
-The figures below come from a run of `.ci/run` in a clean clone of commit 302405e on 2026-12-25, with an empty HOME and the shared lock beside it, which took 4,228 s on 8 cores and exited 0. The converter's configuration ended SIGNOFF OPEN: every row of the specification was met, and the five project rows that failed are all on the pending list (spec 21 of 26 items, 2,956 s). Each of the four planted faults failed its row (1,095 s). The drawn core's configuration ended SIGNOFF PASS. The commits after it change the documents and the pending list, and two behaviour-preserving rewrites of the measurement scripts (one worst-error helper in `scripts/tislope_measure.py`, one transition helper in `scripts/model_measure.py`). Both scripts, rerun on that CI run's waveforms and model tables at every corner, printed the same figures, and the tests pass; `.ci/run` was not run again after them. Whole-converter testbenches simulate the extracted integrator core and the other blocks on their schematics, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low). Model figures come from the model testbench of the same run.
+The figures below come from a run of `.ci/run` in a clean clone of commit 302405e on 2026-12-25, with an empty HOME and the shared lock beside it, which took 4,228 s on 8 cores and exited 0. The converter's configuration ended SIGNOFF OPEN: every row of the specification was met, and the five project rows that failed are all on the pending list (spec 21 of 26 items, 2,956 s). Each of the four planted faults failed its row (1,095 s). The drawn core's configuration ended SIGNOFF PASS. The commits after it change the documents and the pending list, and two behaviour-preserving rewrites of the measurement scripts (one worst-error helper in `scripts/tislope_measure.py`, one transition helper in `scripts/model_measure.py`). Both scripts, rerun on that CI run's waveforms and model tables at every corner, printed the same figures, and the tests pass. Whole-converter testbenches simulate the extracted integrator core and the other blocks on their schematics, at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low). Model figures come from the model testbench of the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -103,7 +103,7 @@ The figures below come from a run of `.ci/run` in a clean clone of commit 302405
 | Op-amp DC gain in place, integrating loops | at least 66 dB | 76.8 dB | 76.2 dB | 73.4 dB | extracted core | met |
 | Loop phase margin, worst of four loops | at least 55 deg | 80.8 deg | 89.4 deg | 74.3 deg | extracted core | met |
 | First calibrated code after a 1 us supply ramp (code +31, result rounding to +32) | at most 10 us | 8.68 us | 8.84 us | 8.12 us | extracted core | met |
-| Comparator decision on 150 uV, worst direction | at most 5 ns | 1.24 ns | 1.78 ns | 0.94 ns | schematic | met |
+| Comparator decision on 150 uV, worst direction | at most 5 ns | 1.29 ns | 1.88 ns | 0.99 ns | schematic | met |
 | Bias within 2% after the supply ramp ends | at most 1 us | 0 us | 0 us | 0 us | schematic | met |
 | 12-bit INL after calibration, worst over op-amp offsets of 0, +/-7.5, +/-15, +/-30 mV | within +/-2 LSB | 0.64 LSB | 0.58 LSB | 1.54 LSB | model | met |
 | Model against transistors, 6-bit codes of the five levels | within +/-1 LSB | 0 | 1 | 0 | model | met |
@@ -116,7 +116,9 @@ The figures below come from a run of `.ci/run` in a clean clone of commit 302405
 | Logic flow, worst setup slack, 5% derate (slow and fast cell corners) | at least 0 ns | +0.758 ns | | | flow | met |
 | Logic flow, worst hold slack, 5% derate | at least 0 ns | +0.111 ns | | | flow | met |
 
-The project's own rows, which the specification does not lock, are given below from the same run. Those marked pending fail at ss_cold and are listed in `signoff/pending` with their reasons.
+A run of `.ci/run` in the same way on commit 729ea55, which adds only documents and a pending row to those commits, exited 0 in 3,471 s with the same verdicts and the same five failing rows, whose figures at ss_cold were unchanged (spec 21 of 26 items in 2,398 s, planted faults 4 of 4 in 921 s). Rows that were met moved within their limits between the two runs, as between earlier builds of the same circuit (design notes 16.5). reading_error at ff_hot read -0.125 LSB and model_fine_agreement at tt 0.25 LSB, both on their limits, and the residual offset reached -0.14 LSB at ff_hot. The comparator row gives the slower of its two directions, from that run. The commit after it changes only these documents and the wording of three pending rows, and `.ci/run` was not run on it.
+
+The project's own rows, which the specification does not lock, are given below from the run of commit 302405e. Those marked pending fail at ss_cold and are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -179,7 +181,7 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 
 ## 5. Sign-off
 
-`signoff` judges every figure against the locked rows of `signoff/tislope.limits.toml` and the project's own rows in `signoff/tislope.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which gives the reason for each open row, cell and fault. The run also plants the faults listed as `[[fault]]` in both configurations (patches under `tests/faults/`: the stored offset left out of the reset, the stored offset left out of the summed result, the bias start-up device left unconnected, the gate of the op-amp's output-stage sink joined to the output, and one finger of the op-amp's input pair joined to the wrong side) in a copy of the project, and each must make its row fail. The converter is not signed off while that list holds an item. CI aims at 30 minutes on 8 cores and does not meet it: the CI run of commit 302405e took 4,228 s, of which 2,956 s were the converter's testbenches and 1,095 s the planted faults, the longest being the model testbench rerun under opamp_sink_diode at three corners. The time is set by the transistor runs of the whole converter at steps of 100 ps, about 20 s of one core a simulated microsecond, which this release lengthened with eight more convert levels, and by the model testbench's seven 12-bit sweeps of twice the former length. The attempts to shorten it are in design notes 16, and the item stays on the pending list.
+`signoff` judges every figure against the locked rows of `signoff/tislope.limits.toml` and the project's own rows in `signoff/tislope.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which gives the reason for each open row, cell and fault. The run also plants the faults listed as `[[fault]]` in both configurations (patches under `tests/faults/`: the stored offset left out of the reset, the stored offset left out of the summed result, the bias start-up device left unconnected, the gate of the op-amp's output-stage sink joined to the output, and one finger of the op-amp's input pair joined to the wrong side) in a copy of the project, and each must make its row fail. The converter is not signed off while that list holds an item. CI aims at 30 minutes on 8 cores and does not meet it: the CI run of commit 302405e took 4,228 s, of which 2,956 s were the converter's testbenches and 1,095 s the planted faults, and that of commit 729ea55 3,471 s (2,398 s and 921 s), the longest being the model testbench rerun under opamp_sink_diode at three corners. The time is set by the transistor runs of the whole converter at steps of 100 ps, about 20 s of one core a simulated microsecond, which this release lengthened with eight more convert levels, and by the model testbench's seven 12-bit sweeps of twice the former length. The attempts to shorten it are in design notes 16, and the item stays on the pending list.
 
 ## 6. Files
 
