@@ -577,9 +577,9 @@ The characteristics at each corner are given below, all from the CI run of
 commit 302405e (``.ci/run`` in a clean clone, 4,228 s, SIGNOFF OPEN for the
 converter with every failure on the pending list, SIGNOFF PASS for the drawn
 core), except the comparator decision, which is the slower direction from
-the CI run of commit 729ea55 (3,471 s, the same verdicts). Extracted means a whole-converter or integrator testbench on the
-extracted integrator core, with the array, comparator and bias on their
-schematics. Pending marks a project row that is unmet and listed as open.
+the CI run of commit 729ea55 (3,471 s, the same verdicts). Extracted means a
+whole-converter or integrator testbench on the extracted integrator core,
+with the array, comparator and bias on their schematics. Pending marks a project row that is unmet and listed as open.
 
 .. list-table::
    :header-rows: 1

@@ -601,10 +601,9 @@ skips FINE.
    The readings bow away from zero by about 0.02 LSB for every LSB of
    input. This is the direction-dependent bypass of note 8.6 at its worst,
    with a DOWN/UP ratio of 1.0217 at this crossing (note 8.8, whose 6-bit
-   path is that of the present array, note 1.8). -30, +30 and -32 read the
-   neighbouring code and +FS reads FS-1 with ovr set. No testbench of CI
-   runs a crossing, so the failure is listed as pending until the bypass
-   of note 8.8 or another fix is built.
+   path is that of the present array, note 1.8). No testbench of CI runs a
+   crossing, so the failure is listed as pending until the bypass of note
+   8.8 or another fix is built.
 
 9. Drawn core
 -------------

@@ -116,7 +116,7 @@ The figures below come from a run of `.ci/run` in a clean clone of commit 302405
 | Logic flow, worst setup slack, 5% derate (slow and fast cell corners) | at least 0 ns | +0.758 ns | | | flow | met |
 | Logic flow, worst hold slack, 5% derate | at least 0 ns | +0.111 ns | | | flow | met |
 
-A run of `.ci/run` in the same way on commit 729ea55, which adds only documents and a pending row to those commits, exited 0 in 3,471 s with the same verdicts and the same five failing rows, whose figures at ss_cold were unchanged (spec 21 of 26 items in 2,398 s, planted faults 4 of 4 in 921 s). Rows that were met moved within their limits between the two runs, as between earlier builds of the same circuit (design notes 16.5). reading_error at ff_hot read -0.125 LSB and model_fine_agreement at tt 0.25 LSB, both on their limits, and the residual offset reached -0.14 LSB at ff_hot. The comparator row gives the slower of its two directions, from that run. The commit after it changes only these documents and the wording of three pending rows, and `.ci/run` was not run on it.
+A run of `.ci/run` in the same way on commit 729ea55, which adds only documents and a pending row to those commits, exited 0 in 3,471 s with the same verdicts and the same five failing rows, whose figures at ss_cold were unchanged (spec 21 of 26 items in 2,398 s, planted faults 4 of 4 in 921 s). Rows that were met moved within their limits between the two runs, as between earlier builds of the same circuit (design notes 16.5). reading_error at ff_hot read -0.125 LSB and model_fine_agreement at tt 0.25 LSB, both on their limits, and the residual offset reached -0.14 LSB at ff_hot. The comparator row gives the slower of its two directions, from that run. The commits after it change only these documents and the wording of pending rows.
 
 The project's own rows, which the specification does not lock, are given below from the run of commit 302405e. Those marked pending fail at ss_cold and are listed in `signoff/pending` with their reasons.
 
@@ -181,7 +181,7 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 
 ## 5. Sign-off
 
-`signoff` judges every figure against the locked rows of `signoff/tislope.limits.toml` and the project's own rows in `signoff/tislope.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which gives the reason for each open row, cell and fault. The run also plants the faults listed as `[[fault]]` in both configurations (patches under `tests/faults/`: the stored offset left out of the reset, the stored offset left out of the summed result, the bias start-up device left unconnected, the gate of the op-amp's output-stage sink joined to the output, and one finger of the op-amp's input pair joined to the wrong side) in a copy of the project, and each must make its row fail. The converter is not signed off while that list holds an item. CI aims at 30 minutes on 8 cores and does not meet it: the CI run of commit 302405e took 4,228 s, of which 2,956 s were the converter's testbenches and 1,095 s the planted faults, and that of commit 729ea55 3,471 s (2,398 s and 921 s), the longest being the model testbench rerun under opamp_sink_diode at three corners. The time is set by the transistor runs of the whole converter at steps of 100 ps, about 20 s of one core a simulated microsecond, which this release lengthened with eight more convert levels, and by the model testbench's seven 12-bit sweeps of twice the former length. The attempts to shorten it are in design notes 16, and the item stays on the pending list.
+`signoff` judges every figure against the locked rows of `signoff/tislope.limits.toml` and the project's own rows in `signoff/tislope.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which gives the reason for each open row, cell and fault. The run also plants the faults listed as `[[fault]]` in both configurations (patches under `tests/faults/`: the stored offset left out of the reset, the stored offset left out of the summed result, the bias start-up device left unconnected, the gate of the op-amp's output-stage sink joined to the output, and one finger of the op-amp's input pair joined to the wrong side) in a copy of the project, and each must make its row fail. The converter is not signed off while that list holds an item. CI aims at 30 minutes on 8 cores and does not meet it: the CI run of commit 302405e took 4,228 s, of which 2,956 s were the converter's testbenches and 1,095 s the planted faults, the longest being the model testbench rerun under opamp_sink_diode at three corners, and that of commit 729ea55 took 3,471 s (2,398 s and 921 s). The time is set by the transistor runs of the whole converter at steps of 100 ps, about 20 s of one core a simulated microsecond, which this release lengthened with eight more convert levels, and by the model testbench's seven 12-bit sweeps of twice the former length. The attempts to shorten it are in design notes 16, and the item stays on the pending list.
 
 ## 6. Files
 
